@@ -1,0 +1,140 @@
+* novalna power-up and tone
+
+* Tighten trtol to 0.1 so the tone is taken at about 3 ps steps. At the default the gear
+* integrator damps the 5.45 GHz response and reads about 0.7 dB low.
+.option method=gear reltol=1e-4 trtol=0.1
+.param code=32
+.include circuits/novalna.spice
+.include benches/fixture.spice
+
+* supply ramp over 100 ns
+vsup vsup 0 pwl(0 0 100n {vdd})
+
+* PTAT reference sink, ramped with the supply
+biref iref 0 i=50u*(temper+273.15)/300.15*min(time/100n,1)
+
+* code drivers, stepped at 10 ns
+vc5 code5_drv 0 pwl(0 0 10n 0 10.05n {vdd*(floor(code/32)-2*floor(code/64))})
+vc4 code4_drv 0 pwl(0 0 10n 0 10.05n {vdd*(floor(code/16)-2*floor(code/32))})
+vc3 code3_drv 0 pwl(0 0 10n 0 10.05n {vdd*(floor(code/8)-2*floor(code/16))})
+vc2 code2_drv 0 pwl(0 0 10n 0 10.05n {vdd*(floor(code/4)-2*floor(code/8))})
+vc1 code1_drv 0 pwl(0 0 10n 0 10.05n {vdd*(floor(code/2)-2*floor(code/4))})
+vc0 code0_drv 0 pwl(0 0 10n 0 10.05n {vdd*(floor(code/1)-2*floor(code/2))})
+
+* -30 dBm tone from 1.2 us, 20 mV EMF into 50 ohm
+vrf src 0 dc 0 sin(0 20m 5.45g 1.2u)
+
+.save i(vsup) v(rf_out) v(xdut.tank) v(xdut.base) v(rf_pin) i(l.xdut.xlt.ls)
+.save v(xdut.xbias.rep) v(xdut.xbias.repbase) v(xdut.xbias.repemit)
+
+.control
+setplot const
+let tone_start = 1.2u
+let tone = 5.45e9
+let emf = 20m
+let cycles = 50
+let settle_window = 0.02
+let idd_code32 = 0
+let idd_code63 = 0
+let max_step = 5p
+let tone_index = 1200
+let mean_index = 1100
+let gain_db = 0
+let failures = 0
+
+tran 1n 1.22u 0 1n
+
+* check the step over the tone
+let tone_end = 1.22u
+let fourier_start = tone_end-cycles/tone
+let steps = length(time)
+let left = time[0,steps-2]
+let right = time[1,steps-1]
+let step_sizes = right-left
+let in_window = left ge fourier_start
+let longest_step = vecmax(step_sizes*in_window)
+if longest_step > max_step
+  echo "step of $&longest_step s in the tone window"
+  let const.failures = failures+1
+end
+
+* Fourier component over the last whole cycles
+* The trapezoid sums run over the raw time points, so the part of one step before the window
+* start is left out. At 3 ps in 9 ns this is below 0.01 dB.
+let in_phase = v(rf_out)*cos(2*pi*tone*time)
+let quadrature = v(rf_out)*sin(2*pi*tone*time)
+let in_phase_areas = (in_phase[0,steps-2]+in_phase[1,steps-1])/2*step_sizes*in_window
+let quadrature_areas = (quadrature[0,steps-2]+quadrature[1,steps-1])/2*step_sizes*in_window
+let in_phase_integral = mean(in_phase_areas)*length(in_phase_areas)
+let quadrature_integral = mean(quadrature_areas)*length(quadrature_areas)
+let amplitude = 2*sqrt(in_phase_integral^2+quadrature_integral^2)/(cycles/tone)
+let const.gain_db = 20*log10(amplitude/emf)
+
+* resample the start-up at 1 ns
+linearize i(vsup) v(xdut.tank) v(xdut.base) v(rf_pin) i(l.xdut.xlt.ls) v(xdut.xbias.rep) v(xdut.xbias.repbase) v(xdut.xbias.repemit)
+if length(time) < tone_index+1
+  echo "resampled transient too short"
+  quit 1
+end
+
+* means over the last 100 ns before the tone
+let idd = -i(vsup)
+let final = mean(idd[mean_index,tone_index])
+let const.idd_code32 = final*1e3
+let vbe_wave = v(xdut.base)-v(rf_pin)
+let vcb_wave = v(xdut.tank)-v(xdut.base)
+let vbe_rep_wave = v(xdut.xbias.repbase)-v(xdut.xbias.repemit)
+let vbe_in_v = mean(vbe_wave[mean_index,tone_index])
+let vcb_in_v = mean(vcb_wave[mean_index,tone_index])
+let ic_in_ma = mean(i(l.xdut.xlt.ls)[mean_index,tone_index])*1e3
+let v_replica_v = mean(v(xdut.xbias.rep)[mean_index,tone_index])
+let vbe_rep_v = mean(vbe_rep_wave[mean_index,tone_index])
+
+* search back for the last sample outside the window
+let deviation = abs(idd/final-1)
+let index = tone_index
+while index > 0
+  if deviation[index] > settle_window
+    break
+  end
+  let index = index-1
+end
+
+* interpolate the crossing into the window
+let fraction = (deviation[index]-settle_window)/(deviation[index]-deviation[index+1])
+let settle_ns = (time[index]+fraction*(time[index+1]-time[index]))*1e9
+
+echo "vbe_in_v = $&vbe_in_v"
+echo "vcb_in_v = $&vcb_in_v"
+echo "ic_in_ma = $&ic_in_ma"
+echo "v_replica_v = $&v_replica_v"
+echo "vbe_rep_v = $&vbe_rep_v"
+echo "settle_ns = $&settle_ns"
+destroy all
+
+* idle current at code 63
+alterparam code=63
+reset
+tran 1n 1.2u 0 1n
+linearize i(vsup)
+if length(time) < tone_index+1
+  echo "resampled code 63 transient too short"
+  quit 1
+end
+let idd = -i(vsup)
+let const.idd_code63 = mean(idd[mean_index,tone_index])*1e3
+destroy all
+
+let idd_ma = idd_code32
+if idd_code63 > idd_code32
+  let idd_ma = idd_code63
+end
+echo "idd_code32_ma = $&idd_code32"
+echo "idd_code63_ma = $&idd_code63"
+echo "idd_ma = $&idd_ma"
+if failures = 0
+  echo "gain_db = $&gain_db"
+end
+.endc
+
+.end

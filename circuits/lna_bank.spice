@@ -1,0 +1,50 @@
+* lna_bank
+
+* unit cell, one of 63 identical ones
+.subckt lna_bank_unit tank gate vss
+* 1.7 um square: 4.6 fF on, sets the 3.4 fF step between codes
+xc drain tank cap_cmim w=1.75u l=1.75u
+* one finger: Ron*Cu gives Q 15 at 5 GHz, Coff 1.5 fF keeps Con/Coff near 4
+xm drain g vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+* short feed holds the gate at RF ground through the code driver
+xrg gate g vss rppd w=0.5u l=2u
+.ends lna_bank_unit
+
+.subckt lna_bank_x2 tank gate vss
+x1 tank gate vss lna_bank_unit
+x2 tank gate vss lna_bank_unit
+.ends lna_bank_x2
+
+.subckt lna_bank_x4 tank gate vss
+x1 tank gate vss lna_bank_x2
+x2 tank gate vss lna_bank_x2
+.ends lna_bank_x4
+
+.subckt lna_bank_x8 tank gate vss
+x1 tank gate vss lna_bank_x4
+x2 tank gate vss lna_bank_x4
+.ends lna_bank_x8
+
+.subckt lna_bank_x16 tank gate vss
+x1 tank gate vss lna_bank_x8
+x2 tank gate vss lna_bank_x8
+.ends lna_bank_x16
+
+.subckt lna_bank_x32 tank gate vss
+x1 tank gate vss lna_bank_x16
+x2 tank gate vss lna_bank_x16
+.ends lna_bank_x32
+
+.subckt lna_bank tank rf_out code5 code4 code3 code2 code1 code0 vss
+
+* binary bits of identical units
+xbit0 tank code0 vss lna_bank_unit
+xbit1 tank code1 vss lna_bank_x2
+xbit2 tank code2 vss lna_bank_x4
+xbit3 tank code3 vss lna_bank_x8
+xbit4 tank code4 vss lna_bank_x16
+xbit5 tank code5 vss lna_bank_x32
+
+* coupling to the mixer, 26 um square for 1 pF
+xcc tank rf_out cap_cmim w=36u l=36u
+.ends lna_bank

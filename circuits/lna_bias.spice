@@ -1,0 +1,58 @@
+* lna_bias
+.subckt lna_bias vdd iref base vss
+
+* mirror diode, takes iref
+* w=160u keeps Vdsat near 0.12 V, so the outputs stay saturated in the 0.25 V left at slow_cold.
+* l=2u holds the output current within 3 % over that Vsd and keeps matching reasonable.
+xmdiode iref iref vdd vdd sg13_lv_pmos w=160u l=2u ng=16 ad=30.4p as=33.4p pd=166.08u ps=186.68u
+
+* mirror output, 9 units of the diode device for 450 uA
+xmout1 rep iref vdd vdd sg13_lv_pmos w=160u l=2u ng=16 ad=30.4p as=33.4p pd=166.08u ps=186.68u
+xmout2 rep iref vdd vdd sg13_lv_pmos w=160u l=2u ng=16 ad=30.4p as=33.4p pd=166.08u ps=186.68u
+xmout3 rep iref vdd vdd sg13_lv_pmos w=160u l=2u ng=16 ad=30.4p as=33.4p pd=166.08u ps=186.68u
+xmout4 rep iref vdd vdd sg13_lv_pmos w=160u l=2u ng=16 ad=30.4p as=33.4p pd=166.08u ps=186.68u
+xmout5 rep iref vdd vdd sg13_lv_pmos w=160u l=2u ng=16 ad=30.4p as=33.4p pd=166.08u ps=186.68u
+xmout6 rep iref vdd vdd sg13_lv_pmos w=160u l=2u ng=16 ad=30.4p as=33.4p pd=166.08u ps=186.68u
+xmout7 rep iref vdd vdd sg13_lv_pmos w=160u l=2u ng=16 ad=30.4p as=33.4p pd=166.08u ps=186.68u
+xmout8 rep iref vdd vdd sg13_lv_pmos w=160u l=2u ng=16 ad=30.4p as=33.4p pd=166.08u ps=186.68u
+xmout9 rep iref vdd vdd sg13_lv_pmos w=160u l=2u ng=16 ad=30.4p as=33.4p pd=166.08u ps=186.68u
+
+* replica, Nx=3 is 1/10 of the 30 emitters of lna_input at the same current density
+xqrep rep repbase repemit vss npn13G2 Nx=3
+
+* replica base feed
+* ten units in series, each a copy of the main feed, so the replica drop matches the main drop
+xrbrep1 rep rbrep1 vss rppd w=1u l=7.5u
+xrbrep2 rbrep1 rbrep2 vss rppd w=1u l=7.5u
+xrbrep3 rbrep2 rbrep3 vss rppd w=1u l=7.5u
+xrbrep4 rbrep3 rbrep4 vss rppd w=1u l=7.5u
+xrbrep5 rbrep4 rbrep5 vss rppd w=1u l=7.5u
+xrbrep6 rbrep5 rbrep6 vss rppd w=1u l=7.5u
+xrbrep7 rbrep6 rbrep7 vss rppd w=1u l=7.5u
+xrbrep8 rbrep7 rbrep8 vss rppd w=1u l=7.5u
+xrbrep9 rbrep8 rbrep9 vss rppd w=1u l=7.5u
+xrbrep10 rbrep9 repbase vss rppd w=1u l=7.5u
+
+* replica emitter
+* 45 ohm is 10 times the DC resistance of the emitter choke, so both emitters sit at the same 20 mV
+xrerep repemit vss vss rppd w=10u l=1.45u
+
+* main base feed
+* 2 kohm drops about 11 mV at 5.6 uA of base current, and seen through the 50 ohm base node it adds about 1.3 ohm of noise resistance
+xrbmain rep base vss rppd w=1u l=7.5u
+
+* supply bypass
+* undamped 10 pF keeps the tank return at RF ground, 1.6 ohm at 5 GHz
+xcbyp1 vdd vss cap_cmim w=58u l=58u
+xcbyp2 vdd vss cap_cmim w=58u l=58u
+
+* supply damping
+* 20 pF through 10 ohm, near sqrt(L/C) of the bypass against the 1 nH package
+xcdec1 vdd decmid cap_cmim w=58u l=58u
+xcdec2 vdd decmid cap_cmim w=58u l=58u
+xcdec3 vdd decmid cap_cmim w=58u l=58u
+xcdec4 vdd decmid cap_cmim w=58u l=58u
+xrdec1 decmid vss vss rppd w=10u l=0.5u
+xrdec2 decmid vss vss rppd w=10u l=0.5u
+
+.ends lna_bias

@@ -1,0 +1,63 @@
+Design failures
+===============
+
+Each entry is a failure met while the first whole amplifier was built, with
+its cause and the fix that is now in the design. The figures come from
+scratch ngspice runs of the typical corner (tt, 1.2 V, 27 C) unless a bench
+is named.
+
+Drain pull-ups loaded the bank
+------------------------------
+
+The plan gave every bank unit an rppd pull-up from the switch drain to the
+supply. A unit of 6.3 fF with a 2 um switch and such a pull-up was run at
+6.4 GHz with the switch off. A 10 kohm pull-up (w 0.5 um, l 20 um) gave an
+off-state Q of 1.7. A 78 kohm one (l 150 um) gave a Q of 30, but the kit's
+rppd model then hung 7 fF on the drain and the on/off capacitance ratio of
+the unit fell from 4.1 to 1.7, far short of the swing of 4 that the tuning
+range needs. Because the capacitance of rppd grows with its resistance (about
+0.05 fF per kohm at w 0.5 um), no length gives both a high off-state Q and a
+small drain capacitance in a unit of a few femtofarads.
+
+The fix is to leave the drain without a resistor. With the gate at 0 V the
+drain has no DC path but the switch's own channel and junction, so it sits
+at 0 V. The unit (cap_cmim 1.75 um square, switch w 1.5 um) then gives 4.2
+times the capacitance on as off across the whole bank, a Q of 14.6 at 5 GHz
+on and 19 at 6.4 GHz off (bench bank, signoff sim at typ). The drain is not
+reverse biased, so the switch starts to conduct on a drain swing below about
+-0.4 V, which is far above the swing of the specified input levels but bounds
+the large-signal range.
+
+The tank returned through the package
+-------------------------------------
+
+The first top cell had no supply bypass, so the tank inductor returned to
+ground through the 1 nH package and the gain peak of code 0 sat at 5.2 GHz
+instead of 6.2 GHz. The bias block then added a damped decoupling leg (20 pF
+in series with 6.7 ohm), which made the supply look resistive at 5.5 GHz and
+put that resistance in series with the tank inductor. The fix is an undamped
+10 pF cap_cmim bypass from vdd to vss beside a damped 20 pF leg of 10 ohm,
+close to the square root of L/C of the bypass against the package.
+
+Too much feedback cost the gain
+-------------------------------
+
+With C1 of 3 um and C2 of 18 um the divider ratio k, with Cmu counted, was
+about 0.125. The input was then matched almost exactly (S11 of -18 to -29 dB
+at the peak) but the gain from the source EMF was only 10.0 to 11.3 dB,
+below the 11 dB row. The coupling cap_cmim of 1 pF also lost 0.9 dB into the
+100 fF of the mixer. The fix lowers k to about 0.075 (C1 1.5 um, C2 23 um),
+which sets Zin near 30 to 38 ohm at the peak, and raises the coupling
+capacitor to 2 pF. The trim bench at typ then gives 12.2 dB at the lowest
+band and an S11 of -12.2 dB.
+
+The source noise was not at 290 K
+---------------------------------
+
+The fixture first held the source resistor at 290 K with an instance
+parameter temp=16.85. The pad test of the noise script read 3.40 dB instead
+of 3.01 dB at every circuit temperature, because this ngspice adds tnom in
+degrees Celsius to the kelvin temperature of a resistor given temp=, so it
+made noise at 317 K. The fix holds the source, and the pad in the test, at
+290 K through dtemp, set to 16.85 minus the circuit temperature by the bench
+that measures noise. A test keeps the trap in view (pad-instance-temp).

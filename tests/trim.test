@@ -1,0 +1,555 @@
+# Trim procedure tests
+
+package require tcltest 2
+namespace import ::tcltest::test
+::tcltest::configure -verbose {start pass error} {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root trim procedure.tcl]
+source [file join $root trim tester.tcl]
+
+set cases [file join $here cases]
+set run_dir [file join $root build trim_tests]
+file mkdir $run_dir
+
+# Test tank
+# The stage is a transconductor of 1/(2*Rs) behind a matched input, so the
+# gain from the source EMF is Zload/100. Q is R/(2*pi*f*L), about 3.
+set pi [expr {acos(-1)}]
+set tank_l 2.3e-9
+set tank_r 240.0
+set c_fixed 269.556e-15
+set c_unit 3.57e-15
+set known_codes {45 39 34 29 24 20 16 12}
+
+proc tank_peak {capacitance} {
+    global pi tank_l
+    return [expr {1.0 / (2.0 * $pi * sqrt($tank_l * $capacitance))}]
+}
+
+proc tank_capacitance {frequency} {
+    global pi tank_l
+    return [expr {1.0 / ((2.0 * $pi * $frequency) ** 2 * $tank_l)}]
+}
+
+proc tank_gain_db {capacitance frequency} {
+    global pi tank_l tank_r
+    set omega [expr {2.0 * $pi * $frequency}]
+    set susceptance [expr {$omega * $capacitance - 1.0 / ($omega * $tank_l)}]
+    return [expr {-10.0 * log10(1e4 * (1.0 / $tank_r ** 2 + $susceptance ** 2))}]
+}
+
+proc tank_sweep {capacitance f_start f_stop points} {
+    set sweep {}
+    for {set i 0} {$i < $points} {incr i} {
+        set frequency [expr {$f_start + $i * ($f_stop - $f_start) / ($points - 1)}]
+        lappend sweep [list $frequency [tank_gain_db $capacitance $frequency]]
+    }
+    return $sweep
+}
+
+# Synthetic tester on the test tank
+proc synthetic_tester {c_fixed c_unit verb code f_start f_stop points} {
+    if {$verb ne "sweep"} {
+        error "unknown verb $verb"
+    }
+    return [tank_sweep [expr {$c_fixed + $code * $c_unit}] $f_start $f_stop $points]
+}
+
+# Seeded Gaussian noise on any tester
+proc gauss {} {
+    global pi
+    return [expr {sqrt(-2.0 * log(1.0 - rand())) * cos(2.0 * $pi * rand())}]
+}
+
+proc noisy_tester {sigma_db inner args} {
+    set noisy {}
+    foreach point [{*}$inner {*}$args] {
+        lassign $point frequency gain
+        lappend noisy [list $frequency [expr {$gain + $sigma_db * [gauss]}]]
+    }
+    return $noisy
+}
+
+# Testers that spoil the data
+proc spoiled_tester {how inner args} {
+    set sweep [{*}$inner {*}$args]
+    switch -- $how {
+        garbled { lset sweep 20 1 abc }
+        nan { lset sweep 20 1 NaN }
+        empty { set sweep {} }
+        short { set sweep [lrange $sweep 0 5] }
+        truncated { set sweep [lrange $sweep 0 end-1] }
+        failing { error "tester lost contact" }
+        shifted {
+            set moved {}
+            foreach point $sweep {
+                lappend moved [list [expr {[lindex $point 0] + 100e6}] [lindex $point 1]]
+            }
+            set sweep $moved
+        }
+    }
+    return $sweep
+}
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance}]
+}
+
+proc peaks_near {result codes tolerance_hz} {
+    global c_fixed c_unit
+    set errors {}
+    foreach code $codes measured [dict get $result f_code] {
+        set error [expr {$measured - [tank_peak [expr {$c_fixed + $code * $c_unit}]]}]
+        if {abs($error) > $tolerance_hz} {
+            lappend errors "code $code off by [format %.2f [expr {$error / 1e6}]] MHz"
+        }
+    }
+    return $errors
+}
+
+set synthetic [list synthetic_tester $c_fixed $c_unit]
+
+puts "peak fit"
+
+test peak-fit-centred {exact tank, window centred on the peak} -body {
+    set capacitance [expr {$c_fixed + 29 * $c_unit}]
+    set peak [tank_peak $capacitance]
+    set fitted [trim::peak_fit [tank_sweep $capacitance [expr {$peak - 0.5e9}] [expr {$peak + 0.5e9}] 41]]
+    near $fitted $peak 0.5e6
+} -result 1
+
+test peak-fit-high-window {exact tank, window 200 MHz above the peak} -body {
+    set capacitance [expr {$c_fixed + 8 * $c_unit}]
+    set peak [tank_peak $capacitance]
+    set fitted [trim::peak_fit [tank_sweep $capacitance [expr {$peak - 0.3e9}] [expr {$peak + 0.7e9}] 41]]
+    near $fitted $peak 0.5e6
+} -result 1
+
+test peak-fit-low-window {exact tank, window 200 MHz below the peak} -body {
+    set capacitance [expr {$c_fixed + 56 * $c_unit}]
+    set peak [tank_peak $capacitance]
+    set fitted [trim::peak_fit [tank_sweep $capacitance [expr {$peak - 0.7e9}] [expr {$peak + 0.3e9}] 41]]
+    near $fitted $peak 0.5e6
+} -result 1
+
+test peak-fit-seven-points {seven points are enough on an exact tank} -body {
+    set capacitance [expr {$c_fixed + 29 * $c_unit}]
+    set peak [tank_peak $capacitance]
+    set fitted [trim::peak_fit [tank_sweep $capacitance [expr {$peak - 0.4e9}] [expr {$peak + 0.2e9}] 7]]
+    near $fitted $peak 0.5e6
+} -result 1
+
+test peak-fit-six-points {six points fail} -body {
+    trim::peak_fit [tank_sweep 370e-15 5.0e9 6.0e9 6]
+} -returnCodes error -match glob -result {*6 points*}
+
+test peak-fit-empty {empty sweep fails} -body {
+    trim::peak_fit {}
+} -returnCodes error -match glob -result {*0 points*}
+
+test peak-fit-garbled {non-numeric gain fails} -body {
+    set sweep [tank_sweep 370e-15 5.0e9 6.0e9 11]
+    lset sweep 4 1 abc
+    trim::peak_fit $sweep
+} -returnCodes error -match glob -result {*not numeric*}
+
+test peak-fit-nan {NaN gain fails} -body {
+    set sweep [tank_sweep 370e-15 5.0e9 6.0e9 11]
+    lset sweep 4 1 NaN
+    trim::peak_fit $sweep
+} -returnCodes error -match glob -result {*not numeric*}
+
+test peak-fit-infinite {infinite frequency fails} -body {
+    set sweep [tank_sweep 370e-15 5.0e9 6.0e9 11]
+    lset sweep end 0 Inf
+    trim::peak_fit $sweep
+} -returnCodes error -match glob -result {*not numeric*}
+
+test peak-fit-bad-point {point of three values fails} -body {
+    set sweep [tank_sweep 370e-15 5.0e9 6.0e9 11]
+    lset sweep 4 {5.4e9 1.0 2.0}
+    trim::peak_fit $sweep
+} -returnCodes error -match glob -result {*not a pair*}
+
+test peak-fit-decreasing {non-increasing frequency fails} -body {
+    set sweep [tank_sweep 370e-15 5.0e9 6.0e9 11]
+    lset sweep 5 0 [lindex $sweep 4 0]
+    trim::peak_fit $sweep
+} -returnCodes error -match glob -result {*increasing*}
+
+test peak-fit-dip {a gain dip has no peak} -body {
+    set sweep {}
+    foreach point [tank_sweep 370e-15 5.0e9 6.0e9 21] {
+        lappend sweep [list [lindex $point 0] [expr {-[lindex $point 1]}]]
+    }
+    trim::peak_fit $sweep
+} -returnCodes error -match glob -result {*no peak*}
+
+test peak-fit-outside {peak above the swept window fails} -body {
+    set capacitance 370e-15
+    set peak [tank_peak $capacitance]
+    trim::peak_fit [tank_sweep $capacitance [expr {$peak - 0.9e9}] [expr {$peak - 0.1e9}] 41]
+} -returnCodes error -match glob -result {*outside the swept window*}
+
+test peak-fit-singular {frequencies 1 Hz apart give singular equations} -body {
+    set sweep {}
+    for {set i 0} {$i < 7} {incr i} {
+        lappend sweep [list [expr {5.4e9 + $i}] [expr {7.0 + 0.001 * $i}]]
+    }
+    trim::peak_fit $sweep
+} -returnCodes error -match glob -result {*singular*}
+
+puts "line fit and band codes"
+
+set exact_a [expr {(2.0 * $pi) ** 2 * $tank_l * $c_fixed}]
+set exact_b [expr {(2.0 * $pi) ** 2 * $tank_l * $c_unit}]
+
+test line-fit-known {two exact peaks give a and b} -body {
+    set line [trim::line_fit 8 [tank_peak [expr {$c_fixed + 8 * $c_unit}]] 56 [tank_peak [expr {$c_fixed + 56 * $c_unit}]]]
+    list [near [dict get $line a] $exact_a [expr {1e-9 * $exact_a}]] [near [dict get $line b] $exact_b [expr {1e-9 * $exact_b}]]
+} -result {1 1}
+
+test line-fit-swapped {codes in the other order give the same line} -body {
+    set line [trim::line_fit 56 [tank_peak [expr {$c_fixed + 56 * $c_unit}]] 8 [tank_peak [expr {$c_fixed + 8 * $c_unit}]]]
+    list [near [dict get $line a] $exact_a [expr {1e-9 * $exact_a}]] [near [dict get $line b] $exact_b [expr {1e-9 * $exact_b}]]
+} -result {1 1}
+
+test line-fit-wrong-sign {frequency rising with code fails} -body {
+    trim::line_fit 8 5.0e9 56 6.0e9
+} -returnCodes error -match glob -result {*wrong sign*}
+
+test line-fit-flat {equal frequencies fail} -body {
+    trim::line_fit 8 5.5e9 56 5.5e9
+} -returnCodes error -match glob -result {*wrong sign*}
+
+test line-fit-same-code {one code twice fails} -body {
+    trim::line_fit 8 5.5e9 8 5.6e9
+} -returnCodes error -match glob -result {*two different codes*}
+
+test line-fit-garbled {non-numeric frequency fails} -body {
+    trim::line_fit 8 abc 56 5.0e9
+} -returnCodes error -match glob -result {*not numeric*}
+
+test band-codes-known {exact line gives the known codes} -body {
+    set codes {}
+    foreach band [trim::band_codes $exact_a $exact_b] {
+        lappend codes [dict get $band code]
+    }
+    set codes
+} -result $known_codes
+
+test band-codes-residual {residuals are signed predicted minus centre} -body {
+    set errors {}
+    foreach band [trim::band_codes $exact_a $exact_b] code $known_codes {
+        set centre [expr {5.0625e9 + 0.125e9 * [dict get $band band]}]
+        set expected [expr {([tank_peak [expr {$c_fixed + $code * $c_unit}]] - $centre) / 1e6}]
+        if {![near [dict get $band residual_mhz] $expected 1e-3]
+                || ![near [dict get $band predicted_hz] [expr {$centre + 1e6 * $expected}] 1e3]
+                || [dict get $band centre_hz] != $centre} {
+            lappend errors $band
+        }
+    }
+    set errors
+} -result {}
+
+test band-codes-residual-sign {band 0 lands low and band 1 lands high} -body {
+    set bands [trim::band_codes $exact_a $exact_b]
+    list [expr {[dict get [lindex $bands 0] residual_mhz] < -1.0}] [expr {[dict get [lindex $bands 1] residual_mhz] > 1.0}]
+} -result {1 1}
+
+test band-codes-clamp-low {band centre above code 0 clamps to code 0} -body {
+    set f_zero 5.9e9
+    set a [expr {1.0 / $f_zero ** 2}]
+    set band [lindex [trim::band_codes $a $exact_b] 7]
+    list [dict get $band code] [near [dict get $band residual_mhz] -37.5 1e-6]
+} -result {0 1}
+
+test band-codes-clamp-high {band centre below code 63 clamps to code 63} -body {
+    set f_top 5.1e9
+    set a [expr {1.0 / $f_top ** 2 - 63 * $exact_b}]
+    set band [lindex [trim::band_codes $a $exact_b] 0]
+    list [dict get $band code] [near [dict get $band residual_mhz] 37.5 1e-6]
+} -result {63 1}
+
+test band-codes-centres {own centre list} -body {
+    set band [lindex [trim::band_codes $exact_a $exact_b [list [tank_peak [expr {$c_fixed + 17 * $c_unit}]]]] 0]
+    list [dict get $band code] [near [dict get $band residual_mhz] 0.0 1e-6]
+} -result {17 1}
+
+test worst-residual-order {largest magnitude wins in either order} -body {
+    list [trim::worst_residual {3.0 -12.0 8.0}] [trim::worst_residual {8.0 -12.0 3.0}] \
+        [trim::worst_residual {12.5 -5.0}] [trim::worst_residual {-5.0 12.5}]
+} -result {{band 1 residual_mhz -12.0} {band 1 residual_mhz -12.0} {band 0 residual_mhz 12.5} {band 1 residual_mhz 12.5}}
+
+test worst-residual-negative {a negative residual of larger magnitude wins} -body {
+    list [trim::worst_residual {2.0 -3.0}] [trim::worst_residual {-3.0 2.0}]
+} -result {{band 1 residual_mhz -3.0} {band 0 residual_mhz -3.0}}
+
+test worst-residual-empty {no residuals fail} -body {
+    trim::worst_residual {}
+} -returnCodes error -match glob -result {*no residuals*}
+
+test worst-residual-garbled {non-numeric residual fails} -body {
+    trim::worst_residual {1.0 abc}
+} -returnCodes error -match glob -result {*not numeric*}
+
+puts "procedure on the synthetic tester"
+
+test procedure-known {shifted tank returns the known codes} -body {
+    set result [trim::procedure $synthetic]
+    list [dict get $result status] [dict get $result codes] [peaks_near $result {8 56} 0.1e6] \
+        [near [dict get $result b] $exact_b [expr {1e-6 * $exact_b}]]
+} -result [list pass $known_codes {} 1]
+
+test procedure-fields {every field is present with eight bands} -body {
+    set result [trim::procedure $synthetic]
+    set sizes {}
+    foreach key {codes predicted_hz residual_mhz f_code} {
+        lappend sizes [llength [dict get $result $key]]
+    }
+    set worst [trim::worst_residual [dict get $result residual_mhz]]
+    list $sizes [dict get $result worst_band] [expr {[dict get $result worst_mhz] == [dict get $worst residual_mhz]}] \
+        [expr {[dict get $result reason] ne ""}]
+} -result {{8 8 8 2} 6 1 1}
+
+test procedure-noise {0.05 dB of tester noise still returns the known codes} -body {
+    expr {srand(1234)}
+    set result [trim::procedure [list noisy_tester 0.05 $synthetic]]
+    puts "  noisy peaks [dict get $result f_code] Hz, worst [format %.1f [dict get $result worst_mhz]] MHz"
+    list [dict get $result codes] [peaks_near $result {8 56} 15e6]
+} -result [list $known_codes {}]
+
+test procedure-noise-seeds {0.05 dB of noise on four more seeds} -body {
+    set misses {}
+    foreach seed {1 2 3 4} {
+        expr {srand($seed)}
+        set result [trim::procedure [list noisy_tester 0.05 $synthetic]]
+        if {[dict get $result codes] ne $known_codes} {
+            lappend misses "seed $seed: [dict get $result codes]"
+        }
+    }
+    set misses
+} -result {}
+
+test procedure-peak-100mhz-off {a peak read 100 MHz high gives other codes} -body {
+    set result [trim::procedure [list spoiled_tester shifted $synthetic]]
+    expr {[dict get $result codes] ne $known_codes}
+} -result 1
+
+test procedure-other-codes {measuring at codes 16 and 47 gives the same codes} -body {
+    dict get [trim::procedure $synthetic -codes {16 47}] codes
+} -result $known_codes
+
+test production-pass {production returns the codes} -body {
+    trim::production $synthetic
+} -result $known_codes
+
+test procedure-unknown-option {unknown option fails} -body {
+    trim::procedure $synthetic -spam 1
+} -returnCodes error -match glob -result {*unknown option*}
+
+test procedure-few-points {fewer than seven points asked for fails} -body {
+    trim::procedure $synthetic -points 6
+} -returnCodes error -match glob -result {*-points*}
+
+puts "clamped bands"
+
+# Tanks whose code 0 or code 63 peak sits a known distance from the end band
+proc end_tank {code target_hz} {
+    global c_unit
+    return [expr {[tank_capacitance $target_hz] - $code * $c_unit}]
+}
+
+proc expect_of {capacitance_fixed} {
+    global c_unit
+    return [list [tank_peak [expr {$capacitance_fixed + 8 * $c_unit}]] [tank_peak [expr {$capacitance_fixed + 56 * $c_unit}]]]
+}
+
+test clamp-top-pass {top band 20 MHz beyond code 0 passes} -body {
+    set result [trim::procedure [list synthetic_tester [end_tank 0 5.9175e9] $c_unit]]
+    list [dict get $result status] [lindex [dict get $result codes] 7] [dict get $result worst_band] \
+        [near [lindex [dict get $result residual_mhz] 7] -20.0 0.5]
+} -result {pass 0 7 1}
+
+test clamp-top-reject {top band 60 MHz beyond code 0 rejects} -body {
+    set result [trim::procedure [list synthetic_tester [end_tank 0 5.8775e9] $c_unit]]
+    list [dict get $result status] [lindex [dict get $result codes] 7] [dict get $result worst_band] \
+        [near [dict get $result worst_mhz] -60.0 0.5]
+} -result {reject 0 7 1}
+
+test clamp-top-production {production raises on the rejected tank} -body {
+    trim::production [list synthetic_tester [end_tank 0 5.8775e9] $c_unit]
+} -returnCodes error -match glob -result {trim rejected: band 7 at code 0*-60.0 MHz*}
+
+test clamp-bottom-pass {bottom band 20 MHz beyond code 63 passes} -body {
+    set fixed [end_tank 63 5.0825e9]
+    set result [trim::procedure [list synthetic_tester $fixed $c_unit] -expect [expect_of $fixed]]
+    list [dict get $result status] [lindex [dict get $result codes] 0] [dict get $result worst_band] \
+        [near [lindex [dict get $result residual_mhz] 0] 20.0 0.5]
+} -result {pass 63 0 1}
+
+test clamp-bottom-reject {bottom band 60 MHz beyond code 63 rejects} -body {
+    set fixed [end_tank 63 5.1225e9]
+    set result [trim::procedure [list synthetic_tester $fixed $c_unit] -expect [expect_of $fixed]]
+    list [dict get $result status] [lindex [dict get $result codes] 0] [dict get $result worst_band] \
+        [near [dict get $result worst_mhz] 60.0 0.5]
+} -result {reject 63 0 1}
+
+test clamp-limit-option {a 70 MHz limit passes the 60 MHz miss} -body {
+    dict get [trim::procedure [list synthetic_tester [end_tank 0 5.8775e9] $c_unit] -limit_mhz 70] status
+} -result pass
+
+puts "bad tester data"
+
+foreach {how pattern} {
+    garbled {*code 8*not numeric*}
+    nan {*code 8*not numeric*}
+    empty {*returned 0 points at code 8*}
+    short {*returned 6 points at code 8*}
+    truncated {*returned 40 points at code 8*}
+    failing {*code 8 failed: tester lost contact*}
+} {
+    test procedure-$how "$how tester data fail" -body {
+        trim::procedure [list spoiled_tester $how $synthetic]
+    } -returnCodes error -match glob -result $pattern
+
+    test production-$how "$how tester data fail in production" -body {
+        trim::production [list spoiled_tester $how $synthetic]
+    } -returnCodes error -match glob -result $pattern
+}
+
+test procedure-short-fit {six points pass the count but fail the fit} -body {
+    trim::procedure [list spoiled_tester short $synthetic] -points 41
+} -returnCodes error -match glob -result {*6 points*}
+
+test procedure-rising-bank {bank whose frequency rises with code fails} -body {
+    set fixed [expr {$c_fixed + 63 * $c_unit}]
+    set reversed [expr {-$c_unit}]
+    set expect [list [tank_peak [expr {$fixed + 8 * $reversed}]] [tank_peak [expr {$fixed + 56 * $reversed}]]]
+    trim::procedure [list synthetic_tester $fixed $reversed] -expect $expect
+} -returnCodes error -match glob -result {*wrong sign*}
+
+puts "ngspice tester"
+
+set tank_deck [file join $cases trim_tank.sp]
+
+test ngspice-sweep-known {ngspice sweep matches the tank formula} -body {
+    set handle [tester::open $tank_deck -dir $run_dir]
+    set sweep [tester::sweep $handle 12 5.5e9 6.5e9 11]
+    tester::close $handle
+    set errors {}
+    foreach point $sweep expected [tank_sweep [expr {$c_fixed + 12 * $c_unit}] 5.5e9 6.5e9 11] {
+        if {![near [lindex $point 0] [lindex $expected 0] 1.0] || ![near [lindex $point 1] [lindex $expected 1] 1e-4]} {
+            lappend errors "$point against $expected"
+        }
+    }
+    list [llength $sweep] $errors
+} -result {11 {}}
+
+test ngspice-single-thread {run folder sets one thread} -body {
+    set handle [tester::open $tank_deck -dir $run_dir]
+    set output [tester::command $handle {{echo threads $num_threads}}]
+    tester::close $handle
+    set output
+} -result {threads 1}
+
+test ngspice-procedure {ngspice tester returns the known codes} -body {
+    set handle [tester::open $tank_deck -dir $run_dir]
+    set result [trim::procedure [tester::bind $handle]]
+    tester::close $handle
+    puts "  ngspice peaks [dict get $result f_code] Hz, worst [format %.1f [dict get $result worst_mhz]] MHz"
+    list [dict get $result status] [dict get $result codes] [peaks_near $result {8 56} 0.1e6]
+} -result [list pass $known_codes {}]
+
+test ngspice-procedure-noise {ngspice tester with 0.05 dB of noise returns the known codes} -body {
+    expr {srand(1234)}
+    set handle [tester::open $tank_deck -dir $run_dir]
+    set result [trim::procedure [list noisy_tester 0.05 [tester::bind $handle]]]
+    tester::close $handle
+    list [dict get $result codes] [peaks_near $result {8 56} 15e6]
+} -result [list $known_codes {}]
+
+test ngspice-production {production on the ngspice tester} -body {
+    set handle [tester::open $tank_deck -dir $run_dir]
+    set codes [trim::production [tester::bind $handle]]
+    tester::close $handle
+    set codes
+} -result $known_codes
+
+test ngspice-command {command returns the output text} -body {
+    set handle [tester::open $tank_deck -dir $run_dir]
+    set output [tester::command $handle {{echo first line} {echo second line}}]
+    tester::close $handle
+    set output
+} -result "first line\nsecond line"
+
+test ngspice-temperature {option temp reaches the analysis} -body {
+    set handle [tester::open $tank_deck -dir $run_dir]
+    set output [tester::command $handle {{option temp=85} {op}}]
+    tester::close $handle
+    regexp {TEMP = 85\.0} $output
+} -result 1
+
+test ngspice-bad-line {deck with a bad line fails at open} -body {
+    tester::open [file join $cases trim_bad_line.sp] -dir $run_dir
+} -returnCodes error -match glob -result {*Error on line*}
+
+test ngspice-unknown-vector {deck without rf_out fails the sweep} -body {
+    set handle [tester::open [file join $cases trim_no_output.sp] -dir $run_dir]
+    set failed [catch {tester::sweep $handle 12 5.5e9 6.5e9 11} message]
+    tester::close $handle
+    list $failed [string match {*no such vector rf_out*} $message]
+} -result {1 1}
+
+test ngspice-unknown-vector-procedure {deck without rf_out fails the procedure} -body {
+    set handle [tester::open [file join $cases trim_no_output.sp] -dir $run_dir]
+    set failed [catch {trim::production [tester::bind $handle]} message]
+    tester::close $handle
+    list $failed [string match {*code 8 failed*no such vector*} $message]
+} -result {1 1}
+
+test ngspice-command-error {unknown vector in a command fails} -body {
+    set handle [tester::open $tank_deck -dir $run_dir]
+    set failed [catch {tester::command $handle {op {print v(nonode)}}} message]
+    tester::close $handle
+    list $failed [string match {*nonode*} $message]
+} -result {1 1}
+
+test ngspice-unknown-command {unknown command fails} -body {
+    set handle [tester::open $tank_deck -dir $run_dir]
+    set failed [catch {tester::command $handle {frobnicate}} message]
+    tester::close $handle
+    list $failed [string match {*no such command*} $message]
+} -result {1 1}
+
+test ngspice-dead-session {sweep after ngspice quits fails} -body {
+    set handle [tester::open $tank_deck -dir $run_dir]
+    catch {tester::command $handle quit}
+    set failed [catch {tester::sweep $handle 12 5.5e9 6.5e9 11} message]
+    tester::close $handle
+    list $failed [string match {*session*} $message]
+} -result {1 1}
+
+test ngspice-bad-code {non-integer code fails before ngspice sees it} -body {
+    set handle [tester::open $tank_deck -dir $run_dir]
+    set failed [catch {tester::sweep $handle 1.5 5.5e9 6.5e9 11} message]
+    set sweep [tester::sweep $handle 12 5.5e9 6.5e9 11]
+    tester::close $handle
+    list $failed [llength $sweep]
+} -result {1 11}
+
+test ngspice-missing-deck {missing deck fails} -body {
+    tester::open [file join $cases trim_no_such_deck.sp] -dir $run_dir
+} -returnCodes error -match glob -result {*cannot be read*}
+
+test ngspice-closed-handle {closed handle fails} -body {
+    set handle [tester::open $tank_deck -dir $run_dir]
+    tester::close $handle
+    tester::sweep $handle 12 5.5e9 6.5e9 11
+} -returnCodes error -match glob -result {*no open ngspice session*}
+
+set failed $::tcltest::numTests(Failed)
+::tcltest::cleanupTests
+exit [expr {$failed > 0}]

@@ -1,0 +1,289 @@
+# Trim testbench
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root trim procedure.tcl]
+source [file join $root trim tester.tcl]
+source [file join $root measure noise.tcl]
+
+namespace eval bench {
+    variable root $::root
+    variable tester_vdd 1.2
+    variable tester_temp 27
+    variable residual_codes {16 31 47}
+}
+
+proc bench::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "environment variable $name is not set"
+    }
+    return $::env($name)
+}
+
+# Write the session deck
+proc bench::write_deck {path header netlist vdd} {
+    variable root
+    set deck [open $path w]
+    puts $deck "novalna trim session"
+    puts $deck ".include $header"
+    puts $deck ".include $netlist"
+    puts $deck ".include [file join $root circuits novalna.spice]"
+    puts $deck ".include [file join $root benches fixture.spice]"
+    puts $deck ".param code=32 supply=$vdd"
+    puts $deck "vrf src 0 dc 0 ac 1"
+    puts $deck "vsup vsup 0 {supply}"
+    puts $deck "biref iref 0 i=50u*(temper+273.15)/300.15"
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        set weight [expr {1 << $bit}]
+        puts $deck "vcode$bit code${bit}_drv 0 {supply*(floor(code/$weight)-2*floor(code/[expr {2 * $weight}]))}"
+    }
+    puts $deck ".end"
+    close $deck
+}
+
+proc bench::osdi_lines {} {
+    set folder [file join [env PDK_ROOT] ihp-sg13g2 libs.tech ngspice osdi]
+    set lines {}
+    foreach name {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi} {
+        set path [file join $folder $name]
+        if {![file readable $path]} {
+            error "OSDI model $path is missing"
+        }
+        lappend lines "osdi $path"
+    }
+    return $lines
+}
+
+# Set supply and temperature of the session
+proc bench::conditions {handle vdd temp} {
+    tester::command $handle [list \
+        "alterparam supply=$vdd" \
+        "alterparam src_dtemp=[expr {16.85 - $temp}]" \
+        "option temp=$temp" \
+        reset]
+}
+
+# Peak of a noiseless sweep
+# The coarse sweep finds the maximum, the fine one resolves it, and a
+# parabola through the three highest fine points gives the frequency.
+proc bench::fine_peak {handle code centre} {
+    set coarse [tester::sweep $handle $code [expr {$centre - 0.6e9}] [expr {$centre + 0.6e9}] 49]
+    set best [lindex [max_point $coarse] 0]
+    if {$best == 0 || $best == [llength $coarse] - 1} {
+        error "code $code has no gain peak within 0.6 GHz of [format %.4f [expr {$centre / 1e9}]] GHz"
+    }
+    set middle [lindex $coarse $best 0]
+    set fine [tester::sweep $handle $code [expr {$middle - 30e6}] [expr {$middle + 30e6}] 31]
+    lassign [max_point $fine] index
+    if {$index == 0 || $index == [llength $fine] - 1} {
+        error "code $code peak fell off the fine sweep near [format %.4f [expr {$middle / 1e9}]] GHz"
+    }
+    lassign [lindex $fine [expr {$index - 1}]] f1 g1
+    lassign [lindex $fine $index] f2 g2
+    lassign [lindex $fine [expr {$index + 1}]] f3 g3
+    set curvature [expr {$g1 - 2.0 * $g2 + $g3}]
+    if {!($curvature < 0.0)} {
+        error "code $code fine sweep is not peaked at [format %.4f [expr {$f2 / 1e9}]] GHz"
+    }
+    return [expr {$f2 + 0.5 * ($f3 - $f2) * ($g1 - $g3) / $curvature}]
+}
+
+proc bench::max_point {sweep} {
+    set best 0
+    set top [lindex $sweep 0 1]
+    set index 0
+    foreach point $sweep {
+        if {[lindex $point 1] > $top} {
+            set top [lindex $point 1]
+            set best $index
+        }
+        incr index
+    }
+    return [list $best $top]
+}
+
+# Gain at the centre and worst S11 across one band
+proc bench::band_response {handle code centre} {
+    set path [file join [tester::session_dir $handle] band.txt]
+    file delete $path
+    tester::command $handle [list \
+        "alterparam code=$code" \
+        reset \
+        [format "ac lin 11 %.10g %.10g" [expr {$centre - 62.5e6}] [expr {$centre + 62.5e6}]] \
+        "let zin = v(rf_pin)/i(vsense)" \
+        "let s11 = db((zin-50)/(zin+50))" \
+        "wrdata band.txt vdb(rf_out) s11"]
+    set rows [read_columns $path 4 11]
+    set gain [lindex $rows 5 1]
+    set s11 [lindex $rows 0 3]
+    foreach row $rows {
+        if {[lindex $row 3] > $s11} {
+            set s11 [lindex $row 3]
+        }
+    }
+    return [list $gain $s11]
+}
+
+proc bench::read_columns {path columns count} {
+    if {![file exists $path]} {
+        error "ngspice wrote no file $path"
+    }
+    set file [open $path r]
+    set rows {}
+    foreach line [split [read $file] \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[llength $line] != $columns} {
+            close $file
+            error "$path has an unexpected line: $line"
+        }
+        foreach value $line {
+            if {![string is double -strict $value]} {
+                close $file
+                error "$path has a non-numeric value: $line"
+            }
+        }
+        lappend rows $line
+    }
+    close $file
+    if {[llength $rows] != $count} {
+        error "$path has [llength $rows] rows, $count were expected"
+    }
+    return $rows
+}
+
+# Noise figure at one frequency
+proc bench::noise_figure {handle code centre} {
+    set path [file join [tester::session_dir $handle] noise.txt]
+    file delete $path
+    tester::command $handle [list \
+        "alterparam code=$code" \
+        reset \
+        [format "noise v(rf_out) vrf lin 3 %.10g %.10g" [expr {$centre - 1e6}] [expr {$centre + 1e6}]] \
+        "setplot previous" \
+        "wrdata noise.txt inoise_spectrum"]
+    return [noise::nf_at $path $centre]
+}
+
+proc bench::table_path {} {
+    variable root
+    return [file join $root trim nominal_table.tcl]
+}
+
+proc bench::read_table {} {
+    set path [table_path]
+    if {![file readable $path]} {
+        error "nominal band table $path is missing, run make trim"
+    }
+    set table [namespace eval ::table [list source $path]]
+    foreach key {codes expect} {
+        if {![dict exists $table $key]} {
+            error "nominal band table $path has no $key"
+        }
+    }
+    return $table
+}
+
+proc bench::write_table {path result} {
+    set file [open $path w]
+    puts $file "# Nominal band table"
+    puts $file "# Written by trim/bench.tcl (make trim) from the typical schematic at 1.2 V and 27 C. Do not edit."
+    puts $file [list dict create codes [dict get $result codes] expect [dict get $result f_code]]
+    close $file
+}
+
+proc bench::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc bench::run {} {
+    variable tester_vdd
+    variable tester_temp
+    variable residual_codes
+
+    set header [env SIGNOFF_HEADER]
+    set netlist [env SIGNOFF_NETLIST]
+    set dir [env SIGNOFF_DIR]
+    set vdd [env SIGNOFF_VDD]
+    set temp [env SIGNOFF_TEMP]
+    set writing [expr {[info exists ::env(TRIM_TABLE)] && $::env(TRIM_TABLE) ne ""}]
+
+    set deck [file join $dir trim.sp]
+    write_deck $deck $header $netlist $vdd
+    puts "trim: session on $deck"
+    set handle [tester::open $deck -dir $dir -init [osdi_lines]]
+
+    # Trim at the tester's supply and temperature
+    if {$writing} {
+        set expect {}
+    } else {
+        set table [read_table]
+        set expect [dict get $table expect]
+    }
+    conditions $handle $tester_vdd $tester_temp
+    puts "trim: procedure at $tester_vdd V and $tester_temp C"
+    set result [trim::procedure [tester::bind $handle] -expect $expect]
+    puts "trim: [dict get $result status], [dict get $result reason]"
+    set codes [dict get $result codes]
+
+    # Check the line between the two trim codes
+    set a [dict get $result a]
+    set b [dict get $result b]
+    foreach code $residual_codes {
+        set predicted [expr {1.0 / sqrt($a + $b * $code)}]
+        set measured [fine_peak $handle $code $predicted]
+        figure fit_residual_${code}_mhz [expr {($measured - $predicted) / 1e6}]
+    }
+
+    # Measure the ends of the range
+    foreach code {0 63} {
+        set predicted [expr {1.0 / sqrt($a + $b * $code)}]
+        figure range_code${code}_ghz [expr {[fine_peak $handle $code $predicted] / 1e9}]
+    }
+
+    if {$writing} {
+        write_table $::env(TRIM_TABLE) $result
+        puts "trim: wrote $::env(TRIM_TABLE)"
+        set nominal $codes
+    } else {
+        set nominal [dict get $table codes]
+    }
+
+    # Measure at the corner with the codes held
+    conditions $handle $vdd $temp
+    puts "trim: measuring at $vdd V and $temp C"
+    set gain_least Inf
+    set nf_most -Inf
+    set s11_most -Inf
+    set error_most 0.0
+    set untrimmed_most 0.0
+    puts [format "%-5s %-10s %-5s %-10s %-9s %-9s %-9s %-9s %-9s" band centre code peak error gain nf s11 untrimmed]
+    foreach centre [trim::band_centres] code $codes nominal_code $nominal band {0 1 2 3 4 5 6 7} {
+        set peak [fine_peak $handle $code $centre]
+        set error [expr {($peak - $centre) / 1e6}]
+        lassign [band_response $handle $code $centre] gain s11
+        set nf [noise_figure $handle $code $centre]
+        set untrimmed [expr {([fine_peak $handle $nominal_code $centre] - $centre) / 1e6}]
+        puts [format "%-5d %-10.4f %-5d %-10.4f %-9.1f %-9.2f %-9.2f %-9.2f %-9.1f" \
+            $band [expr {$centre / 1e9}] $code [expr {$peak / 1e9}] $error $gain $nf $s11 $untrimmed]
+        set gain_least [expr {min($gain_least, $gain)}]
+        set nf_most [expr {max($nf_most, $nf)}]
+        set s11_most [expr {max($s11_most, $s11)}]
+        set error_most [expr {max($error_most, abs($error))}]
+        set untrimmed_most [expr {max($untrimmed_most, abs($untrimmed))}]
+    }
+    tester::close $handle
+
+    figure gain_db $gain_least
+    figure nf_db $nf_most
+    figure s11_db $s11_most
+    figure band_error_mhz $error_most
+    figure untrimmed_error_mhz $untrimmed_most
+}
+
+if {[file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {bench::run} message]} {
+        puts stderr "trim: $message"
+        exit 1
+    }
+}
