@@ -4,11 +4,11 @@
 .include circuits/novalna.spice
 .include benches/fixture.spice
 
-* supply and PTAT reference sink
+* drive the supply and the PTAT reference sink
 vsup vsup 0 {vdd}
 biref iref 0 i=50u*(temper+273.15)/300.15
 
-* code drivers
+* drive the code pins
 vc5 code5_drv 0 {vdd*(floor(code/32)-2*floor(code/64))}
 vc4 code4_drv 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vc3 code3_drv 0 {vdd*(floor(code/8)-2*floor(code/16))}
@@ -16,7 +16,7 @@ vc2 code2_drv 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vc1 code1_drv 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vc0 code0_drv 0 {vdd*(floor(code/1)-2*floor(code/2))}
 
-* port 1 at the chip pin, port 2 at the mixer input
+* place port 1 at the chip pin and port 2 at the mixer input
 * Port 1 sits at rf_pin itself, so S11 is referred to the chip pin and its 50 ohm stands in for
 * the source. The fixture's source resistor and DC block are left open behind the sense source.
 ropen src 0 1g
@@ -61,7 +61,7 @@ while code < codes
     echo "sp failed at code $&code"
     let const.failures = failures+1
   else
-    * Rollett factor and determinant per frequency
+    * compute the Rollett factor and determinant per frequency
     let delta = abs(s_1_1*s_2_2-s_1_2*s_2_1)
     let k = (1-abs(s_1_1)^2-abs(s_2_2)^2+delta^2)/(2*abs(s_1_2*s_2_1))
     let points = length(frequency)

@@ -3,51 +3,92 @@
 * Tighten trtol to 0.1 so the tone is taken at about 3 ps steps. At the default the gear
 * integrator damps the 5.45 GHz response and reads about 0.7 dB low.
 .option method=gear reltol=1e-4 trtol=0.1
-.param code=32
+.param code=32 tone=5.45g
 .include circuits/novalna.spice
 .include benches/fixture.spice
 
-* supply ramp over 100 ns
-vsup vsup 0 pwl(0 0 100n {vdd})
+* ramp the supply over 100 ns
+* The DC values are the settled ones, so the AC search for the peak sees the
+* powered circuit while the transient starts from zero.
+vsup vsup 0 dc {vdd} pwl(0 0 100n {vdd})
 
-* PTAT reference sink, ramped with the supply
-biref iref 0 i=50u*(temper+273.15)/300.15*min(time/100n,1)
+* sink the PTAT reference, ramped with the supply
+vramp ramp 0 dc 1 pwl(0 0 100n 1)
+rramp ramp 0 1meg
+biref iref 0 i=50u*(temper+273.15)/300.15*v(ramp)
 
-* code drivers, stepped at 10 ns
-vc5 code5_drv 0 pwl(0 0 10n 0 10.05n {vdd*(floor(code/32)-2*floor(code/64))})
-vc4 code4_drv 0 pwl(0 0 10n 0 10.05n {vdd*(floor(code/16)-2*floor(code/32))})
-vc3 code3_drv 0 pwl(0 0 10n 0 10.05n {vdd*(floor(code/8)-2*floor(code/16))})
-vc2 code2_drv 0 pwl(0 0 10n 0 10.05n {vdd*(floor(code/4)-2*floor(code/8))})
-vc1 code1_drv 0 pwl(0 0 10n 0 10.05n {vdd*(floor(code/2)-2*floor(code/4))})
-vc0 code0_drv 0 pwl(0 0 10n 0 10.05n {vdd*(floor(code/1)-2*floor(code/2))})
+* step the code drivers at 10 ns
+vc5 code5_drv 0 dc {vdd*(floor(code/32)-2*floor(code/64))} pwl(0 0 10n 0 10.05n {vdd*(floor(code/32)-2*floor(code/64))})
+vc4 code4_drv 0 dc {vdd*(floor(code/16)-2*floor(code/32))} pwl(0 0 10n 0 10.05n {vdd*(floor(code/16)-2*floor(code/32))})
+vc3 code3_drv 0 dc {vdd*(floor(code/8)-2*floor(code/16))} pwl(0 0 10n 0 10.05n {vdd*(floor(code/8)-2*floor(code/16))})
+vc2 code2_drv 0 dc {vdd*(floor(code/4)-2*floor(code/8))} pwl(0 0 10n 0 10.05n {vdd*(floor(code/4)-2*floor(code/8))})
+vc1 code1_drv 0 dc {vdd*(floor(code/2)-2*floor(code/4))} pwl(0 0 10n 0 10.05n {vdd*(floor(code/2)-2*floor(code/4))})
+vc0 code0_drv 0 dc {vdd*(floor(code/1)-2*floor(code/2))} pwl(0 0 10n 0 10.05n {vdd*(floor(code/1)-2*floor(code/2))})
 
-* -30 dBm tone from 1.2 us, 20 mV EMF into 50 ohm
-vrf src 0 dc 0 sin(0 20m 5.45g 1.2u)
+* start the -30 dBm tone at 1.2 us (20 mV EMF behind 50 ohm)
+vrf src 0 dc 0 ac 1 sin(0 20m {tone} 1.2u)
 
 .save i(vsup) v(rf_out) v(xdut.tank) v(xdut.base) v(rf_pin) i(l.xdut.xlt.ls)
 .save v(xdut.xbias.rep) v(xdut.xbias.repbase) v(xdut.xbias.repemit)
 
 .control
+
+* find the gain peak of the code
+op
+ac lin 201 4.0e9 7.0e9
+let gain_ac = vdb(rf_out)
+let top = vecmax(gain_ac)
+let peak_index = 0
+let index = 0
+while index < length(gain_ac)
+  if gain_ac[index] = top
+    let peak_index = index
+  end
+  let index = index+1
+end
+if peak_index < 1
+  echo "no gain peak inside the AC search"
+  quit 1
+end
+if peak_index > length(gain_ac)-2
+  echo "no gain peak inside the AC search"
+  quit 1
+end
+let g1 = gain_ac[peak_index-1]
+let g2 = gain_ac[peak_index]
+let g3 = gain_ac[peak_index+1]
+let f2 = real(frequency[peak_index])
+let f_step = real(frequency[1]-frequency[0])
+let tone_hz = f2+0.5*f_step*(g1-g3)/(g1-2*g2+g3)
+set tone_value = "$&tone_hz"
+echo "tone at $tone_value Hz"
+destroy all
+alterparam tone=$tone_value
+reset
+
 setplot const
-let tone_start = 1.2u
-let tone = 5.45e9
+let tone = $tone_value
 let emf = 20m
 let cycles = 50
 let settle_window = 0.02
 let idd_code32 = 0
 let idd_code63 = 0
 let max_step = 5p
+let tone_end = 1.22u
 let tone_index = 1200
 let mean_index = 1100
 let gain_db = 0
 let failures = 0
 
 tran 1n 1.22u 0 1n
+let steps = length(time)
+if time[steps-1] < tone_end-1p
+  echo "transient stopped early"
+  quit 1
+end
 
 * check the step over the tone
-let tone_end = 1.22u
 let fourier_start = tone_end-cycles/tone
-let steps = length(time)
 let left = time[0,steps-2]
 let right = time[1,steps-1]
 let step_sizes = right-left
@@ -77,7 +118,7 @@ if length(time) < tone_index+1
   quit 1
 end
 
-* means over the last 100 ns before the tone
+* average the last 100 ns before the tone
 let idd = -i(vsup)
 let final = mean(idd[mean_index,tone_index])
 let const.idd_code32 = final*1e3
@@ -86,6 +127,7 @@ let vcb_wave = v(xdut.tank)-v(xdut.base)
 let vbe_rep_wave = v(xdut.xbias.repbase)-v(xdut.xbias.repemit)
 let vbe_in_v = mean(vbe_wave[mean_index,tone_index])
 let vcb_in_v = mean(vcb_wave[mean_index,tone_index])
+* take the collector current from the tank inductor branch
 let ic_in_ma = mean(i(l.xdut.xlt.ls)[mean_index,tone_index])*1e3
 let v_replica_v = mean(v(xdut.xbias.rep)[mean_index,tone_index])
 let vbe_rep_v = mean(vbe_rep_wave[mean_index,tone_index])
@@ -104,6 +146,7 @@ end
 let fraction = (deviation[index]-settle_window)/(deviation[index]-deviation[index+1])
 let settle_ns = (time[index]+fraction*(time[index+1]-time[index]))*1e9
 
+* print the operating point and the start-up time
 echo "vbe_in_v = $&vbe_in_v"
 echo "vcb_in_v = $&vcb_in_v"
 echo "ic_in_ma = $&ic_in_ma"
@@ -112,7 +155,7 @@ echo "vbe_rep_v = $&vbe_rep_v"
 echo "settle_ns = $&settle_ns"
 destroy all
 
-* idle current at code 63
+* measure the idle current at code 63
 alterparam code=63
 reset
 tran 1n 1.2u 0 1n
@@ -125,6 +168,7 @@ let idd = -i(vsup)
 let const.idd_code63 = mean(idd[mean_index,tone_index])*1e3
 destroy all
 
+* print the currents and the gain
 let idd_ma = idd_code32
 if idd_code63 > idd_code32
   let idd_ma = idd_code63

@@ -2,9 +2,11 @@
 
 * unit cell, one of 63 identical ones
 .subckt lna_bank_unit tank gate vss
-* 1.7 um square: 4.6 fF on, sets the 3.4 fF step between codes
+* 1.75 um square: 4.8 fF, sets the step between codes near 3.7 fF
 xc drain tank cap_cmim w=1.75u l=1.75u
-* one finger: Ron*Cu gives Q 15 at 5 GHz, Coff 1.5 fF keeps Con/Coff near 4
+* one finger: Ron*Cu gives Q 15 at 5 GHz, Coff 1.5 fF keeps Con/Coff above 4
+* The drain has no pull-up. The switch channel holds it at 0 V, because any
+* rppd pull-up either loads the off unit or adds femtofarads to its drain.
 xm drain g vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 * short feed holds the gate at RF ground through the code driver
 xrg gate g vss rppd w=0.5u l=2u
@@ -45,6 +47,6 @@ xbit3 tank code3 vss lna_bank_x8
 xbit4 tank code4 vss lna_bank_x16
 xbit5 tank code5 vss lna_bank_x32
 
-* coupling to the mixer, 26 um square for 1 pF
+* coupling to the mixer, 2 pF loses 0.45 dB into its 100 fF
 xcc tank rf_out cap_cmim w=36u l=36u
 .ends lna_bank

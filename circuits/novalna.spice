@@ -6,10 +6,10 @@
 * common-base input device
 xin tank base rf_in vss lna_input
 
-* emitter choke resonates the input capacitance
+* emitter choke, 9 nH resonates the bootstrapped input capacitance near 5.5 GHz
 xle rf_in vss vss inductor l=9n
 
-* tank inductor to the supply
+* tank inductor, 2.2 nH puts code 0 at 6.47 GHz and code 63 at 4.83 GHz
 xlt vdd tank vss inductor l=2.2n
 
 * collector to base feedback
@@ -18,7 +18,7 @@ xdiv tank base vss lna_divider
 * switched bank and mixer coupling
 xbank tank rf_out code5 code4 code3 code2 code1 code0 vss lna_bank
 
-* replica bias
+* replica bias and supply bypass
 xbias vdd iref base vss lna_bias
 
 * estimated wire loads until the core is drawn
