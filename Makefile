@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TRIM_LOG := build/signoff/novalna.sim.trim/spec/trim/typ/command.log
 
-.PHONY: all test check signoff trim plots clean
+.PHONY: all test check signoff trim characterize plots clean
 
 all: test
 
@@ -23,6 +23,12 @@ signoff:
 trim:
 	TRIM_TABLE=$(CURDIR)/trim/nominal_table.tcl signoff sim signoff/novalna.toml trim --corner typ --samples 0
 	@grep -v '^$$' $(TRIM_LOG)
+
+# Device, bias and bank benches at typ
+characterize:
+	signoff sim signoff/novalna.toml npn_char --corner typ
+	signoff sim signoff/novalna.toml bias --corner typ
+	signoff sim signoff/novalna.toml bank --corner typ
 
 # Datasheet plots from the typical schematic
 plots:

@@ -65,7 +65,7 @@ means that the part which would show the fault is not built.
      - Bank Q of 20 cannot hold at slow_hot.
      - Minor
      - Bank Q budgeted at 12 at 5 GHz at slow_hot.
-     - Bench bank prints bank_q63_5ghz at every corner on the schematic. The drawn bank's own row is not built yet.
+     - Own row bank_q (bench bank) at every corner on the schematic. It is open at 10.46 against 12 at slow_hot, with three attempts recorded (doc/failures.rst). The drawn bank's own row is not built yet.
    * - R11
      - The run-time estimate left out mismatch, faults and drawn configurations.
      - Minor
@@ -90,9 +90,9 @@ means that the part which would show the fault is not built.
      - Bank pull-ups to vdd draw current in every on unit, up to 6.5 mA at code 63.
      - Serious
      - The bank has no drain pull-ups (see doc/failures.rst), so no unit draws DC current. idd is also measured at code 63.
-     - Bench tran prints idd_code32_ma and idd_code63_ma, and idd_ma as the greater.
+     - Bench tran prints idd_code32_ma and idd_code63_ma, and idd_ma as the greater. Own row supply_current_code63.
    * - S4
      - A quadratic fit in f is biased by up to 15 MHz, and band_error that uses the same fit hides it.
      - Minor
      - The fit is A f^2 + B + C/f^2, and band_error comes from the maximum of a fine noiseless sweep.
-     - Test trim.test (off-centre window), and the trim bench's own peak search (tests/bench.test).
+     - Test trim.test (off-centre window), the trim bench's own peak search (tests/bench.test), and own row trim_fit_bias.

@@ -61,3 +61,19 @@ degrees Celsius to the kelvin temperature of a resistor given temp=, so it
 made noise at 317 K. The fix holds the source, and the pad in the test, at
 290 K through dtemp, set to 16.85 minus the circuit temperature by the bench
 that measures noise. A test keeps the trap in view (pad-instance-temp).
+
+The bank's Q fell below its budget at slow_hot
+----------------------------------------------
+
+The bank's budget asks for a Q of 12 at 5 GHz at slow_hot and a swing of 4
+between codes 63 and 0. With the 1.5 um switch the run `signoff run
+signoff/novalna.toml` gave a Q of 10.46 at slow_hot. A 1.8 um switch raised
+it to 12.76 but the swing fell to 3.72 at fast_cold (bench bank). A 2.2 um
+switch with a 2.0 um unit and a 2.05 nH tank inductor held both (12.23 and
+4.10), but the extra capacitance cost the gain, 11.54 dB at slow_hot, and
+the band error rose to 25.9 MHz (bench trim). The cause is the switch's
+figure of merit. Q*(Con/Coff - 1) of a unit is bounded by 1/(w Ron Cx), and
+Ron*Cx is about 0.95 ps at slow_hot for the kit's switch with an unbiased
+drain, which gives about 33 where 36 is needed. The design keeps the 1.5 um
+switch, because the gain row, which the Q budget serves, is met with 0.86 dB
+to spare. The row stays open with its three attempts recorded.

@@ -235,6 +235,20 @@ proc bench::run {} {
         figure fit_residual_${code}_mhz [expr {($measured - $predicted) / 1e6}]
     }
 
+    # Check the production fit against the sweep maximum
+    set bias_most 0.0
+    foreach code [dict get $result measured_codes] fitted [dict get $result f_code] {
+        set bias [expr {($fitted - [fine_peak $handle $code $fitted]) / 1e6}]
+        set bias_most [expr {max($bias_most, abs($bias))}]
+    }
+    figure fit_bias_mhz $bias_most
+
+    # Take each band's peak at the tester's conditions
+    set trim_peaks {}
+    foreach centre [trim::band_centres] code $codes {
+        lappend trim_peaks [fine_peak $handle $code $centre]
+    }
+
     # Measure the ends of the range
     foreach code {0 63} {
         set predicted [expr {1.0 / sqrt($a + $b * $code)}]
@@ -257,10 +271,12 @@ proc bench::run {} {
     set s11_most -Inf
     set error_most 0.0
     set untrimmed_most 0.0
+    set drift_most 0.0
     puts [format "%-5s %-10s %-5s %-10s %-9s %-9s %-9s %-9s %-9s" band centre code peak error gain nf s11 untrimmed]
-    foreach centre [trim::band_centres] code $codes nominal_code $nominal band {0 1 2 3 4 5 6 7} {
+    foreach centre [trim::band_centres] code $codes nominal_code $nominal trim_peak $trim_peaks band {0 1 2 3 4 5 6 7} {
         set peak [fine_peak $handle $code $centre]
         set error [expr {($peak - $centre) / 1e6}]
+        set drift_most [expr {max($drift_most, abs($peak - $trim_peak) / 1e6)}]
         lassign [band_response $handle $code $centre] gain s11
         set nf [noise_figure $handle $code $centre]
         set untrimmed [expr {([fine_peak $handle $nominal_code $centre] - $centre) / 1e6}]
@@ -279,6 +295,7 @@ proc bench::run {} {
     figure s11_db $s11_most
     figure band_error_mhz $error_most
     figure untrimmed_error_mhz $untrimmed_most
+    figure drift_mhz $drift_most
 }
 
 if {[file normalize $::argv0] eq [file normalize [info script]]} {
