@@ -20,7 +20,7 @@ proc bench::env {name} {
 }
 
 # Write the session deck
-proc bench::write_deck {path header netlist vdd} {
+proc bench::write_deck {path header netlist vdd {control {}}} {
     variable root
     set deck [open $path w]
     puts $deck "novalna trim session"
@@ -35,6 +35,11 @@ proc bench::write_deck {path header netlist vdd} {
     for {set bit 5} {$bit >= 0} {incr bit -1} {
         set weight [expr {1 << $bit}]
         puts $deck "vcode$bit code${bit}_drv 0 {supply*(floor(code/$weight)-2*floor(code/[expr {2 * $weight}]))}"
+    }
+    if {[llength $control]} {
+        puts $deck ".control"
+        puts $deck [join $control \n]
+        puts $deck ".endc"
     }
     puts $deck ".end"
     close $deck
@@ -101,17 +106,21 @@ proc bench::max_point {sweep} {
     return [list $best $top]
 }
 
+# Run analyses at one code into a fresh output file
+proc bench::run_at_code {handle code name lines} {
+    set path [file join [tester::session_dir $handle] $name]
+    file delete $path
+    tester::command $handle [list "alterparam code=$code" reset {*}$lines]
+    return $path
+}
+
 # Gain at the centre and worst S11 across one band
 proc bench::band_response {handle code centre} {
-    set path [file join [tester::session_dir $handle] band.txt]
-    file delete $path
-    tester::command $handle [list \
-        "alterparam code=$code" \
-        reset \
+    set path [run_at_code $handle $code band.txt [list \
         [format "ac lin 11 %.10g %.10g" [expr {$centre - 62.5e6}] [expr {$centre + 62.5e6}]] \
         "let zin = v(rf_pin)/i(vsense)" \
         "let s11 = db((zin-50)/(zin+50))" \
-        "wrdata band.txt vdb(rf_out) s11"]
+        "wrdata band.txt vdb(rf_out) s11"]]
     set rows [read_columns $path 4 11]
     set gain [lindex $rows 5 1]
     set s11 [lindex $rows 0 3]
@@ -154,14 +163,10 @@ proc bench::read_columns {path columns count} {
 
 # Noise figure at one frequency
 proc bench::noise_figure {handle code centre} {
-    set path [file join [tester::session_dir $handle] noise.txt]
-    file delete $path
-    tester::command $handle [list \
-        "alterparam code=$code" \
-        reset \
+    set path [run_at_code $handle $code noise.txt [list \
         [format "noise v(rf_out) vrf lin 3 %.10g %.10g" [expr {$centre - 1e6}] [expr {$centre + 1e6}]] \
         "setplot previous" \
-        "wrdata noise.txt inoise_spectrum"]
+        "wrdata noise.txt inoise_spectrum"]]
     return [noise::nf_at $path $centre]
 }
 

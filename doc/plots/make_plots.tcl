@@ -4,6 +4,7 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 set source_dir [file join $root build signoff novalna.sim.trim spec trim typ]
 set run_dir [file join $root build plots]
 set out_dir [file join $root doc plots]
+source [file join $root trim bench.tcl]
 
 proc fail {message} {
     puts stderr "plots: $message"
@@ -16,48 +17,27 @@ foreach name {header.spice cells.spice} {
         fail "[file join $source_dir $name] is missing, run make trim first"
     }
 }
-set table [namespace eval ::table [list source [file join $root trim nominal_table.tcl]]]
+set table [bench::read_table]
 set codes [dict get $table codes]
 file mkdir $run_dir
 
 # Write the sweep deck
-set deck [open [file join $run_dir plots.sp] w]
-puts $deck "novalna datasheet sweeps"
-puts $deck ".include [file join $source_dir header.spice]"
-puts $deck ".include [file join $source_dir cells.spice]"
-puts $deck ".include [file join $root circuits novalna.spice]"
-puts $deck ".include [file join $root benches fixture.spice]"
-puts $deck ".param code=32 supply=1.2"
-puts $deck "vrf src 0 dc 0 ac 1"
-puts $deck "vsup vsup 0 {supply}"
-puts $deck "biref iref 0 i=50u*(temper+273.15)/300.15"
-for {set bit 5} {$bit >= 0} {incr bit -1} {
-    set weight [expr {1 << $bit}]
-    puts $deck "vcode$bit code${bit}_drv 0 {supply*(floor(code/$weight)-2*floor(code/[expr {2 * $weight}]))}"
-}
-puts $deck ".control"
+set control {}
 foreach code $codes band {0 1 2 3 4 5 6 7} {
-    puts $deck "alterparam code=$code"
-    puts $deck "reset"
-    puts $deck "ac lin 116 4.5e9 6.8e9"
-    puts $deck "let zin = v(rf_pin)/i(vsense)"
-    puts $deck "let s11 = db((zin-50)/(zin+50))"
-    puts $deck "wrdata band$band.txt vdb(rf_out) s11"
-    puts $deck "noise v(rf_out) vrf lin 24 4.5e9 6.8e9"
-    puts $deck "setplot previous"
-    puts $deck "let nf = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))"
-    puts $deck "wrdata noise$band.txt nf"
+    lappend control "alterparam code=$code" reset "ac lin 116 4.5e9 6.8e9" \
+        "let zin = v(rf_pin)/i(vsense)" "let s11 = db((zin-50)/(zin+50))" \
+        "wrdata band$band.txt vdb(rf_out) s11" \
+        "noise v(rf_out) vrf lin 24 4.5e9 6.8e9" "setplot previous" \
+        "let nf = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))" \
+        "wrdata noise$band.txt nf"
 }
-puts $deck ".endc"
-puts $deck ".end"
-close $deck
+bench::write_deck [file join $run_dir plots.sp] [file join $source_dir header.spice] \
+    [file join $source_dir cells.spice] 1.2 $control
 
 # Run it single-threaded with the kit's OSDI models
 set init [open [file join $run_dir .spiceinit] w]
 puts $init "set num_threads=1"
-foreach name {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi} {
-    puts $init "osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi $name]"
-}
+puts $init [join [bench::osdi_lines] \n]
 close $init
 puts "plots: running ngspice in $run_dir"
 cd $run_dir
