@@ -14,7 +14,6 @@ vsup vsup 0 dc {vdd} pwl(0 0 100n {vdd})
 
 * sink the PTAT reference, ramped with the supply
 vramp ramp 0 dc 1 pwl(0 0 100n 1)
-rramp ramp 0 1meg
 biref iref 0 i=50u*(temper+273.15)/300.15*v(ramp)
 
 * step the code drivers at 10 ns
@@ -34,7 +33,6 @@ vrf src 0 dc 0 ac 1 sin(0 20m {tone} 1.2u)
 .control
 
 * find the gain peak of the code
-op
 ac lin 201 4.0e9 7.0e9
 let gain_ac = vdb(rf_out)
 let top = vecmax(gain_ac)
