@@ -72,6 +72,6 @@ of the plan in doc/design_review.rst and the failures met on the way in
 doc/failures.rst.
 
 CI (.ci/run) installs what is missing, prints signoff/pending and calls
-`make test`. On a clean clone with 8 cores, `make test` took 72 s of wall
-time and about 8 CPU-minutes, nearly all of it in the spec check of
+`make test`. On a clean clone with 8 cores, `make test` took 72 to 78 s of wall
+time in two runs and about 8 CPU-minutes, nearly all of it in the spec check of
 `signoff run`.
