@@ -284,7 +284,11 @@ proc bench::run {} {
         set drift_most [expr {max($drift_most, abs($peak - $trim_peak) / 1e6)}]
         lassign [band_response $handle $code $centre] gain s11
         set nf [noise_figure $handle $code $centre]
-        set untrimmed [expr {([fine_peak $handle $nominal_code $centre] - $centre) / 1e6}]
+        if {$nominal_code == $code} {
+            set untrimmed $error
+        } else {
+            set untrimmed [expr {([fine_peak $handle $nominal_code $centre] - $centre) / 1e6}]
+        }
         puts [format "%-5d %-10.4f %-5d %-10.4f %-9.1f %-9.2f %-9.2f %-9.2f %-9.1f" \
             $band [expr {$centre / 1e9}] $code [expr {$peak / 1e9}] $error $gain $nf $s11 $untrimmed]
         set gain_least [expr {min($gain_least, $gain)}]

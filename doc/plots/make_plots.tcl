@@ -28,8 +28,7 @@ foreach code $codes band {0 1 2 3 4 5 6 7} {
         "let zin = v(rf_pin)/i(vsense)" "let s11 = db((zin-50)/(zin+50))" \
         "wrdata band$band.txt vdb(rf_out) s11" \
         "noise v(rf_out) vrf lin 24 4.5e9 6.8e9" "setplot previous" \
-        "let nf = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))" \
-        "wrdata noise$band.txt nf"
+        "wrdata inoise$band.txt inoise_spectrum"
 }
 bench::write_deck [file join $run_dir plots.sp] [file join $source_dir header.spice] \
     [file join $source_dir cells.spice] 1.2 $control
@@ -46,11 +45,22 @@ if {[catch {exec ngspice -b plots.sp >& plots.log}]} {
     fail "ngspice failed, see [file join $run_dir plots.log]"
 }
 foreach band {0 1 2 3 4 5 6 7} {
-    foreach name [list band$band.txt noise$band.txt] {
-        if {![file size $name]} {
-            fail "ngspice wrote no $name"
-        }
+    if {![file exists band$band.txt] || ![file size band$band.txt]} {
+        fail "ngspice wrote no band$band.txt"
     }
+}
+
+# Convert the input-referred noise to noise figure
+foreach band {0 1 2 3 4 5 6 7} {
+    if {[catch {noise::read_spectrum inoise$band.txt} spectrum]} {
+        fail $spectrum
+    }
+    set file [open noise$band.txt w]
+    foreach point $spectrum {
+        lassign $point frequency density
+        puts $file "$frequency [noise::nf_db $density]"
+    }
+    close $file
 }
 
 # Plot gain, S11 and noise figure
