@@ -48,7 +48,7 @@ foreach path [lsort [glob -directory $here *.test]] {
             lappend unexpected $test
         }
     }
-    if {$fail > 0 && [llength [regexp -all -line {^==== \S+ .* FAILED$} $output]] != $fail} {
+    if {$fail > 0 && [regexp -all -line {^==== \S+ .* FAILED$} $output] != $fail} {
         lappend unexpected "$name (failures not named)"
     }
     if {$status && $fail == 0} {

@@ -78,6 +78,7 @@ proc spoiled_tester {how inner args} {
     switch -- $how {
         garbled { lset sweep 20 1 abc }
         nan { lset sweep 20 1 NaN }
+        overflow { lset sweep 20 1 1e999 }
         empty { set sweep {} }
         short { set sweep [lrange $sweep 0 5] }
         truncated { set sweep [lrange $sweep 0 end-1] }
@@ -153,19 +154,19 @@ test peak-fit-garbled {non-numeric gain fails} -body {
     set sweep [tank_sweep 370e-15 5.0e9 6.0e9 11]
     lset sweep 4 1 abc
     trim::peak_fit $sweep
-} -returnCodes error -match glob -result {*not numeric*}
+} -returnCodes error -match glob -result {*not a finite number*}
 
 test peak-fit-nan {NaN gain fails} -body {
     set sweep [tank_sweep 370e-15 5.0e9 6.0e9 11]
     lset sweep 4 1 NaN
     trim::peak_fit $sweep
-} -returnCodes error -match glob -result {*not numeric*}
+} -returnCodes error -match glob -result {*not a finite number*}
 
 test peak-fit-infinite {infinite frequency fails} -body {
     set sweep [tank_sweep 370e-15 5.0e9 6.0e9 11]
     lset sweep end 0 Inf
     trim::peak_fit $sweep
-} -returnCodes error -match glob -result {*not numeric*}
+} -returnCodes error -match glob -result {*not a finite number*}
 
 test peak-fit-bad-point {point of three values fails} -body {
     set sweep [tank_sweep 370e-15 5.0e9 6.0e9 11]
@@ -230,7 +231,7 @@ test line-fit-same-code {one code twice fails} -body {
 
 test line-fit-garbled {non-numeric frequency fails} -body {
     trim::line_fit 8 abc 56 5.0e9
-} -returnCodes error -match glob -result {*not numeric*}
+} -returnCodes error -match glob -result {*not a finite number*}
 
 test band-codes-known {exact line gives the known codes} -body {
     set codes {}
@@ -293,7 +294,7 @@ test worst-residual-empty {no residuals fail} -body {
 
 test worst-residual-garbled {non-numeric residual fails} -body {
     trim::worst_residual {1.0 abc}
-} -returnCodes error -match glob -result {*not numeric*}
+} -returnCodes error -match glob -result {*not a finite number*}
 
 puts "procedure on the synthetic tester"
 
@@ -362,11 +363,6 @@ proc end_tank {code target_hz} {
     return [expr {[tank_capacitance $target_hz] - $code * $c_unit}]
 }
 
-proc expect_of {capacitance_fixed} {
-    global c_unit
-    return [list [tank_peak [expr {$capacitance_fixed + 8 * $c_unit}]] [tank_peak [expr {$capacitance_fixed + 56 * $c_unit}]]]
-}
-
 test clamp-top-pass {top band 20 MHz beyond code 0 passes} -body {
     set result [trim::procedure [list synthetic_tester [end_tank 0 5.9175e9] $c_unit]]
     list [dict get $result status] [lindex [dict get $result codes] 7] [dict get $result worst_band] \
@@ -385,14 +381,14 @@ test clamp-top-production {production raises on the rejected tank} -body {
 
 test clamp-bottom-pass {bottom band 20 MHz beyond code 63 passes} -body {
     set fixed [end_tank 63 5.0825e9]
-    set result [trim::procedure [list synthetic_tester $fixed $c_unit] -expect [expect_of $fixed]]
+    set result [trim::procedure [list synthetic_tester $fixed $c_unit]]
     list [dict get $result status] [lindex [dict get $result codes] 0] [dict get $result worst_band] \
         [near [lindex [dict get $result residual_mhz] 0] 20.0 0.5]
 } -result {pass 63 0 1}
 
 test clamp-bottom-reject {bottom band 60 MHz beyond code 63 rejects} -body {
     set fixed [end_tank 63 5.1225e9]
-    set result [trim::procedure [list synthetic_tester $fixed $c_unit] -expect [expect_of $fixed]]
+    set result [trim::procedure [list synthetic_tester $fixed $c_unit]]
     list [dict get $result status] [lindex [dict get $result codes] 0] [dict get $result worst_band] \
         [near [dict get $result worst_mhz] 60.0 0.5]
 } -result {reject 63 0 1}
@@ -401,14 +397,146 @@ test clamp-limit-option {a 70 MHz limit passes the 60 MHz miss} -body {
     dict get [trim::procedure [list synthetic_tester [end_tank 0 5.8775e9] $c_unit] -limit_mhz 70] status
 } -result pass
 
+puts "coarse search"
+
+# Codes of a tank, from its exact line
+proc tank_codes {capacitance_fixed capacitance_unit} {
+    global pi tank_l
+    set a [expr {(2.0 * $pi) ** 2 * $tank_l * $capacitance_fixed}]
+    set b [expr {(2.0 * $pi) ** 2 * $tank_l * $capacitance_unit}]
+    set codes {}
+    foreach band [trim::band_codes $a $b] {
+        lappend codes [dict get $band code]
+    }
+    return $codes
+}
+
+# Tester that records each request
+proc spy_tester {inner verb code f_start f_stop points} {
+    lappend ::requests [list $code $f_start $f_stop $points]
+    return [{*}$inner $verb $code $f_start $f_stop $points]
+}
+
+# Fixed capacitance that moves the code 8 peak by a given frequency
+proc shifted_fixed {shift_hz} {
+    global c_fixed c_unit
+    set target [expr {[tank_peak [expr {$c_fixed + 8 * $c_unit}]] + $shift_hz}]
+    return [expr {[tank_capacitance $target] - 8 * $c_unit}]
+}
+
+test procedure-shift-up {a tank 0.7 GHz above the nominal peak returns its codes} -body {
+    set fixed [shifted_fixed 0.7e9]
+    set unit [expr {$c_unit * 1.15}]
+    set result [trim::procedure [list synthetic_tester $fixed $unit]]
+    set expected [tank_codes $fixed $unit]
+    puts "  code 8 at [format %.3f [expr {[lindex [dict get $result f_code] 0] / 1e9}]] GHz, codes $expected"
+    list [dict get $result status] [expr {[dict get $result codes] eq $expected}] [expr {$expected ne $known_codes}]
+} -result {pass 1 1}
+
+test procedure-shift-down {a tank with code 56 0.7 GHz below its nominal peak returns its codes} -body {
+    set fixed [tank_capacitance 6.0e9]
+    set nominal [tank_peak [expr {$c_fixed + 56 * $c_unit}]]
+    set unit [expr {([tank_capacitance [expr {$nominal - 0.7e9}]] - $fixed) / 56}]
+    set result [trim::procedure [list synthetic_tester $fixed $unit]]
+    set expected [tank_codes $fixed $unit]
+    set shift [expr {([lindex [dict get $result f_code] 1] - $nominal) / 1e9}]
+    puts "  code 56 moved by [format %.3f $shift] GHz, codes $expected"
+    list [dict get $result status] [expr {[dict get $result codes] eq $expected}] [expr {abs($shift + 0.7) < 0.001}]
+} -result {pass 1 1}
+
+test procedure-no-peak-above {a peak above the tester range rejects with a reason} -body {
+    set result [trim::procedure [list synthetic_tester 40e-15 $c_unit]]
+    list [dict get $result status] [dict get $result reason] [dict get $result codes]
+} -result {reject {code 8 has no gain peak between 3.500 and 8.000 GHz} {}}
+
+test procedure-no-peak-below {a peak below the tester range rejects with a reason} -body {
+    set result [trim::procedure [list synthetic_tester 1.2e-12 $c_unit]]
+    list [dict get $result status] [dict get $result reason]
+} -result {reject {code 8 has no gain peak between 3.500 and 8.000 GHz}}
+
+test production-no-peak {production raises on a part with no peak} -body {
+    trim::production [list synthetic_tester 40e-15 $c_unit]
+} -returnCodes error -result {trim rejected: code 8 has no gain peak between 3.500 and 8.000 GHz}
+
+test procedure-window-centre {each fit window is centred on the coarse maximum} -body {
+    set ::requests {}
+    trim::procedure [list spy_tester $synthetic]
+    set errors {}
+    foreach {coarse fine} $::requests code {8 56} {
+        lassign $coarse coarse_code f_low f_high coarse_points
+        lassign $fine fine_code f_start f_stop
+        set centre [expr {($f_start + $f_stop) / 2.0}]
+        set step [expr {($f_high - $f_low) / ($coarse_points - 1)}]
+        set peak [tank_peak [expr {$c_fixed + $code * $c_unit}]]
+        if {$coarse_code != $code || $fine_code != $code || abs($centre - $peak) > $step / 2.0
+                || abs($f_stop - $f_start - 1e9) > 1.0} {
+            lappend errors "code $code: coarse $coarse, fine $fine"
+        }
+    }
+    list [llength $::requests] $errors
+} -result {4 {}}
+
+test fit-window-order {the window follows the maximum in either order} -body {
+    set rising {{4e9 1.0} {5e9 3.0} {6e9 2.0} {7e9 0.5}}
+    set falling {{4e9 0.5} {5e9 2.0} {6e9 3.0} {7e9 1.0}}
+    list [trim::fit_window $rising 0.5e9 4e9 7e9] [trim::fit_window $falling 0.5e9 4e9 7e9]
+} -result {{4500000000.0 5500000000.0} {5500000000.0 6500000000.0}}
+
+test fit-window-clipped {the window stops at the tester range} -body {
+    trim::fit_window {{4e9 1.0} {4.2e9 3.0} {6e9 2.0}} 0.5e9 4e9 6e9
+} -result {4000000000.0 4700000000.0}
+
+test fit-window-edge {a maximum at either end gives no window} -body {
+    list [trim::fit_window {{4e9 3.0} {5e9 2.0} {6e9 1.0}} 0.5e9 4e9 6e9] \
+        [trim::fit_window {{4e9 1.0} {5e9 2.0} {6e9 3.0}} 0.5e9 4e9 6e9]
+} -result {{} {}}
+
+puts "measured codes and the limit"
+
+test procedure-code-63 {code 63 may be a measured code} -body {
+    set result [trim::procedure $synthetic -codes {8 63}]
+    list [dict get $result status] [dict get $result codes] [peaks_near $result {8 63} 0.1e6]
+} -result [list pass $known_codes {}]
+
+test procedure-code-0 {code 0 may be a measured code} -body {
+    dict get [trim::procedure $synthetic -codes {0 56}] codes
+} -result $known_codes
+
+test procedure-code-64 {code 64 is refused} -body {
+    trim::procedure $synthetic -codes {8 64}
+} -returnCodes error -result {code "64" is not an integer from 0 to 63}
+
+test procedure-code-negative {code -1 is refused} -body {
+    trim::procedure $synthetic -codes {-1 56}
+} -returnCodes error -result {code "-1" is not an integer from 0 to 63}
+
+test judge-at-limit {a residual of exactly 40 MHz passes, of either sign} -body {
+    list [dict get [trim::judge {10.0 -40.0 5.0} {50 44 38} 40] status] \
+        [dict get [trim::judge {40.0 -10.0} {50 44} 40] status]
+} -result {pass pass}
+
+test judge-above-limit {a residual just above 40 MHz rejects, of either sign} -body {
+    set low [trim::judge {10.0 -40.01 5.0} {50 44 38} 40]
+    set high [trim::judge {5.0 40.01} {50 44} 40]
+    list [dict get $low status] [dict get $low worst_band] [dict get $low reason] \
+        [dict get $high status] [dict get $high worst_band]
+} -result {reject 1 {band 1 at code 44 misses its centre by -40.0 MHz, above the 40 MHz limit} reject 1}
+
+test judge-worst-order {the worst band is found in either order} -body {
+    list [dict get [trim::judge {3.0 -12.0 8.0} {1 2 3} 40] worst_band] \
+        [dict get [trim::judge {8.0 -12.0 3.0} {1 2 3} 40] worst_mhz] \
+        [dict get [trim::judge {-5.0 12.5} {1 2} 40] worst_mhz]
+} -result {1 -12.0 12.5}
+
 puts "bad tester data"
 
 foreach {how pattern} {
-    garbled {*code 8*not numeric*}
-    nan {*code 8*not numeric*}
+    garbled {*code 8*not a finite number*}
+    nan {*code 8*not a finite number*}
+    overflow {*code 8*not a finite number*}
     empty {*returned 0 points at code 8*}
     short {*returned 6 points at code 8*}
-    truncated {*returned 40 points at code 8*}
+    truncated {*returned 45 points at code 8*}
     failing {*code 8 failed: tester lost contact*}
 } {
     test procedure-$how "$how tester data fail" -body {
@@ -427,8 +555,7 @@ test procedure-short-fit {six points pass the count but fail the fit} -body {
 test procedure-rising-bank {bank whose frequency rises with code fails} -body {
     set fixed [expr {$c_fixed + 63 * $c_unit}]
     set reversed [expr {-$c_unit}]
-    set expect [list [tank_peak [expr {$fixed + 8 * $reversed}]] [tank_peak [expr {$fixed + 56 * $reversed}]]]
-    trim::procedure [list synthetic_tester $fixed $reversed] -expect $expect
+    trim::procedure [list synthetic_tester $fixed $reversed]
 } -returnCodes error -match glob -result {*wrong sign*}
 
 puts "ngspice tester"

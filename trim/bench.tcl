@@ -20,6 +20,8 @@ proc bench::env {name} {
 }
 
 # Write the session deck
+# The code pins follow the source vcode, and their high level follows vsup, so
+# that the tester sets both by alter and never resets the session.
 proc bench::write_deck {path header netlist vdd {control {}}} {
     variable root
     set deck [open $path w]
@@ -28,13 +30,13 @@ proc bench::write_deck {path header netlist vdd {control {}}} {
     puts $deck ".include $netlist"
     puts $deck ".include [file join $root circuits novalna.spice]"
     puts $deck ".include [file join $root benches fixture.spice]"
-    puts $deck ".param code=32 supply=$vdd"
     puts $deck "vrf src 0 dc 0 ac 1"
-    puts $deck "vsup vsup 0 {supply}"
+    puts $deck "vsup vsup 0 dc $vdd"
+    puts $deck "vcode code_value 0 dc 32"
     puts $deck "biref iref 0 i=50u*(temper+273.15)/300.15"
     for {set bit 5} {$bit >= 0} {incr bit -1} {
         set weight [expr {1 << $bit}]
-        puts $deck "vcode$bit code${bit}_drv 0 {supply*(floor(code/$weight)-2*floor(code/[expr {2 * $weight}]))}"
+        puts $deck "bcode$bit code${bit}_drv 0 v=v(vsup)*(floor(v(code_value)/$weight)-2*floor(v(code_value)/[expr {2 * $weight}]))"
     }
     if {[llength $control]} {
         puts $deck ".control"
@@ -59,12 +61,32 @@ proc bench::osdi_lines {} {
 }
 
 # Set supply and temperature of the session
+# The source resistor is held at 290 K through its dtemp.
 proc bench::conditions {handle vdd temp} {
-    tester::command $handle [list \
-        "alterparam supply=$vdd" \
-        "alterparam src_dtemp=[expr {16.85 - $temp}]" \
-        "option temp=$temp" \
-        reset]
+    set report [tester::conditions $handle $vdd $temp [list "alter rsrc dtemp=[expr {16.85 - $temp}]"]]
+    puts "trim: ngspice reports [dict get $report temp] C and [dict get $report vdd] V"
+    return $report
+}
+
+# Check the code pins at one code
+proc bench::check_code {handle code supply} {
+    set output [tester::analyse $handle [list [tester::set_code $code] op \
+        "print v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)"]]
+    set read 0
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        if {![regexp -line "^v\\(code$bit\\) = (\\S+)\$" $output -> level] || ![trim::is_finite $level]} {
+            error "ngspice printed no level for code pin $bit:\n$output"
+        }
+        if {$level > 0.9 * $supply} {
+            incr read [expr {1 << $bit}]
+        } elseif {$level > 0.1 * $supply} {
+            error "code pin $bit sits at $level V, between the rails"
+        }
+    }
+    if {$read != $code} {
+        error "code pins read $read after setting code $code"
+    }
+    return $read
 }
 
 # Peak of a noiseless sweep
@@ -82,12 +104,17 @@ proc bench::fine_peak {handle code centre} {
     if {$index == 0 || $index == [llength $fine] - 1} {
         error "code $code peak fell off the fine sweep near [format %.4f [expr {$middle / 1e9}]] GHz"
     }
-    lassign [lindex $fine [expr {$index - 1}]] f1 g1
-    lassign [lindex $fine $index] f2 g2
-    lassign [lindex $fine [expr {$index + 1}]] f3 g3
+    return [parabola_peak {*}[lrange $fine [expr {$index - 1}] [expr {$index + 1}]]]
+}
+
+# Vertex of the parabola through three equally spaced points
+proc bench::parabola_peak {left middle right} {
+    lassign $left f1 g1
+    lassign $middle f2 g2
+    lassign $right f3 g3
     set curvature [expr {$g1 - 2.0 * $g2 + $g3}]
     if {!($curvature < 0.0)} {
-        error "code $code fine sweep is not peaked at [format %.4f [expr {$f2 / 1e9}]] GHz"
+        error "sweep is not peaked at [format %.4f [expr {$f2 / 1e9}]] GHz"
     }
     return [expr {$f2 + 0.5 * ($f3 - $f2) * ($g1 - $g3) / $curvature}]
 }
@@ -110,7 +137,7 @@ proc bench::max_point {sweep} {
 proc bench::run_at_code {handle code name lines} {
     set path [file join [tester::session_dir $handle] $name]
     file delete $path
-    tester::command $handle [list "alterparam code=$code" reset {*}$lines]
+    tester::analyse $handle [list [tester::set_code $code] {*}$lines]
     return $path
 }
 
@@ -147,9 +174,9 @@ proc bench::read_columns {path columns count} {
             error "$path has an unexpected line: $line"
         }
         foreach value $line {
-            if {![string is double -strict $value]} {
+            if {![trim::is_finite $value]} {
                 close $file
-                error "$path has a non-numeric value: $line"
+                error "$path has a value that is not a finite number: $line"
             }
         }
         lappend rows $line
@@ -181,10 +208,8 @@ proc bench::read_table {} {
         error "nominal band table $path is missing, run make trim"
     }
     set table [namespace eval ::table [list source $path]]
-    foreach key {codes expect} {
-        if {![dict exists $table $key]} {
-            error "nominal band table $path has no $key"
-        }
+    if {![dict exists $table codes] || [llength [dict get $table codes]] != [llength [trim::band_centres]]} {
+        error "nominal band table $path has no code for each band"
     }
     return $table
 }
@@ -193,12 +218,37 @@ proc bench::write_table {path result} {
     set file [open $path w]
     puts $file "# Nominal band table"
     puts $file "# Written by trim/bench.tcl (make trim) from the typical schematic at 1.2 V and 27 C. Do not edit."
-    puts $file [list dict create codes [dict get $result codes] expect [dict get $result f_code]]
+    puts $file [list dict create codes [dict get $result codes]]
     close $file
 }
 
 proc bench::figure {name value} {
     puts [format "%s = %.6g" $name $value]
+}
+
+# Worst of each figure over the bands
+# Each band is a dict of gain, nf, s11, error, untrimmed and drift, in dB and
+# MHz. Errors and drift count by magnitude.
+proc bench::rollup {bands} {
+    if {[llength $bands] == 0} {
+        error "no bands to roll up"
+    }
+    set worst [dict create gain_db Inf nf_db -Inf s11_db -Inf band_error_mhz 0.0 \
+        untrimmed_error_mhz 0.0 drift_mhz 0.0]
+    foreach band $bands {
+        foreach key {gain nf s11 error untrimmed drift} {
+            if {![dict exists $band $key] || ![trim::is_finite [dict get $band $key]]} {
+                error "band $band has no finite $key"
+            }
+        }
+        dict set worst gain_db [expr {min([dict get $worst gain_db], [dict get $band gain])}]
+        dict set worst nf_db [expr {max([dict get $worst nf_db], [dict get $band nf])}]
+        dict set worst s11_db [expr {max([dict get $worst s11_db], [dict get $band s11])}]
+        foreach {figure key} {band_error_mhz error untrimmed_error_mhz untrimmed drift_mhz drift} {
+            dict set worst $figure [expr {max([dict get $worst $figure], abs([dict get $band $key]))}]
+        }
+    }
+    return $worst
 }
 
 proc bench::run {} {
@@ -219,17 +269,14 @@ proc bench::run {} {
     set handle [tester::open $deck -dir $dir -init [osdi_lines]]
 
     # Trim at the tester's supply and temperature
-    if {$writing} {
-        set expect {}
-    } else {
-        set table [read_table]
-        set expect [dict get $table expect]
-    }
     conditions $handle $tester_vdd $tester_temp
     puts "trim: procedure at $tester_vdd V and $tester_temp C"
-    set result [trim::procedure [tester::bind $handle] -expect $expect]
+    set result [trim::procedure [tester::bind $handle]]
     puts "trim: [dict get $result status], [dict get $result reason]"
     set codes [dict get $result codes]
+    if {[llength $codes] == 0} {
+        error "trim rejected the part: [dict get $result reason]"
+    }
 
     # Check the line between the two trim codes
     set a [dict get $result a]
@@ -265,23 +312,18 @@ proc bench::run {} {
         puts "trim: wrote $::env(TRIM_TABLE)"
         set nominal $codes
     } else {
-        set nominal [dict get $table codes]
+        set nominal [dict get [read_table] codes]
     }
 
     # Measure at the corner with the codes held
-    conditions $handle $vdd $temp
+    set report [conditions $handle $vdd $temp]
     puts "trim: measuring at $vdd V and $temp C"
-    set gain_least Inf
-    set nf_most -Inf
-    set s11_most -Inf
-    set error_most 0.0
-    set untrimmed_most 0.0
-    set drift_most 0.0
+    set bands {}
     puts [format "%-5s %-10s %-5s %-10s %-9s %-9s %-9s %-9s %-9s" band centre code peak error gain nf s11 untrimmed]
-    foreach centre [trim::band_centres] code $codes nominal_code $nominal trim_peak $trim_peaks band {0 1 2 3 4 5 6 7} {
+    foreach centre [trim::band_centres] code $codes nominal_code $nominal trim_peak $trim_peaks index {0 1 2 3 4 5 6 7} {
+        check_code $handle $code [dict get $report vdd]
         set peak [fine_peak $handle $code $centre]
         set error [expr {($peak - $centre) / 1e6}]
-        set drift_most [expr {max($drift_most, abs($peak - $trim_peak) / 1e6)}]
         lassign [band_response $handle $code $centre] gain s11
         set nf [noise_figure $handle $code $centre]
         if {$nominal_code == $code} {
@@ -290,21 +332,15 @@ proc bench::run {} {
             set untrimmed [expr {([fine_peak $handle $nominal_code $centre] - $centre) / 1e6}]
         }
         puts [format "%-5d %-10.4f %-5d %-10.4f %-9.1f %-9.2f %-9.2f %-9.2f %-9.1f" \
-            $band [expr {$centre / 1e9}] $code [expr {$peak / 1e9}] $error $gain $nf $s11 $untrimmed]
-        set gain_least [expr {min($gain_least, $gain)}]
-        set nf_most [expr {max($nf_most, $nf)}]
-        set s11_most [expr {max($s11_most, $s11)}]
-        set error_most [expr {max($error_most, abs($error))}]
-        set untrimmed_most [expr {max($untrimmed_most, abs($untrimmed))}]
+            $index [expr {$centre / 1e9}] $code [expr {$peak / 1e9}] $error $gain $nf $s11 $untrimmed]
+        lappend bands [dict create gain $gain nf $nf s11 $s11 error $error untrimmed $untrimmed \
+            drift [expr {($peak - $trim_peak) / 1e6}]]
     }
     tester::close $handle
 
-    figure gain_db $gain_least
-    figure nf_db $nf_most
-    figure s11_db $s11_most
-    figure band_error_mhz $error_most
-    figure untrimmed_error_mhz $untrimmed_most
-    figure drift_mhz $drift_most
+    dict for {name value} [rollup $bands] {
+        figure $name $value
+    }
 }
 
 if {[file normalize $::argv0] eq [file normalize [info script]]} {

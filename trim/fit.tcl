@@ -96,7 +96,7 @@ proc trim::check_sweep {sweep} {
         }
         lassign $point frequency gain
         if {![is_finite $frequency] || ![is_finite $gain]} {
-            error "sweep point \"$point\" is not numeric"
+            error "sweep point \"$point\" is not a finite number"
         }
         if {$frequency <= 0.0 || $frequency <= $previous} {
             error "sweep frequency $frequency is not positive and increasing"
@@ -163,7 +163,7 @@ proc trim::peak_fit {sweep} {
 proc trim::line_fit {code1 f1 code2 f2} {
     foreach value [list $code1 $f1 $code2 $f2] {
         if {![is_finite $value]} {
-            error "line fit input \"$value\" is not numeric"
+            error "line fit input \"$value\" is not a finite number"
         }
     }
     if {$f1 <= 0.0 || $f2 <= 0.0} {
@@ -228,7 +228,7 @@ proc trim::worst_residual {residuals} {
     set index 0
     foreach residual $residuals {
         if {![is_finite $residual]} {
-            error "residual \"$residual\" is not numeric"
+            error "residual \"$residual\" is not a finite number"
         }
         if {$worst_band < 0 || abs($residual) > abs($worst)} {
             set worst_band $index

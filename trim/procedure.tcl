@@ -3,19 +3,8 @@
 source [file join [file dirname [file normalize [info script]]] fit.tcl]
 
 namespace eval trim {
-    # Nominal bank ends of the typical schematic
-    variable nominal_f0_hz 6.4e9
-    variable nominal_f63_hz 4.8e9
-}
-
-# Expected peak of a code on the nominal bank
-proc trim::nominal_peak {code} {
-    variable nominal_f0_hz
-    variable nominal_f63_hz
-    variable code_max
-    set a [expr {1.0 / $nominal_f0_hz ** 2}]
-    set b [expr {(1.0 / $nominal_f63_hz ** 2 - $a) / $code_max}]
-    return [expr {1.0 / sqrt($a + $b * $code)}]
+    # Frequency range of the tester
+    variable range_hz {3.5e9 8.0e9}
 }
 
 proc trim::parse_options {defaults arguments} {
@@ -32,11 +21,64 @@ proc trim::parse_options {defaults arguments} {
     return $options
 }
 
+# Ask the tester for one sweep and check its size
+proc trim::measure {tester code f_start f_stop points} {
+    if {[catch {{*}$tester sweep $code $f_start $f_stop $points} sweep]} {
+        error "tester sweep at code $code failed: $sweep"
+    }
+    if {[catch {llength $sweep} count] || $count != $points} {
+        error "tester returned [expr {[string is integer -strict $count] ? $count : {no}}] points at code $code, $points were asked for"
+    }
+    if {[catch {check_sweep $sweep} checked]} {
+        error "tester sweep at code $code: $checked"
+    }
+    return $checked
+}
+
+# Window of the peak fit around the coarse maximum
+# Returns {} when the coarse maximum sits at an end of the tester's range,
+# because the peak may then lie outside it.
+proc trim::fit_window {coarse span f_low f_high} {
+    set best 0
+    set index 0
+    foreach point $coarse {
+        if {[lindex $point 1] > [lindex $coarse $best 1]} {
+            set best $index
+        }
+        incr index
+    }
+    if {$best == 0 || $best == [llength $coarse] - 1} {
+        return {}
+    }
+    set centre [lindex $coarse $best 0]
+    return [list [expr {max($f_low, $centre - $span)}] [expr {min($f_high, $centre + $span)}]]
+}
+
+# Judge the worst predicted residual against the limit
+# The limit itself passes, because the specification rejects only above it.
+proc trim::judge {residuals codes limit} {
+    set worst [worst_residual $residuals]
+    set band [dict get $worst band]
+    set miss [dict get $worst residual_mhz]
+    if {abs($miss) > $limit} {
+        set status reject
+        set reason [format "band %d at code %d misses its centre by %.1f MHz, above the %g MHz limit" \
+            $band [lindex $codes $band] $miss $limit]
+    } else {
+        set status pass
+        set reason [format "every band within %g MHz, worst band %d at %.1f MHz" $limit $band $miss]
+    }
+    return [dict create status $status reason $reason worst_band $band worst_mhz $miss]
+}
+
 proc trim::procedure {tester args} {
     variable code_max
-    set options [parse_options {-codes {8 56} -expect {} -span 0.5e9 -points 41 -limit_mhz 40 -centres {}} $args]
+    variable range_hz
+    set options [parse_options [list -codes {8 56} -range $range_hz -coarse_points 46 \
+        -span 0.5e9 -points 41 -limit_mhz 40 -centres {}] $args]
     set measure_codes [dict get $options -codes]
-    set expect_hz [dict get $options -expect]
+    lassign [dict get $options -range] f_low f_high
+    set coarse_points [dict get $options -coarse_points]
     set span [dict get $options -span]
     set points [dict get $options -points]
     set limit [dict get $options -limit_mhz]
@@ -54,41 +96,35 @@ proc trim::procedure {tester args} {
     if {[lindex $measure_codes 0] == [lindex $measure_codes 1]} {
         error "-codes needs two different codes"
     }
-    if {[llength $expect_hz] == 0} {
-        foreach code $measure_codes {
-            lappend expect_hz [nominal_peak $code]
-        }
+    if {[llength [dict get $options -range]] != 2 || ![is_finite $f_low] || ![is_finite $f_high]
+            || !($f_low > 0.0) || !($f_high > $f_low)} {
+        error "-range needs two increasing positive frequencies"
     }
-    if {[llength $expect_hz] != 2} {
-        error "-expect needs two frequencies"
+    foreach {name value} [list -coarse_points $coarse_points -points $points] {
+        if {![string is integer -strict $value] || $value < 7} {
+            error "$name must be an integer of at least 7"
+        }
     }
     if {![is_finite $span] || $span <= 0.0} {
         error "-span must be a positive frequency"
-    }
-    if {![string is integer -strict $points] || $points < 7} {
-        error "-points must be an integer of at least 7"
     }
     if {![is_finite $limit] || $limit <= 0.0} {
         error "-limit_mhz must be positive"
     }
 
-    # Measure the two peaks
+    # Find and fit the two peaks
     set peaks {}
-    foreach code $measure_codes expect $expect_hz {
-        if {![is_finite $expect]} {
-            error "expected peak \"$expect\" is not numeric"
+    foreach code $measure_codes {
+        set coarse [measure $tester $code $f_low $f_high $coarse_points]
+        set window [fit_window $coarse $span $f_low $f_high]
+        if {[llength $window] == 0} {
+            return [dict create status reject \
+                reason [format "code %d has no gain peak between %.3f and %.3f GHz" \
+                    $code [expr {$f_low / 1e9}] [expr {$f_high / 1e9}]] \
+                measured_codes $measure_codes f_code {} a {} b {} \
+                codes {} predicted_hz {} residual_mhz {} worst_band {} worst_mhz {}]
         }
-        set f_start [expr {$expect - $span}]
-        set f_stop [expr {$expect + $span}]
-        if {$f_start <= 0.0} {
-            error "sweep at code $code would start at [format %.4g $f_start] Hz"
-        }
-        if {[catch {{*}$tester sweep $code $f_start $f_stop $points} sweep]} {
-            error "tester sweep at code $code failed: $sweep"
-        }
-        if {[catch {llength $sweep} count] || $count != $points} {
-            error "tester returned [expr {[string is integer -strict $count] ? $count : {no}}] points at code $code, $points were asked for"
-        }
+        set sweep [measure $tester $code {*}$window $points]
         if {[catch {peak_fit $sweep} peak]} {
             error "peak fit at code $code failed: $peak"
         }
@@ -106,26 +142,11 @@ proc trim::procedure {tester args} {
         lappend predicted [dict get $band predicted_hz]
         lappend residuals [dict get $band residual_mhz]
     }
-    set worst [worst_residual $residuals]
-    set worst_band [dict get $worst band]
-    set worst_mhz [dict get $worst residual_mhz]
 
-    # Judge against the limit
-    if {abs($worst_mhz) > $limit} {
-        set status reject
-        set reason [format "band %d at code %d misses its centre by %.1f MHz, above the %g MHz limit" \
-            $worst_band [lindex $codes $worst_band] $worst_mhz $limit]
-    } else {
-        set status pass
-        set reason [format "every band within %g MHz, worst band %d at %.1f MHz" \
-            $limit $worst_band $worst_mhz]
-    }
-
-    return [dict create status $status reason $reason \
+    return [dict merge [judge $residuals $codes $limit] [dict create \
         measured_codes $measure_codes f_code $peaks \
         a [dict get $line a] b [dict get $line b] \
-        codes $codes predicted_hz $predicted residual_mhz $residuals \
-        worst_band $worst_band worst_mhz $worst_mhz]
+        codes $codes predicted_hz $predicted residual_mhz $residuals]]
 }
 
 proc trim::production {tester args} {

@@ -1,5 +1,7 @@
 # ngspice tester stand-in
 
+source [file join [file dirname [file normalize [info script]]] fit.tcl]
+
 namespace eval tester {
     variable sessions
     array set sessions {}
@@ -150,6 +152,55 @@ proc tester::command {handle lines} {
     return [send $handle $lines]
 }
 
+# Set the supply and temperature of the session
+# ngspice's reset throws away an interactive option temp and goes back to the
+# header's .temp, so the session never resets. The supply and the code are
+# set by alter on their sources (vsup and vcode), and every analysis is
+# checked against the temperature set here.
+proc tester::conditions {handle vdd temp {lines {}}} {
+    variable sessions
+    session $handle
+    foreach value [list $vdd $temp] {
+        if {![trim::is_finite $value]} {
+            error "condition \"$value\" is not a finite number"
+        }
+    }
+    dict set sessions($handle) temp [expr {double($temp)}]
+    set output [analyse $handle [list "option temp=$temp" "alter vsup dc=$vdd" {*}$lines op "print v(vsup)"]]
+    if {![regexp -line {^v\(vsup\) = (\S+)$} $output -> supply] || ![trim::is_finite $supply]} {
+        error "ngspice printed no supply after setting the conditions:\n$output"
+    }
+    if {abs($supply - $vdd) > 1e-9} {
+        error "supply reads $supply V after setting $vdd V"
+    }
+    return [dict create temp [dict get $sessions($handle) temp] vdd [expr {double($supply)}]]
+}
+
+# Run analyses and check their temperature
+proc tester::analyse {handle lines} {
+    set output [send $handle $lines]
+    set session [session $handle]
+    set temps [regexp -all -inline -line {^Doing analysis at TEMP = (\S+) } $output]
+    if {[llength $temps] == 0} {
+        error "ngspice ran no analysis in session $handle:\n$output"
+    }
+    if {[dict exists $session temp]} {
+        foreach {line temp} $temps {
+            if {![trim::is_finite $temp] || abs($temp - [dict get $session temp]) > 1e-6} {
+                error "analysis ran at $temp C, the session was set to [dict get $session temp] C"
+            }
+        }
+    }
+    return $output
+}
+
+proc tester::set_code {code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 63} {
+        error "code \"$code\" is not an integer from 0 to 63"
+    }
+    return "alter vcode dc=[expr {int($code)}]"
+}
+
 proc tester::sweep {handle code f_start f_stop points} {
     variable sessions
     set session [session $handle]
@@ -157,11 +208,9 @@ proc tester::sweep {handle code f_start f_stop points} {
     # Check the request
     # A value that ngspice cannot parse makes it ask on stdin whether to run
     # anyway, which would eat the next commands, so every value is checked here.
-    if {![string is integer -strict $code]} {
-        error "code \"$code\" is not an integer"
-    }
+    set code_line [set_code $code]
     foreach value [list $f_start $f_stop] {
-        if {![string is double -strict $value] || !($value > 0.0) || !($value < Inf)} {
+        if {![trim::is_finite $value] || !($value > 0.0)} {
             error "sweep frequency \"$value\" is not a positive number"
         }
     }
@@ -180,9 +229,7 @@ proc tester::sweep {handle code f_start f_stop points} {
     file delete $path
 
     # Run the sweep
-    send $handle [list \
-        "alterparam code=[expr {int($code)}]" \
-        reset \
+    analyse $handle [list $code_line \
         [format "ac lin %d %.10g %.10g" $points $f_start $f_stop] \
         "wrdata $name vdb(rf_out)"]
 
@@ -202,8 +249,8 @@ proc tester::sweep {handle code f_start f_stop points} {
             error "sweep file $path has an unexpected line: $line"
         }
         lassign $line frequency gain
-        if {![string is double -strict $frequency] || ![string is double -strict $gain]} {
-            error "sweep file $path has a non-numeric line: $line"
+        if {![trim::is_finite $frequency] || ![trim::is_finite $gain]} {
+            error "sweep file $path has a value that is not a finite number: $line"
         }
         lappend sweep [list [expr {double($frequency)}] [expr {double($gain)}]]
     }
