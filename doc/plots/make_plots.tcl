@@ -24,7 +24,7 @@ file mkdir $run_dir
 # Write the sweep deck
 set control {}
 foreach code $codes band {0 1 2 3 4 5 6 7} {
-    lappend control "alterparam code=$code" reset "ac lin 116 4.5e9 6.8e9" \
+    lappend control "alter vcode dc=$code" "ac lin 116 4.5e9 6.8e9" \
         "let zin = v(rf_pin)/i(vsense)" "let s11 = db((zin-50)/(zin+50))" \
         "wrdata band$band.txt vdb(rf_out) s11" \
         "noise v(rf_out) vrf lin 24 4.5e9 6.8e9" "setplot previous" \
