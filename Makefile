@@ -2,16 +2,31 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TRIM_LOG := build/signoff/novalna.sim.trim/spec/trim/typ/command.log
+PYTHON := $(or $(PYTHON_EXE),python3)
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all test check signoff trim characterize plots clean
+.PHONY: all test check layout layout-rules signoff wiring trim characterize plots crossings clean
 
 all: test
 
-# Measurement tests, then the sign-off of every configuration
-test: check signoff
+# Measurement tests, the drawn core and its own rule check, then the sign-off
+# of every configuration and the extracted wiring against its budgets
+test: check layout layout-rules signoff wiring
 
 check:
 	tclsh tests/all.tcl
+
+# Core and bank GDS from the kit's generators
+layout:
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/novalna_core.tcl
+
+# LU.b and the wide-metal spacing rules, measured by the project's own script
+layout-rules:
+	$(PYTHON) measure/layout_rules.py build/layout/novalna_core.gds novalna_core
+
+# Wiring of the budgeted nets, from the core's sign-off extraction
+wiring:
+	tclsh measure/wiring.tcl build/signoff/novalna_core/netlists/novalna_core.spice
 
 signoff:
 	@set -e; for config in $(CONFIGS); do \
@@ -21,14 +36,29 @@ signoff:
 
 # Production trim on the typical schematic, rewriting the nominal band table
 trim:
-	TRIM_TABLE=$(CURDIR)/trim/nominal_table.tcl signoff sim signoff/novalna.toml trim --corner typ --samples 0
+	TRIM_TABLE=$(CURDIR)/trim/nominal_table.tcl signoff sim signoff/novalna.toml trim --corner typ --samples 0 --schematic
 	@grep -v '^$$' $(TRIM_LOG)
 
 # Device, bias and bank benches at typ
 characterize:
 	signoff sim signoff/novalna.toml npn_char --corner typ
 	signoff sim signoff/novalna.toml bias --corner typ
-	signoff sim signoff/novalna.toml bank --corner typ
+	signoff sim signoff/lna_bank.toml bank --corner typ
+
+# Shortest benches at the crossings of the ranges, outside CI
+CROSSING_CONFIG := crossings/novalna_crossings.toml
+CROSSING_CORNERS := fast_hot_low ff_wcs_cold ff_wcs_hot ss_bcs_cold ss_bcs_hot
+CROSSING_BENCHES := bias bank tran stability
+
+crossings:
+	@mkdir -p build/crossings
+	@set -e; for corner in $(CROSSING_CORNERS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			echo "signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner"; \
+			signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner 2>&1 | tee build/crossings/$$bench.$$corner.log; \
+		done; \
+	done
+	signoff sim $(CROSSING_CONFIG) trim --corner fast_hot_low --samples 0 2>&1 | tee build/crossings/trim.fast_hot_low.log
 
 # Datasheet plots from the typical schematic
 plots:

@@ -1,4 +1,6 @@
 * lna_bias power-up and operating point
+.include circuits/lna_input.spice
+.include circuits/lna_bias.spice
 
 .option method=gear reltol=1e-4
 

@@ -1,4 +1,5 @@
 * npn13G2 noise parameters at 5.5 GHz
+.include circuits/lna_input.spice
 
 * one Nx=10 device in common emitter
 * Bias, chokes, coupling caps and load are ideal and noiseless (noisy=0), so only the device

@@ -27,8 +27,8 @@ vc0 code0_drv 0 dc {vdd*(floor(code/1)-2*floor(code/2))} pwl(0 0 10n 0 10.05n {v
 * start the -30 dBm tone at 1.2 us (20 mV EMF behind 50 ohm)
 vrf src 0 dc 0 ac 1 sin(0 20m {tone} 1.2u)
 
-.save i(vsup) v(rf_out) v(xdut.tank) v(xdut.base) v(rf_pin) i(l.xdut.xlt.ls)
-.save v(xdut.xbias.rep) v(xdut.xbias.repbase) v(xdut.xbias.repemit)
+.save i(vsup) v(rf_out) v(xdut.tank) v(xdut.xcore.base) v(rf_pin) i(l.xdut.xlt.ls)
+.save v(xdut.xcore.xbias_rep) v(xdut.xcore.xbias_repbase) v(xdut.xcore.xbias_repemit)
 
 .control
 
@@ -110,7 +110,7 @@ let amplitude = 2*sqrt(in_phase_integral^2+quadrature_integral^2)/(cycles/tone)
 let const.gain_db = 20*log10(amplitude/emf)
 
 * resample the start-up at 1 ns
-linearize i(vsup) v(xdut.tank) v(xdut.base) v(rf_pin) i(l.xdut.xlt.ls) v(xdut.xbias.rep) v(xdut.xbias.repbase) v(xdut.xbias.repemit)
+linearize i(vsup) v(xdut.tank) v(xdut.xcore.base) v(rf_pin) i(l.xdut.xlt.ls) v(xdut.xcore.xbias_rep) v(xdut.xcore.xbias_repbase) v(xdut.xcore.xbias_repemit)
 if length(time) < tone_index+1
   echo "resampled transient too short"
   quit 1
@@ -120,14 +120,14 @@ end
 let idd = -i(vsup)
 let final = mean(idd[mean_index,tone_index])
 let const.idd_code32 = final*1e3
-let vbe_wave = v(xdut.base)-v(rf_pin)
-let vcb_wave = v(xdut.tank)-v(xdut.base)
-let vbe_rep_wave = v(xdut.xbias.repbase)-v(xdut.xbias.repemit)
+let vbe_wave = v(xdut.xcore.base)-v(rf_pin)
+let vcb_wave = v(xdut.tank)-v(xdut.xcore.base)
+let vbe_rep_wave = v(xdut.xcore.xbias_repbase)-v(xdut.xcore.xbias_repemit)
 let vbe_in_v = mean(vbe_wave[mean_index,tone_index])
 let vcb_in_v = mean(vcb_wave[mean_index,tone_index])
 * take the collector current from the tank inductor branch
 let ic_in_ma = mean(i(l.xdut.xlt.ls)[mean_index,tone_index])*1e3
-let v_replica_v = mean(v(xdut.xbias.rep)[mean_index,tone_index])
+let v_replica_v = mean(v(xdut.xcore.xbias_rep)[mean_index,tone_index])
 let vbe_rep_v = mean(vbe_rep_wave[mean_index,tone_index])
 
 * search back for the last sample outside the window

@@ -47,6 +47,9 @@ xbit3 tank code3 vss lna_bank_x8
 xbit4 tank code4 vss lna_bank_x16
 xbit5 tank code5 vss lna_bank_x32
 
+* array dummy, both plates on the tank so that LVS drops it
+xcd tank tank cap_cmim w=1.75u l=1.75u
+
 * coupling to the mixer, 2 pF loses 0.45 dB into its 100 fF
 xcc tank rf_out cap_cmim w=36u l=36u
 .ends lna_bank

@@ -17,6 +17,13 @@ xmout7 rep iref vdd vdd sg13_lv_pmos w=160u l=2u ng=16 ad=30.4p as=33.4p pd=166.
 xmout8 rep iref vdd vdd sg13_lv_pmos w=160u l=2u ng=16 ad=30.4p as=33.4p pd=166.08u ps=186.68u
 xmout9 rep iref vdd vdd sg13_lv_pmos w=160u l=2u ng=16 ad=30.4p as=33.4p pd=166.08u ps=186.68u
 
+* mirror dummies, one finger at each end of both layout rows
+* every terminal on vdd, so LVS drops them as shorted dummies
+xmdum1 vdd vdd vdd vdd sg13_lv_pmos w=10u l=2u ng=1
+xmdum2 vdd vdd vdd vdd sg13_lv_pmos w=10u l=2u ng=1
+xmdum3 vdd vdd vdd vdd sg13_lv_pmos w=10u l=2u ng=1
+xmdum4 vdd vdd vdd vdd sg13_lv_pmos w=10u l=2u ng=1
+
 * replica, Nx=3 is 1/10 of the 30 emitters of lna_input at the same current density
 xqrep rep repbase repemit vss npn13G2 Nx=3
 
@@ -41,13 +48,20 @@ xrerep repemit vss vss rppd w=10u l=1.45u
 * 2 kohm drops about 11 mV at 5.6 uA of base current, and seen through the 50 ohm base node it adds about 1.3 ohm of noise resistance
 xrbmain rep base vss rppd w=1u l=7.5u
 
+* feed dummies at both ends of the feed array, shorted to vss
+xrbdum1 vss vss vss rppd w=1u l=7.5u
+xrbdum2 vss vss vss rppd w=1u l=7.5u
+
 * supply bypass
 * undamped 10 pF keeps the tank return at RF ground, 1.6 ohm at 5 GHz
+* The layout draws the two 58 um squares as nine 27.34 um squares of the same
+* area, because the generator stops at 30 um. LVS merges them within 0.01 %.
 xcbyp1 vdd vss cap_cmim w=58u l=58u
 xcbyp2 vdd vss cap_cmim w=58u l=58u
 
 * supply damping
 * 20 pF through 10 ohm, near sqrt(L/C) of the bypass against the 1 nH package
+* drawn as eighteen 27.34 um squares, as for the bypass
 xcdec1 vdd decmid cap_cmim w=58u l=58u
 xcdec2 vdd decmid cap_cmim w=58u l=58u
 xcdec3 vdd decmid cap_cmim w=58u l=58u

@@ -77,3 +77,31 @@ Ron*Cx is about 0.95 ps at slow_hot for the kit's switch with an unbiased
 drain, which gives about 33 where 36 is needed. The design keeps the 1.5 um
 switch, because the gain row, which the Q budget serves, is met with 0.86 dB
 to spare. The row stays open with its three attempts recorded.
+
+The trim ran at the corner's temperature
+----------------------------------------
+
+The trim bench set 27 C with an interactive ``option temp`` and then reset
+the session before every sweep to change the code. In ngspice 45 a reset
+goes back to the header's ``.temp``, so at slow_hot the procedure trimmed at
+85 C and at slow_cold at -40 C, and the printed drift held only the step in
+supply. The fix sets the supply and the code by ``alter`` on their sources
+(vsup and vcode) and never resets the session. The tester checks the
+temperature of every analysis against the one it set, and a test reads a
+temperature probe and a source-only noise figure at -40, 27 and 85 C after
+the conditions are set and after a sweep. With the trim at 27 C the drift to
+the corner's own conditions is 19.3 MHz at slow_hot, 10.9 MHz at slow_cold
+and 13.7 MHz at fast_cold, and the band error is 34.9, 9.9 and 13.3 MHz
+(`signoff sim signoff/novalna.toml trim` at each corner on the schematic
+with estimated wire loads, against 22.1, 24.9 and 14.7 MHz before).
+
+A die far from its nominal peak failed the fit
+----------------------------------------------
+
+The procedure swept each measured code over plus or minus 0.5 GHz around
+its nominal peak. A tank with Lt 4.5% high and 25 fF more, which layout and
+the slow process allow, put the peak of code 8 outside that window, and the
+part got a fit error instead of a trim or a reject. The procedure now finds
+each measured code by a coarse sweep of 46 points over the tester's range
+(3.5 to 8 GHz), centres the fit window on the coarse maximum and rejects a
+part whose maximum sits at an end of the range, with the reason.

@@ -1,0 +1,21 @@
+* novalna_core
+.include lna_input.spice
+.include lna_divider.spice
+.include lna_bank.spice
+.include lna_bias.spice
+
+.subckt novalna_core rf_in tank rf_out code5 code4 code3 code2 code1 code0 iref vdd vss
+
+* common-base input device
+xin tank base rf_in vss lna_input
+
+* collector to base feedback
+xdiv tank base vss lna_divider
+
+* switched bank and mixer coupling
+xbank tank rf_out code5 code4 code3 code2 code1 code0 vss lna_bank
+
+* replica bias and supply bypass
+xbias vdd iref base vss lna_bias
+
+.ends novalna_core

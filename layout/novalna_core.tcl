@@ -1,0 +1,722 @@
+# novalna core layout
+
+# Paint a layer over a box given in um
+proc paint_box {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Label a port on its metal
+proc pin {name layer x1 y1 x2 y2} {
+    paint_box $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# Place a cell with its origin at x y
+proc place {cell x y {orient 0}} {
+    box values 0 0 0 0
+    getcell $cell $orient child 0 0 parent ${x}um ${y}um
+}
+
+# Generate a kit device and place it in a parent cell
+proc device {parent x y device args} {
+    set cell [magic::gencell_makecell sg13g2::$device {*}$args]
+    load $parent
+    place $cell $x $y
+}
+
+# Open a new empty cell
+proc open_cell {cell} {
+    cellname create $cell
+    load $cell
+}
+
+# Write one npn13G2 PCell variant to GDS and read it
+proc lna_input_npn {name nx} {
+    set code {
+import os, sys
+import klayout.db as db
+sys.modules['pya'] = db
+base = os.environ['KLAYOUT_PATH'] + '/python'
+sys.path += [base, base + '/pycell4klayout-api/source/python']
+import sg13g2_pycell_lib
+name, nx, path = sys.argv[1:]
+layout = db.Layout()
+pcell = layout.create_cell('npn13G2', 'SG13_dev', {'Nx': nx})
+cell = layout.create_cell(name)
+cell.copy_tree(pcell)
+layout.delete_cell(pcell.cell_index())
+layout.write(path)
+}
+    set klayout $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+    exec env KLAYOUT_PATH=$klayout $::env(PYTHON_EXE) -c $code $name $nx $name.gds
+    gds readonly true
+    gds read $name.gds
+    load $name
+    save $name
+}
+
+# Place an npn turned so that its bars run up, and tie its ring to the rail
+# The PCell's Activ ring has no contacts, so contacts are painted over its two long
+# sides. The first emitter sits at x y, the collector bar on the left. Magic reports
+# a PSD disagreement between parent and child for each side when it writes GDS,
+# and the kit's DRC passes the result.
+proc lna_input_place {cell inst nx x y} {
+    box values 0 0 0 0
+    getcell $cell 270 child 0 0 parent ${x}um ${y}um
+    identify $inst
+    set top [expr {$y + 1.85 * ($nx - 1) + 2.9}]
+    foreach side [list [expr {$x - 3.43}] [expr {$x + 2.78}]] {
+        box values ${side}um [expr {$y - 2.9}]um [expr {$side + 0.2}]um ${top}um
+        sg13g2::subconn_draw
+        paint_box metal1 $side 0 [expr {$side + 0.2}] [expr {$y - 2.8}]
+    }
+}
+
+# Draw lna_input: three Nx = 10 devices, the replica and a dummy in one row
+proc draw_lna_input {} {
+    lna_input_npn lna_npn10 10
+    lna_input_npn lna_npn3 3
+
+    # Create the cell in memory before loading it, so that a .mag left in the
+    # folder by an earlier run is not read back and drawn over.
+    cellname create lna_input
+    load lna_input
+    set y 6.5
+    set pitch 8.11
+
+    # Place the input devices
+    for {set i 0} {$i < 3} {incr i} {
+        set x [expr {5.78 + $i * $pitch}]
+        lna_input_place lna_npn10 xq[expr {$i + 1}] 10 $x $y
+
+        # Stack the emitter up to the TopMetal1 lead
+        foreach via {via2 via3 via4 via5} {
+            paint_box $via [expr {$x - 0.4}] 12.3 [expr {$x + 0.4}] 17.3
+        }
+
+        # Stack the collector up to the TopMetal2 lead
+        paint_box metal1 [expr {$x - 1.46}] 23.0 [expr {$x - 1.02}] 28.0
+        paint_box via6 [expr {$x - 2.24}] 27.0 [expr {$x - 0.24}] 29.0
+        foreach via {via1 via2 via3 via4 via5} {
+            paint_box $via [expr {$x - 1.64}] 27.6 [expr {$x - 0.84}] 28.4
+        }
+
+        # Drop the base to the base bus
+        paint_box metal1 [expr {$x + 1.02}] 2.5 [expr {$x + 1.52}] 5.6
+        foreach via {via1 via2} {
+            paint_box $via [expr {$x + 1.02}] 2.5 [expr {$x + 1.52}] 3.0
+        }
+    }
+
+    # Place the replica and its pins for the bias block
+    set x 30.11
+    lna_input_place lna_npn3 xqrep 3 $x $y
+    paint_box metal1 [expr {$x - 1.46}] 10.0 [expr {$x - 1.02}] 17.5
+    paint_box via1 [expr {$x - 1.7}] 16.5 [expr {$x - 0.8}] 17.5
+    pin rep metal2 [expr {$x - 1.7}] 16.5 [expr {$x - 0.8}] 17.5
+    paint_box via2 [expr {$x - 0.4}] 6.5 [expr {$x + 0.4}] 10.2
+    paint_box metal3 [expr {$x - 0.4}] 10.2 [expr {$x + 0.4}] 17.5
+    pin repemit metal3 [expr {$x - 0.4}] 16.5 [expr {$x + 0.4}] 17.5
+    paint_box metal1 [expr {$x + 1.02}] 2.5 [expr {$x + 1.52}] 5.6
+    paint_box metal2 [expr {$x + 1.02}] 2.5 [expr {$x + 1.52}] 3.5
+    paint_box via1 [expr {$x + 1.02}] 2.5 [expr {$x + 1.52}] 3.0
+    pin repbase metal2 [expr {$x + 1.02}] 2.5 [expr {$x + 1.52}] 3.5
+
+    # Place the dummy, every terminal on vss
+    set x 38.22
+    lna_input_place lna_npn3 xqdummy 3 $x $y
+    paint_box metal1 [expr {$x - 1.46}] 10.0 [expr {$x - 1.02}] 15.0
+    paint_box metal1 [expr {$x - 3.43}] 14.5 [expr {$x - 1.02}] 15.0
+    paint_box metal1 [expr {$x - 3.43}] 12.0 [expr {$x - 3.23}] 15.0
+    paint_box metal1 [expr {$x + 1.02}] 1.0 [expr {$x + 1.52}] 5.6
+    paint_box metal2 [expr {$x - 0.4}] 0.2 [expr {$x + 0.4}] 6.0
+    paint_box via1 [expr {$x - 0.4}] 0.2 [expr {$x + 0.4}] 1.3
+
+    # Paint the leads, base bus and vss rail
+    paint_box metal6 0 9.8 23.2 19.8
+    paint_box metal7 0 27.0 28.7 37.0
+    paint_box metal7 26.5 0 28.7 27.0
+    paint_box metal3 6.8 2.5 29.8 3.0
+    paint_box metal1 0 0 42.0 1.5
+    foreach via {via1 via2 via3 via4} {
+        paint_box $via 8.0 0 12.0 1.5
+    }
+
+    # Label the ports
+    pin tank metal7 0 27.0 2.0 37.0
+    pin rf_in metal6 0 9.8 2.0 19.8
+    pin base metal3 6.8 2.5 8.8 3.0
+    pin vss metal1 0 0 2.0 1.5
+    save lna_input
+}
+
+# Draw lna_divider below lna_input: C1 from collector to base, C2 from base to vss
+proc draw_lna_divider {} {
+    cellname create lna_divider
+    load lna_divider
+
+    # Draw C2 with its bottom plate on the vss strap
+    box values 1.0um -26.2um 1.0um -26.2um
+    magic::gencell sg13g2::cap_cmim xc2 w 23 l 23
+    paint_box metal5 8.0 -2.1 12.0 1.5
+    paint_box metal5 8.0 -28.0 12.0 -26.1
+
+    # Draw C1 under the generator's 2 um default minimum
+    # At 1.5 um the generator leaves no room for a Vmim cut and the top plate floats,
+    # so 1.6 um is the smallest square that connects.
+    box values 26.2um -6.0um 26.2um -6.0um
+    magic::gencell sg13g2::cap_cmim xc1 w 1.6 l 1.6 wmin 1.6 lmin 1.6
+
+    # Join the C1 top plate to the collector spur
+    paint_box metal6 26.78 -3.9 28.42 -2.2
+    paint_box via6 26.5 -2.2 28.7 0
+    paint_box metal7 26.5 -2.2 28.7 0.5
+
+    # Join the C1 bottom plate to the C2 top plate and the base bus
+    paint_box metal5 26.2 -9.5 30.0 -3.2
+    paint_box via5 26.4 -9.0 28.0 -7.6
+    paint_box metal6 23.0 -9.5 28.5 -7.1
+    paint_box via4 29.0 -5.0 29.8 -4.2
+    paint_box via3 29.0 -5.0 29.8 -4.2
+    paint_box metal3 29.0 -5.0 29.8 3.0
+
+    # Label the ports
+    pin c metal7 26.5 -1.0 28.7 0.5
+    pin b metal3 29.0 -1.0 29.8 0.5
+    pin vss metal5 8.0 -28.0 12.0 -27.0
+    save lna_divider
+}
+
+
+# stack vias from a Metal3 track up to TopMetal2
+proc lna_bias_stack {x y} {
+    paint_box m4 [expr {$x - 1.5}] [expr {$y - 1.6}] [expr {$x + 1.5}] [expr {$y + 1.6}]
+    paint_box m5 [expr {$x - 1.5}] [expr {$y - 1.6}] [expr {$x + 1.5}] [expr {$y + 1.6}]
+    paint_box m6 [expr {$x - 1.9}] [expr {$y - 1.9}] [expr {$x + 1.9}] [expr {$y + 1.9}]
+    foreach via {via3 via4} {
+        paint_box $via [expr {$x - 1.3}] [expr {$y - 1.4}] [expr {$x + 1.3}] [expr {$y + 1.4}]
+    }
+    foreach via {via5 via6} {
+        paint_box $via [expr {$x - 1.2}] [expr {$y - 1.2}] [expr {$x + 1.2}] [expr {$y + 1.2}]
+    }
+}
+
+# tile cmim squares at a 29.2 um pitch under TopMetal2 columns
+# Metal5 and TopMetal2 wider than 30 um need slits, so the bottom plates are
+# joined by 10 um links and the top plates by one column each.
+proc lna_bias_caps {parent x0 y0 columns rows bottom} {
+    set pitch 29.2
+    set top [expr {$y0 + ($rows - 1) * $pitch + 28.54}]
+    for {set i 0} {$i < $columns} {incr i} {
+        set x [expr {$x0 + 14.27 + $pitch * $i}]
+        paint_box m7 [expr {$x - 11.0}] $bottom [expr {$x + 11.0}] $top
+        for {set j 0} {$j < $rows} {incr j} {
+            set y [expr {$y0 + 14.27 + $pitch * $j}]
+            device $parent $x $y cap_cmim w 27.34 l 27.34
+            paint_box via6 [expr {$x - 10.5}] [expr {$y - 12.5}] [expr {$x + 10.5}] [expr {$y + 12.5}]
+            if {$i < $columns - 1} {
+                paint_box m5 [expr {$x + 14.0}] [expr {$y - 5.0}] [expr {$x + $pitch - 14.0}] [expr {$y + 5.0}]
+            }
+            if {$j < $rows - 1} {
+                paint_box m5 [expr {$x - 5.0}] [expr {$y + 14.0}] [expr {$x + 5.0}] [expr {$y + $pitch - 14.0}]
+            }
+        }
+    }
+    return $top
+}
+
+# draw one mirror row of 82 fingers with its Metal3 tracks
+proc lna_bias_row {parent xc yc} {
+    set pitch 2.38
+    set half 98.55
+    device $parent $xc $yc sg13_lv_pmos w 10 l 2 nf 82 guard 1 viagl 100 viagr 100
+
+    # run vdd on top, rep in the middle and iref under the diode
+    paint_box m3 [expr {$xc - $half + 0.3}] [expr {$yc + 1.6}] [expr {$xc + $half - 0.3}] [expr {$yc + 4.97}]
+    paint_box m3 [expr {$xc - $half + 0.3}] [expr {$yc - 1.6}] [expr {$xc + 39 * $pitch + 0.3}] [expr {$yc + 1.0}]
+    paint_box m3 [expr {$xc - 7.6}] [expr {$yc - 5.45}] [expr {$xc + 7.6}] [expr {$yc - 2.2}]
+
+    # tie sources and dummies to vdd, diode drains to iref, other drains to rep
+    for {set s 0} {$s <= 82} {incr s} {
+        set x [expr {$xc + ($s - 41) * $pitch}]
+        if {$s == 0 || $s == 82 || $s % 2 == 1} {
+            paint_box via2 [expr {$x - 0.1}] [expr {$yc + 1.7}] [expr {$x + 0.1}] [expr {$yc + 4.87}]
+        } elseif {$s >= 38 && $s <= 44} {
+            paint_box via2 [expr {$x - 0.1}] [expr {$yc - 4.87}] [expr {$x + 0.1}] [expr {$yc - 2.3}]
+        } else {
+            paint_box via2 [expr {$x - 0.1}] [expr {$yc - 1.5}] [expr {$x + 0.1}] [expr {$yc + 0.9}]
+        }
+    }
+
+    # join the active gates under the row
+    set first [expr {$xc + (2 - 41.5) * $pitch}]
+    set last [expr {$xc + (81 - 41.5) * $pitch}]
+    paint_box m1 [expr {$first - 0.94}] [expr {$yc - 5.325}] [expr {$last + 0.94}] [expr {$yc - 5.115}]
+    foreach finger {40 41 42 43} {
+        set x [expr {$xc + ($finger - 41.5) * $pitch}]
+        paint_box via2 [expr {$x - 0.89}] [expr {$yc - 5.365}] [expr {$x + 0.89}] [expr {$yc - 5.075}]
+    }
+
+    # tie the dummy gates and the well ring to vdd
+    foreach finger {1 82} {
+        set x [expr {$xc + ($finger - 41.5) * $pitch}]
+        paint_box m3 [expr {$x - 1.0}] [expr {$yc + 4.5}] [expr {$x + 1.0}] [expr {$yc + 5.45}]
+        paint_box via2 [expr {$x - 0.89}] [expr {$yc + 5.075}] [expr {$x + 0.89}] [expr {$yc + 5.365}]
+    }
+    foreach side {-1 1} {
+        set x [expr {$xc + $side * ($half - 0.46)}]
+        paint_box via2 [expr {$x - 0.1}] [expr {$yc + 1.7}] [expr {$x + 0.1}] [expr {$yc + 4.87}]
+    }
+
+    # lift vdd to TopMetal2 under the cap columns
+    for {set i 0} {$i < 6} {incr i} {
+        lna_bias_stack [expr {14.27 + 29.2 * $i}] [expr {$yc + 3.285}]
+    }
+}
+
+proc draw_lna_bias {} {
+    open_cell lna_bias
+    set width 209.0
+    set mx 98.55
+    set yb 30.05
+    set ya 42.15
+    set fx 12.4
+    set fy 14.2
+    set ex 29.82
+    set ey 11.175
+    set rx 196.74
+    set ry 10.7
+
+    # lay the vss strap over a ptap row
+    foreach layer {m1 m2 m3 m4 m5} {
+        paint_box $layer 0.3 0.3 [expr {$width - 0.3}] 7.7
+    }
+    paint_box m6 0 0 $width 8.0
+    paint_box m7 0 0 $width 8.0
+    box values 1.0um 0.8um [expr {$width - 1.0}]um 1.3um
+    sg13g2::subconn_draw
+    paint_box via1 0.6 2.0 [expr {$width - 0.6}] 7.4
+    foreach via {via2 via3 via4} {
+        paint_box $via 0.6 0.6 [expr {$width - 0.6}] 7.4
+    }
+    foreach via {via5 via6} {
+        paint_box $via 0.5 0.5 [expr {$width - 0.5}] 7.5
+    }
+
+    # place the mirror as two identical rows
+    lna_bias_row lna_bias $mx $yb
+    lna_bias_row lna_bias $mx $ya
+
+    # place the feed units: dummy, main feed, ten replica units, dummy
+    device lna_bias $fx $fy rppd w 1 l 7.5 nx 13 bar 0
+    set unit {}
+    for {set u 0} {$u <= 12} {incr u} {
+        lappend unit [expr {$fx + ($u - 6) * 1.48}]
+    }
+    set far [expr {$fy + 3.99}]
+    set near [expr {$fy - 3.99}]
+
+    # tie the dummies to the ring
+    foreach y [list $far $near] {
+        paint_box m1 [expr {$fx - 10.02}] [expr {$y - 0.145}] [expr {[lindex $unit 0] + 0.48}] [expr {$y + 0.145}]
+        paint_box m1 [expr {[lindex $unit 12] - 0.48}] [expr {$y - 0.145}] [expr {$fx + 10.02}] [expr {$y + 0.145}]
+    }
+
+    # chain the replica units, with rep at the far ends of units 1 and 2
+    foreach {a b y} [list 1 2 $far 3 4 $far 5 6 $far 7 8 $far 9 10 $far \
+                         2 3 $near 4 5 $near 6 7 $near 8 9 $near 10 11 $near] {
+        paint_box m1 [expr {[lindex $unit $a] - 0.48}] [expr {$y - 0.145}] [expr {[lindex $unit $b] + 0.48}] [expr {$y + 0.145}]
+    }
+
+    # place the emitter resistor and the damping pair
+    device lna_bias $ex $ey rppd w 10 l 1.45 bar 0
+    device lna_bias $rx $ry rppd w 10 l 0.5 nx 2 bar 0
+    paint_box m2 [expr {$rx - 10.17}] [expr {$ry + 0.305}] [expr {$rx + 10.17}] [expr {$ry + 0.675}]
+    paint_box m2 [expr {$rx - 10.17}] [expr {$ry - 0.675}] [expr {$rx + 10.17}] [expr {$ry - 0.305}]
+
+    # drop the rings and lower terminals to the strap
+    paint_box m1 [expr {$fx - 9.0}] 7.5 [expr {$fx + 9.0}] [expr {$fy - 4.66}]
+    paint_box m1 [expr {$ex - 5.0}] 7.5 [expr {$ex + 5.0}] [expr {$ey - 1.635}]
+    paint_box m1 [expr {$rx - 10.0}] 7.5 [expr {$rx + 10.0}] [expr {$ry - 1.16}]
+    paint_box m2 [expr {$ex - 4.93}] 7.5 [expr {$ex + 4.93}] [expr {$ey - 0.78}]
+    paint_box m2 [expr {$rx - 10.17}] 7.5 [expr {$rx + 10.17}] [expr {$ry - 0.305}]
+
+    # run the pin lines on Metal3 to the left edge
+    set x1 [expr {[lindex $unit 1] + 0.5}]
+    set x11 [lindex $unit 11]
+    paint_box m3 0 [expr {$far - 0.4}] $x1 [expr {$far + 0.4}]
+    paint_box m3 0 [expr {$near - 0.4}] $x1 [expr {$near + 0.4}]
+    paint_box m3 [expr {$x11 - 0.45}] [expr {$far - 0.4}] [expr {$x11 + 0.45}] [expr {$far + 2.0}]
+    paint_box m3 0 [expr {$far + 1.2}] [expr {$x11 + 0.45}] [expr {$far + 2.0}]
+    paint_box m3 [expr {$ex - 4.9}] [expr {$ey + 0.7}] [expr {$ex - 3.5}] [expr {$far + 3.6}]
+    paint_box m3 0 [expr {$far + 2.8}] [expr {$ex - 3.5}] [expr {$far + 3.6}]
+    paint_box m3 0 [expr {$far + 4.4}] [expr {$mx + 0.75}] [expr {$far + 5.2}]
+    foreach x [list [lindex $unit 1] $x11] {
+        paint_box via2 [expr {$x - 0.43}] [expr {$far - 0.185}] [expr {$x + 0.43}] [expr {$far + 0.185}]
+    }
+    set x [lindex $unit 1]
+    paint_box via2 [expr {$x - 0.43}] [expr {$near - 0.185}] [expr {$x + 0.43}] [expr {$near + 0.185}]
+    paint_box via2 [expr {$ex - 4.85}] [expr {$ey + 0.78}] [expr {$ex - 3.55}] [expr {$ey + 1.15}]
+
+    # strap rep and iref on Metal4 from the rows to the pin lines
+    paint_box m4 0.6 [expr {$far - 0.4}] 1.9 [expr {$ya + 1.0}]
+    foreach y [list $far $yb $ya] {
+        paint_box via3 0.7 [expr {$y - 0.3}] 1.8 [expr {$y + 0.3}]
+    }
+    paint_box m4 [expr {$mx - 0.75}] [expr {$far + 4.4}] [expr {$mx + 0.75}] [expr {$ya - 2.2}]
+    paint_box via3 [expr {$mx - 0.65}] [expr {$far + 4.5}] [expr {$mx + 0.65}] [expr {$far + 5.1}]
+    foreach y [list $yb $ya] {
+        paint_box via3 [expr {$mx - 0.65}] [expr {$y - 4.6}] [expr {$mx + 0.65}] [expr {$y - 2.6}]
+    }
+
+    # tile the damping caps, their vdd columns reaching down over the mirror
+    set top [lna_bias_caps lna_bias 0 50.2 6 3 [expr {$yb + 0.5}]]
+    paint_box m7 0 [expr {$top - 10.0}] $width $top
+
+    # carry the bottom plates over to the damping pair
+    set y [expr {50.2 + 14.27 + 29.2}]
+    paint_box m5 [expr {14.27 + 5 * 29.2 + 14.0}] [expr {$y - 5.0}] 207.5 [expr {$y + 5.0}]
+    paint_box m5 199.5 [expr {$ry + 0.1}] 207.5 [expr {$y + 5.0}]
+    paint_box m3 199.9 [expr {$ry + 0.2}] 206.6 [expr {$ry + 0.78}]
+    paint_box m4 199.9 [expr {$ry + 0.2}] 206.6 [expr {$ry + 0.78}]
+    paint_box via2 200.0 [expr {$ry + 0.305}] 206.5 [expr {$ry + 0.675}]
+    paint_box via3 200.0 [expr {$ry + 0.3}] 206.5 [expr {$ry + 0.68}]
+    paint_box via4 200.0 [expr {$ry + 0.3}] 206.5 [expr {$ry + 0.68}]
+
+    # label the ports
+    pin vdd m7 100 [expr {$top - 8.0}] 110 [expr {$top - 2.0}]
+    pin vss m7 100 1 110 7
+    pin rep m3 0 [expr {$far - 0.4}] 1.0 [expr {$far + 0.4}]
+    pin base m3 0 [expr {$near - 0.4}] 1.0 [expr {$near + 0.4}]
+    pin repbase m3 0 [expr {$far + 1.2}] 1.0 [expr {$far + 2.0}]
+    pin repemit m3 0 [expr {$far + 2.8}] 1.0 [expr {$far + 3.6}]
+    pin iref m3 0 [expr {$far + 4.4}] 1.0 [expr {$far + 5.2}]
+}
+
+proc draw_lna_bypass {} {
+    open_cell lna_bypass
+    set width 86.94
+
+    # lay the vss strip under the array, Metal5 to TopMetal2
+    paint_box m5 0 0 $width 10.0
+    paint_box m6 0 0 $width 10.0
+    paint_box m7 0 0 $width 10.0
+    paint_box via5 0.5 0.5 [expr {$width - 0.5}] 9.5
+    paint_box via6 0.5 0.5 [expr {$width - 0.5}] 9.5
+
+    # tile the caps and join their vdd columns along the top
+    set top [lna_bias_caps lna_bypass 0 14.0 3 3 15.0]
+    paint_box m7 0 [expr {$top - 10.0}] $width $top
+
+    # link the bottom row to the vss strip
+    for {set i 0} {$i < 3} {incr i} {
+        set x [expr {14.27 + 29.2 * $i}]
+        paint_box m5 [expr {$x - 5.0}] 9.0 [expr {$x + 5.0}] 15.0
+    }
+
+    # label the ports
+    pin vdd m7 40 [expr {$top - 8.0}] 46 [expr {$top - 2.0}]
+    pin vss m7 40 2 46 8
+}
+
+
+proc draw_lna_bank {} {
+    # Generate the kit's devices. The cap generator's 2 um minimum is only a default,
+    # and 1.75 um passes the kit's DRC. Short S/D contacts (diffcov 30) keep the
+    # drain's M1 and its coupling to the source small.
+    set cap [magic::gencell_makecell sg13g2::cap_cmim w 1.75 l 1.75 wmin 1.75 lmin 1.75]
+    set cc [magic::gencell_makecell sg13g2::cap_cmim w 36 l 36 wmax 36 lmax 36 upcontact 1]
+    set switch [magic::gencell_makecell sg13g2::sg13_lv_nmos w 1.5 l 0.13 nf 1 \
+        botc 0 diffcov 30 viasrc 0 viadrn 0 viagate 0]
+    set feed [magic::gencell_makecell sg13g2::rppd w 0.5 l 2 bar 0 guard 0 vias 0]
+
+    # Draw the unit with its plate on the origin, drain stack east and code end west
+    open_cell lna_bank_unit
+    place $cap 0 0 0
+    place $switch 1.855 0 h
+    place $feed -0.57 0.875 90
+    paint_box m6 0 -0.82 2.74 0.82
+    paint_box via5 1.80 -0.405 2.42 0.215
+    foreach layer {m4 m3 m2} {paint_box $layer 1.92 -0.285 2.30 0.095}
+    foreach via {via4 via3 via2 via1} {paint_box $via 2.01 -0.195 2.21 0.005}
+    paint_box m1 0.63 0.795 1.985 0.955
+    paint_box m1 1.47 -1.55 1.73 -0.25
+    save lna_bank_unit
+
+    # Draw the dummy with its top plate tied to its bottom plate through M5
+    open_cell lna_bank_dummy
+    place $cap 0 0 0
+    paint_box m6 0 -0.82 2.74 0.82
+    paint_box via5 1.80 -0.31 2.42 0.31
+    paint_box m5 1.40 -0.31 1.85 0.31
+    save lna_bank_dummy
+
+    # Lay out the array, with a wider centre gap for the two facing drain stacks
+    open_cell lna_bank
+    set pitch_y 3.8
+    set columns {0 5.2 10.4 15.6 22.8 28.0 33.2 38.4}
+    set top [expr {7 * $pitch_y}]
+    set last [lindex $columns end]
+
+    # Put b5 in the middle columns, b4 beside them and the small bits outside
+    set outer {2 2 3 3 3 3 1 0}
+    for {set column 0} {$column < 8} {incr column} {
+        for {set row 0} {$row < 8} {incr row} {
+            if {$column >= 2 && $column <= 5} {
+                set bit($column,$row) 5
+            } elseif {$column == 1 || $column == 6} {
+                set bit($column,$row) 4
+            } else {
+                set bit($column,$row) [lindex $outer $row]
+            }
+        }
+    }
+    set bit(7,7) dummy
+
+    # Give each inner column one code line and each outer channel four
+    set channel {3 -2.1 2 -2.6 1 -3.1 0 -3.6}
+    for {set column 0} {$column < 8} {incr column} {
+        set x [lindex $columns $column]
+        set sign [expr {$column < 4 ? 1 : -1}]
+        if {$column == 0 || $column == 7} {
+            foreach {b offset} $channel {
+                set line($column,$b) [expr {$x + $sign * $offset}]
+            }
+        } else {
+            set line($column,$bit($column,0)) [expr {$x - $sign * 2.1}]
+        }
+    }
+
+    # Place the units, each with its M1 stub and via to its code line
+    for {set column 0} {$column < 8} {incr column} {
+        set x [lindex $columns $column]
+        set sign [expr {$column < 4 ? 1 : -1}]
+        set orient [expr {$column < 4 ? 0 : "h"}]
+        for {set row 0} {$row < 8} {incr row} {
+            set y [expr {$row * $pitch_y}]
+            set b $bit($column,$row)
+            if {$b eq "dummy"} {
+                place lna_bank_dummy $x $y $orient
+                continue
+            }
+            place lna_bank_unit $x $y $orient
+            set xl $line($column,$b)
+            set xs [expr {$x - $sign * 1.77}]
+            paint_box m1 [expr {min($xl - 0.19, $xs)}] [expr {$y + 0.685}] \
+                [expr {max($xl + 0.19, $xs)}] [expr {$y + 1.065}]
+            paint_box via1 [expr {$xl - 0.1}] [expr {$y + 0.775}] \
+                [expr {$xl + 0.1}] [expr {$y + 0.975}]
+            set reach($column,$b) $y
+        }
+    }
+
+    # Run each code line down to its bus, and the bus to its port stub
+    set centre [expr {([lindex $columns 3] + [lindex $columns 4]) / 2.0}]
+    set bottom -17.3
+    for {set b 5} {$b >= 0} {incr b -1} {
+        set ybus [expr {-4.0 - (5 - $b) * 0.6}]
+        set xport [expr {$centre + ($b - 2.5) * 0.6}]
+        set xmin $xport
+        set xmax $xport
+        foreach key [array names reach *,$b] {
+            set xl $line($key)
+            paint_box m2 [expr {$xl - 0.1}] [expr {$ybus - 0.15}] \
+                [expr {$xl + 0.1}] [expr {$reach($key) + 1.065}]
+            paint_box via2 [expr {$xl - 0.1}] [expr {$ybus - 0.1}] \
+                [expr {$xl + 0.1}] [expr {$ybus + 0.1}]
+            set xmin [expr {min($xmin, $xl)}]
+            set xmax [expr {max($xmax, $xl)}]
+        }
+        paint_box m3 [expr {$xmin - 0.15}] [expr {$ybus - 0.15}] \
+            [expr {$xmax + 0.15}] [expr {$ybus + 0.15}]
+        paint_box via2 [expr {$xport - 0.1}] [expr {$ybus - 0.1}] \
+            [expr {$xport + 0.1}] [expr {$ybus + 0.1}]
+        paint_box m2 [expr {$xport - 0.1}] $bottom [expr {$xport + 0.1}] [expr {$ybus + 0.15}]
+        pin code$b metal2 [expr {$xport - 0.1}] $bottom \
+            [expr {$xport + 0.1}] [expr {$bottom + 0.2}]
+    }
+
+    # Tie the substrate by a ptap row under every unit row, strapped to vss
+    set west -4.8
+    set east [expr {$last + 4.8}]
+    for {set row 0} {$row < 8} {incr row} {
+        set y [expr {$row * $pitch_y}]
+        paint_box psd $west [expr {$y - 1.90}] $east [expr {$y - 1.60}]
+        paint_box psc [expr {$west + 0.1}] [expr {$y - 1.83}] [expr {$east - 0.1}] [expr {$y - 1.67}]
+        paint_box m1 $west [expr {$y - 1.95}] $east [expr {$y - 1.55}]
+    }
+    paint_box m1 $west $bottom [expr {$west + 0.6}] [expr {$top - 1.55}]
+    paint_box m1 [expr {$east - 0.6}] $bottom $east [expr {$top - 1.55}]
+    paint_box m1 $west $bottom $east [expr {$bottom + 10}]
+    pin vss metal1 $west $bottom [expr {$west + 1}] [expr {$bottom + 10}]
+
+    # Join the bottom plates down each column and up through TV1 to the tank bar.
+    # A TopMetal2 plane over the array would add about 5 fF to C(code 0).
+    set bar_low [expr {$top + 2.5}]
+    set bar_high [expr {$bar_low + 2}]
+    set left -5.5
+    foreach x $columns {
+        paint_box m5 [expr {$x - 1.475}] -1.475 [expr {$x + 1.475}] [expr {$bar_low + 1.0}]
+        paint_box via5 [expr {$x - 1.15}] [expr {$bar_low + 0.35}] \
+            [expr {$x + 1.15}] [expr {$bar_low + 0.97}]
+    }
+    paint_box m6 $left $bar_low [expr {$last + 1.475}] $bar_high
+    paint_box via6 $left $bar_low [expr {$last + 1.475}] $bar_high
+
+    # Place Cc right of the array with its top plate under the TopMetal2 bar
+    set cx 65.1
+    set cy [expr {$bar_high - 17.8}]
+    place $cc $cx $cy 0
+    paint_box via6 [expr {$cx - 18.5}] $bar_low [expr {$cx + 16.0}] $bar_high
+    paint_box m7 $left $bar_low [expr {$cx + 16.0}] $bar_high
+    pin tank metal7 $left $bar_low [expr {$left + 1}] $bar_high
+    pin rf_out metal6 [expr {$cx + 18.2}] [expr {$cy - 1}] [expr {$cx + 19.84}] [expr {$cy + 1}]
+
+    # Move the lower left corner to the origin
+    box values -1000um -1000um 1000um 1000um
+    select area
+    move e [expr {-$left}]um
+    move n [expr {-$bottom}]um
+    save lna_bank
+}
+
+# Stack vias from Metal1 up to a top layer over one box
+# The cuts sit 0.5 um inside the box, which covers the TopVia1 enclosure.
+proc via_stack {x1 y1 x2 y2 top} {
+    set layers {metal1 via1 metal2 via2 metal3 via3 metal4 via4 metal5 via5 metal6 via6 metal7}
+    foreach layer [lrange $layers 0 [lsearch $layers $top]] {
+        if {[string match via* $layer]} {
+            paint_box $layer [expr {$x1 + 0.5}] [expr {$y1 + 0.5}] [expr {$x2 - 0.5}] [expr {$y2 - 0.5}]
+        } else {
+            paint_box $layer $x1 $y1 $x2 $y2
+        }
+    }
+}
+
+# Draw the core: blocks, the wires between them and the ports
+# The input devices and the divider sit on the left edge, which faces Lt and
+# Le, with the bank to their right and the bypass above them, so that the
+# tank's RF loop runs from the tank port through the bank and the vss strap
+# into the bypass and out at the vdd port beside the tank port.
+proc draw_novalna_core {} {
+    open_cell novalna_core
+    place lna_divider 0 28
+    place lna_input 0 28
+    place lna_bank 46 9.6
+    place lna_bypass 0 69
+    place lna_bias 91 69
+
+    # Join the input's tank lead to the bank's tank bar
+    paint_box metal7 28.7 55 47 65
+
+    # Return the bank to the bypass on a TopMetal1 strap
+    paint_box metal6 40.5 0 43.5 79
+    paint_box metal6 43.5 10.5 49 19
+    via_stack 46.8 10.5 49 19 metal6
+
+    # Bring the bank and the vss port together on Metal4 under the divider
+    paint_box metal4 8 0 43.5 4
+    foreach via {via4 via5} {
+        paint_box $via 41.0 0.5 43.0 3.5
+    }
+    paint_box metal5 40.5 0 43.5 4
+    paint_box via4 8.5 0.3 11.5 1.5
+
+    # Join the supplies of the bypass and the bias
+    foreach layer {metal5 metal6 metal7} {
+        paint_box $layer 86.9 69 91.3 77
+    }
+    paint_box metal7 86.9 159.94 95 169.94
+
+    # Route the replica and base nets from the input row to the bias
+    # Each net runs up a track of the gap beside the bank, across above the
+    # bank and up the gap beside the bypass, on Metal4, and lands on the bias
+    # pin on Metal3. A net that leaves the input lower turns further right.
+    set nets {
+        base    29.3 30.55 metal3 45.0 60.0 89.7 79.21
+        repbase 31.13 32.0 metal2 44.2 61.0 88.9 88.79
+        repemit 29.71 44.6 metal3 43.4 62.0 88.1 90.39
+        rep     28.41 46.2 metal2 42.6 63.0 87.3 87.19
+    }
+    foreach {net x0 y0 layer xa yb xc ypin} $nets {
+        if {$layer eq "metal2"} {
+            paint_box metal2 $x0 [expr {$y0 - 1.0}] [expr {$x0 + 0.5}] [expr {$y0 + 0.4}]
+            paint_box via2 $x0 $y0 [expr {$x0 + 0.5}] [expr {$y0 + 0.4}]
+        }
+        paint_box metal3 $x0 $y0 [expr {$x0 + 0.5}] [expr {$y0 + 0.4}]
+        paint_box via3 $x0 $y0 [expr {$x0 + 0.5}] [expr {$y0 + 0.4}]
+        paint_box metal4 $x0 $y0 [expr {$xa + 0.4}] [expr {$y0 + 0.4}]
+        paint_box metal4 $xa $y0 [expr {$xa + 0.4}] [expr {$yb + 0.4}]
+        paint_box metal4 $xa $yb [expr {$xc + 0.4}] [expr {$yb + 0.4}]
+        paint_box metal4 $xc $yb [expr {$xc + 0.4}] [expr {$ypin + 0.4}]
+        paint_box via3 $xc [expr {$ypin - 0.0}] [expr {$xc + 0.4}] [expr {$ypin + 0.4}]
+        paint_box metal3 $xc $ypin 92 [expr {$ypin + 0.4}]
+    }
+
+    # Run iref under the bypass to the left edge
+    paint_box metal3 85.5 91.79 92 92.19
+    paint_box via3 85.5 91.79 86.1 92.19
+    paint_box metal4 0 91.79 86.1 92.19
+
+    # Run the code lines and rf_out to the bottom edge
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        set x [expr {69.2 + $bit * 0.6}]
+        paint_box metal2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 9.8
+        pin code$bit metal2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 0.2
+    }
+    paint_box metal6 134.8 0 136.44 22.5
+
+    # Label the ports
+    pin rf_in metal6 0 37.8 2 47.8
+    pin tank metal7 0 55 2 65
+    pin rf_out metal6 134.8 0 136.44 1
+    pin iref metal4 0 91.79 1 92.19
+    pin vdd metal7 0 84 4 94
+    pin vss metal5 8 0 12 1
+    save novalna_core
+}
+
+# Add EXTBlock (111/0) over every rppd in a written GDS
+# Magic leaves that layer out, and without it LVS sees no resistor. The block
+# grows 0.25 um so that neighbouring units merge, because EXTB.b asks 0.31 um.
+proc add_extblock {gds} {
+    set script {
+import sys, klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+poly, body, block = layout.layer(5, 0), layout.layer(128, 0), layout.layer(111, 0)
+for cell in layout.each_cell():
+    if cell.name.startswith("rppd"):
+        resistor = db.Region(cell.shapes(poly)) + db.Region(cell.shapes(body))
+        cell.shapes(block).insert(resistor.sized(250).merged())
+layout.write(sys.argv[1])
+}
+    exec $::env(PYTHON_EXE) -c $script $gds
+}
+
+# Draw every block and the core into a fresh folder
+# Magic would read back a .mag left by an earlier run, so the folder is new.
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out [file join $root build layout]
+file delete -force [file join $out magic]
+file mkdir [file join $out magic]
+cd [file join $out magic]
+drc off
+crashbackups stop
+units microns
+snap internal
+foreach block {lna_input lna_divider lna_bank lna_bypass lna_bias novalna_core} {
+    puts "layout: drawing $block"
+    draw_$block
+}
+
+# Write the core and the bank alone
+foreach cell {novalna_core lna_bank} {
+    load $cell
+    gds write [file join $out $cell.gds]
+    add_extblock [file join $out $cell.gds]
+    puts "layout: wrote [file join $out $cell.gds]"
+}
+quit -noprompt
