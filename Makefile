@@ -48,7 +48,7 @@ characterize:
 # Shortest benches at the crossings of the ranges, outside CI
 CROSSING_CONFIG := crossings/novalna_crossings.toml
 CROSSING_CORNERS := fast_hot_low ff_wcs_cold ff_wcs_hot ss_bcs_cold ss_bcs_hot
-CROSSING_BENCHES := bias bank tran stability
+CROSSING_BENCHES := bias tran stability
 
 crossings:
 	@mkdir -p build/crossings
@@ -57,12 +57,14 @@ crossings:
 			echo "signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner"; \
 			signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner 2>&1 | tee build/crossings/$$bench.$$corner.log; \
 		done; \
+		signoff sim crossings/lna_bank_crossings.toml bank --corner $$corner 2>&1 | tee build/crossings/bank.$$corner.log; \
 	done
 	signoff sim $(CROSSING_CONFIG) trim --corner fast_hot_low --samples 0 2>&1 | tee build/crossings/trim.fast_hot_low.log
 
-# Datasheet plots from the typical schematic
+# Datasheet plots from the typical schematic after make trim, and the drawn core
 plots:
 	tclsh doc/plots/make_plots.tcl
+	$(PYTHON) doc/plots/layout_png.py build/layout/novalna_core.gds doc/plots/layout.png
 
 clean:
 	rm -rf build

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was read against the specification before the design work, and the
-faults below were found by hand calculation from the kit's model cards. A
-second reading added S1 to S4. Each row gives the failing case, its
+faults R1 to R12 were found by hand calculation from the kit's model cards. A
+second reading added S1 to S4. R13 to R19 came from a reading of the first
+whole circuit, its benches and scripts, and of the layout plan. Each row gives the failing case, its
 severity, the fix, and the test or run that covers it. "Not covered yet"
 means that the part which would show the fault is not built.
 
@@ -65,7 +66,7 @@ means that the part which would show the fault is not built.
      - Bank Q of 20 cannot hold at slow_hot.
      - Minor
      - Bank Q budgeted at 12 at 5 GHz at slow_hot.
-     - Own row bank_q (bench bank) at every corner on the schematic. It is open at 10.46 against 12 at slow_hot, with three attempts recorded (doc/failures.rst). The drawn bank's own row is not built yet.
+     - Row bank_q of signoff/lna_bank.toml on the drawn bank's extraction at every corner. It is open at slow_hot, with three attempts recorded (doc/failures.rst and doc/attempts).
    * - R11
      - The run-time estimate left out mismatch, faults and drawn configurations.
      - Minor
@@ -79,13 +80,13 @@ means that the part which would show the fault is not built.
    * - S1
      - Trimming again at each corner hides the drift that a part keeps after production trim.
      - Serious
-     - The trim bench trims at 1.2 V and 27 C at each process corner and mismatch sample, then holds the codes while it measures at the corner's supply and temperature. Drift is a term of the 40 MHz budget.
-     - Rows band_error, gain, noise_figure and s11 at every corner (trim bench).
+     - The trim bench trims at 1.2 V and 27 C at each process corner and mismatch sample, then holds the codes while it measures at the corner's supply and temperature. Drift is a term of the 40 MHz budget. Until R13 was mended the trim ran at the corner's own temperature, so the drift printed then (4.2 MHz at most) held only the supply step.
+     - Rows band_error, gain, noise_figure and s11 at every corner (trim bench), with drift_mhz printed. Test conditions-temperature in tests/bench.test.
    * - S2
      - The core is never assembled, so the wiring between blocks is neither extracted nor estimated.
      - Serious
-     - The drawn core must be one cell holding the four blocks and their interconnect, with only the inductors outside, and the binding rows run on its extraction.
-     - Not covered yet. No layout is drawn. Listed in signoff/pending.
+     - The core is one drawn cell, novalna_core, with the four blocks, the bypass and their wiring. Only the inductors lie outside.
+     - signoff/novalna.toml simulates every row on the core's extraction. signoff/novalna_core.toml checks its DRC, LVS and range.
    * - S3
      - Bank pull-ups to vdd draw current in every on unit, up to 6.5 mA at code 63.
      - Serious
@@ -96,3 +97,38 @@ means that the part which would show the fault is not built.
      - Minor
      - The fit is A f^2 + B + C/f^2, and band_error comes from the maximum of a fine noiseless sweep.
      - Test trim.test (off-centre window), the trim bench's own peak search (tests/bench.test), and own row trim_fit_bias.
+   * - R13
+     - The trim bench reset the session after setting 27 C, so it trimmed at the corner's temperature.
+     - Serious
+     - The session is never reset. Supply and code are set by alter on vsup and vcode, and the tester checks the temperature of every analysis.
+     - Test conditions-temperature (tests/bench.test) at -40, 27 and 85 C after the conditions and after a sweep. Rows band_error at every corner, with drift_mhz printed.
+   * - R14
+     - A die more than 0.5 GHz from its nominal peak ends in a fit error.
+     - Serious
+     - A coarse sweep over the tester's range finds each measured code first, and a part with no peak in range is rejected with the reason.
+     - Tests procedure-shift-up, procedure-shift-down, procedure-no-peak-above and procedure-no-peak-below (tests/trim.test). Row band_error on the extracted core at the slow corners.
+   * - R15
+     - A swing of 4 cannot hold with any drain wiring, and the plan's plate order fails LVS.
+     - Serious
+     - The schematic's plate order is kept (top plate on the drain). The bank is held by its C(0) in its own configuration instead of a swing ratio.
+     - signoff/lna_bank.toml (DRC, LVS, row bank_c0) and row core_range_top in signoff/novalna_core.toml. The drain wiring is measured by measure/wiring.tcl in make test.
+   * - R16
+     - Model parameters from schematic blocks miss the extracted peak by about 200 MHz.
+     - Serious
+     - The model bench characterises the extracted core.
+     - Not covered yet. The model is not built.
+   * - R17
+     - Capacitance-only extraction hides the tank loop and any shared return of C2.
+     - Serious
+     - The drawn loop's inductance is estimated by hand and written beside Lt in circuits/novalna.spice. C2 and the input devices' ties reach the vss port on a strap of their own.
+     - A trim run at slow_hot with twice the estimate, recorded in the datasheet. Rows core_range_top and gain on the extraction.
+   * - R18
+     - An interleaved bank bends C(code) between codes 0 and 63.
+     - Minor
+     - Each bit's units sit in one contiguous, mirrored block with at least 2 um between plates.
+     - Trim bench figures fit_residual_16_mhz, fit_residual_31_mhz and fit_residual_47_mhz on the extraction, and row band_error.
+   * - R19
+     - The measurement tests let slips through, and the runner counted unnamed failures wrongly.
+     - Minor
+     - A test for each slip, and the runner's count mended.
+     - Tests judge-at-limit, judge-above-limit, procedure-window-centre, fit-window-order, procedure-code-63, procedure-code-64, band-s11-rising, band-s11-falling, parabola-off-grid, fine-peak-sub-step, rollup-order and the overflow cases (tests/trim.test, tests/bench.test).

@@ -105,3 +105,41 @@ part got a fit error instead of a trim or a reject. The procedure now finds
 each measured code by a coarse sweep of 46 points over the tester's range
 (3.5 to 8 GHz), centres the fit window on the coarse maximum and rejects a
 part whose maximum sits at an end of the range, with the reason.
+
+C1 drew no top-plate contact at 1.5 um
+--------------------------------------
+
+Magic's cap_cmim generator leaves no room for a Vmim cut in a square of
+1.5 um, so the top plate of C1 floated and LVS reported a missing top plate
+on the tank. 1.6 um is the smallest square that connects. C1 goes from 3.6
+to 4.1 fF in the kit's model, beside 55 fF of Cmu, so k moves by less
+than 1%.
+
+A TopMetal2 plane over the bank added to C(0)
+---------------------------------------------
+
+The plan put a TopMetal2 tank plane over the bank. In the first drawing it
+added 4.6 fF to the bank's C(code 0) at typ, and a 4 um tank bar 0.85 fF
+more than a 2 um one. The bank now joins the bottom plates by Metal5 strips
+down each column and lifts them through TopVia1 to a 2 um TopMetal1 and
+TopMetal2 bar along its top edge.
+
+The core's code 0 fell below 6 GHz at slow_hot
+----------------------------------------------
+
+With Lt at 2.2 nH, the extracted core put code 0 at 5.98 GHz at slow_hot
+(`signoff run signoff/novalna_core.toml`), below the 6.00 GHz that keeps the
+top band in reach. Extraction added about 32 fF to the bank at code 0, most
+of it the fringe of the Metal5 bottom plates, and 18 fF on the input devices'
+collector leads. Lt is now 2.05 nH with the drawn loop's 0.04 nH beside it,
+which puts code 0 at 6.15 GHz at slow_hot and code 63 at 4.86 GHz at
+fast_cold.
+
+The transient bench lost its probes
+-----------------------------------
+
+The tran bench probed the base and the replica nodes by their schematic
+names (xdut.base, xdut.xbias.rep). In the flat extraction of the core these
+are xdut.xcore.base and xdut.xcore.xbias_rep, so every tran run ended with
+"no such vector" and the rows function, supply_current and startup had no
+value. The bench now probes the extracted names.
