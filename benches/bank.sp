@@ -100,13 +100,13 @@ let bank_step_ff = (bank_c63_ff-bank_c0_ff)/63
 let bank_swing = bank_c63_ff/bank_c0_ff
 
 * measure linearity against the end-point line, in average steps
+if bank_step_ff <= 0
+  echo "bank capacitance does not rise from code 0 to code 63"
+  quit 1
+end
 let line = bank_c0_ff + vector(64)*bank_step_ff
 let bank_inl_codes = vecmax(abs(cap-line))/bank_step_ff
 let bank_dnl_codes = vecmax(abs((cap[1,63]-cap[0,62])/bank_step_ff-1))
-if bank_step_ff <= 0 | bank_inl_codes < 0 | bank_dnl_codes < 0
-  echo "bank steps are not read"
-  quit 1
-end
 echo "bank_c0_ff = $&bank_c0_ff"
 echo "bank_c63_ff = $&bank_c63_ff"
 echo "bank_step_ff = $&bank_step_ff"

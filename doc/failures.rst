@@ -143,3 +143,40 @@ names (xdut.base, xdut.xbias.rep). In the flat extraction of the core these
 are xdut.xcore.base and xdut.xcore.xbias_rep, so every tran run ended with
 "no such vector" and the rows function, supply_current and startup had no
 value. The bench now probes the extracted names.
+
+The drawn bank bent C(code) and the band error missed its row
+-------------------------------------------------------------
+
+On the first drawing of the bank the band error at slow_hot was 48.6 MHz
+against the 40 MHz row, and 36.5 MHz at typ (`signoff run
+signoff/novalna.toml`). A sweep of all 64 codes at typ showed a step at the
+bit 4 transition: bit 4 weighed 17.8 code steps instead of 16, so codes 16
+to 19 sat 17 to 21 MHz below the line through codes 8 and 56. The TopMetal1
+pads over neighbouring plates faced each other across 2.2 um and coupled
+0.72 fF from each drain to its neighbours, and an off unit beside an on one
+gains capacitance, so the excess depended on how many on and off neighbours
+a code made. Measuring at codes 16 and 56 instead only moved the error to
+other bands (39.0 MHz at slow_hot). The fix redraws the bank: wider gaps
+where bit 4 meets its neighbours, empty slots at the bit boundaries in the
+outer columns, the bit 4 columns shifted half a row so that no pad faces
+another bit's, and the ptap strips split at Metal1 rails. The greatest
+departure from the line through codes 0 and 63 fell from 0.77 to 0.44 of a
+step, C(0) rose from 103.9 to 108.0 fF, and the band error is 26.1 MHz at
+slow_hot and 17.8 MHz at typ.
+
+The bank drawn alone lost its resistors
+---------------------------------------
+
+Magic drops the pSD layer of an rppd once the resistor sits inside a parent
+cell, and the kit's LVS needs pSD as well as EXTBlock to find the resistor.
+The core kept its resistors, but the bank written alone had none, so its
+gates floated and C(63) equalled C(0). The script now paints pSD and
+EXTBlock over every rppd of each GDS it writes.
+
+The bank's new vss strap left the core's via stack on its code buses
+--------------------------------------------------------------------
+
+The redrawn bank's vss strap is 2 um tall instead of 10 um. The core's via
+stack from the bank's strap to the TopMetal1 return still covered the old
+height, so its Metal2 and Metal3 pads shorted three code buses to vss and
+LVS failed. The stack now covers the 2 um strap only.

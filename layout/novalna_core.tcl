@@ -454,26 +454,35 @@ proc draw_lna_bank {} {
     save lna_bank_dummy
 
     # Lay out the array, with a wider centre gap for the two facing drain stacks
+    # Drain-to-drain coupling across a bit boundary bends C(code), so the gaps
+    # where b4 meets its neighbours are 0.75 um wider than the 5.2 um minimum
+    # and the b4 columns sit half a row lower, which keeps their TopMetal1 pads
+    # from facing those of b5 and the outer columns.
     open_cell lna_bank
     set pitch_y 3.8
-    set columns {0 5.2 10.4 15.6 22.8 28.0 33.2 38.4}
+    set columns {0 5.95 11.9 17.1 24.3 29.5 35.45 41.4}
+    set shift {0 -1.9 0 0 0 0 -1.9 0}
     set top [expr {7 * $pitch_y}]
     set last [lindex $columns end]
 
     # Put b5 in the middle columns, b4 beside them and the small bits outside
-    set outer {2 2 3 3 3 3 1 0}
+    # The outer columns have two more slots below the array and leave one empty
+    # at each bit boundary, so those units do not face across a bit boundary.
+    set outer(0) {0 1 {} 2 2 {} 3 3 3 3}
+    set outer(7) {dummy 1 {} 2 2 {} 3 3 3 3}
     for {set column 0} {$column < 8} {incr column} {
-        for {set row 0} {$row < 8} {incr row} {
-            if {$column >= 2 && $column <= 5} {
-                set bit($column,$row) 5
-            } elseif {$column == 1 || $column == 6} {
-                set bit($column,$row) 4
+        for {set slot 0} {$slot < 10} {incr slot} {
+            if {$column == 0 || $column == 7} {
+                set bit($column,$slot) [lindex $outer($column) $slot]
+            } elseif {$slot < 2} {
+                set bit($column,$slot) {}
+            } elseif {$column >= 2 && $column <= 5} {
+                set bit($column,$slot) 5
             } else {
-                set bit($column,$row) [lindex $outer $row]
+                set bit($column,$slot) 4
             }
         }
     }
-    set bit(7,7) dummy
 
     # Give each inner column one code line and each outer channel four
     set channel {3 -2.1 2 -2.6 1 -3.1 0 -3.6}
@@ -485,7 +494,7 @@ proc draw_lna_bank {} {
                 set line($column,$b) [expr {$x + $sign * $offset}]
             }
         } else {
-            set line($column,$bit($column,0)) [expr {$x - $sign * 2.1}]
+            set line($column,$bit($column,2)) [expr {$x - $sign * 2.1}]
         }
     }
 
@@ -494,9 +503,15 @@ proc draw_lna_bank {} {
         set x [lindex $columns $column]
         set sign [expr {$column < 4 ? 1 : -1}]
         set orient [expr {$column < 4 ? 0 : "h"}]
-        for {set row 0} {$row < 8} {incr row} {
-            set y [expr {$row * $pitch_y}]
-            set b $bit($column,$row)
+        for {set slot 0} {$slot < 10} {incr slot} {
+            set y [expr {($slot - 2) * $pitch_y + [lindex $shift $column]}]
+            set b $bit($column,$slot)
+            if {$b eq ""} {
+                continue
+            }
+            if {![info exists low($column)]} {
+                set low($column) $y
+            }
             if {$b eq "dummy"} {
                 place lna_bank_dummy $x $y $orient
                 continue
@@ -509,14 +524,16 @@ proc draw_lna_bank {} {
             paint_box via1 [expr {$xl - 0.1}] [expr {$y + 0.775}] \
                 [expr {$xl + 0.1}] [expr {$y + 0.975}]
             set reach($column,$b) $y
+            set highest($column) $y
         }
     }
 
     # Run each code line down to its bus, and the bus to its port stub
-    set centre [expr {([lindex $columns 3] + [lindex $columns 4]) / 2.0}]
+    # Keep the code ports where the first array had them
+    set centre 19.2
     set bottom -17.3
     for {set b 5} {$b >= 0} {incr b -1} {
-        set ybus [expr {-4.0 - (5 - $b) * 0.6}]
+        set ybus [expr {-11.6 - (5 - $b) * 0.6}]
         set xport [expr {$centre + ($b - 2.5) * 0.6}]
         set xmin $xport
         set xmax $xport
@@ -538,27 +555,47 @@ proc draw_lna_bank {} {
             [expr {$xport + 0.1}] [expr {$bottom + 0.2}]
     }
 
-    # Tie the substrate by a ptap row under every unit row, strapped to vss
+    # Tie the substrate by a ptap strip under every unit row of each bit's columns
+    # The strips end at M1 rails in the four channels where the bits meet, and
+    # the rails carry them to the vss strap below.
     set west -4.8
     set east [expr {$last + 4.8}]
-    for {set row 0} {$row < 8} {incr row} {
-        set y [expr {$row * $pitch_y}]
-        paint_box psd $west [expr {$y - 1.90}] $east [expr {$y - 1.60}]
-        paint_box psc [expr {$west + 0.1}] [expr {$y - 1.83}] [expr {$east - 0.1}] [expr {$y - 1.67}]
-        paint_box m1 $west [expr {$y - 1.95}] $east [expr {$y - 1.55}]
+    # Keep each rail 0.3 um wide and against the code side of its channel, away
+    # from the drain stack that faces it.
+    set rails [list [expr {[lindex $columns 1] - 2.65}] [expr {[lindex $columns 2] - 2.65}] \
+        [expr {[lindex $columns 5] + 2.65}] [expr {[lindex $columns 6] + 2.65}]]
+    lassign $rails rail0 rail1 rail2 rail3
+    set spans [list $west [expr {$rail0 + 0.15}] 0 0 \
+        [expr {$rail0 - 0.15}] [expr {$rail1 + 0.15}] -1.9 2 \
+        [expr {$rail1 - 0.15}] [expr {$rail2 + 0.15}] 0 2 \
+        [expr {$rail2 - 0.15}] [expr {$rail3 + 0.15}] -1.9 2 \
+        [expr {$rail3 - 0.15}] $east 0 0]
+    foreach {x1 x2 offset first} $spans {
+        for {set slot $first} {$slot < 10} {incr slot} {
+            set y [expr {($slot - 2) * $pitch_y + $offset}]
+            paint_box psd $x1 [expr {$y - 1.90}] $x2 [expr {$y - 1.60}]
+            paint_box psc [expr {$x1 + 0.1}] [expr {$y - 1.83}] [expr {$x2 - 0.1}] [expr {$y - 1.67}]
+            paint_box m1 $x1 [expr {$y - 1.95}] $x2 [expr {$y - 1.55}]
+        }
+    }
+    foreach rail $rails {
+        paint_box m1 [expr {$rail - 0.15}] $bottom [expr {$rail + 0.15}] [expr {$top - 1.55}]
     }
     paint_box m1 $west $bottom [expr {$west + 0.6}] [expr {$top - 1.55}]
     paint_box m1 [expr {$east - 0.6}] $bottom $east [expr {$top - 1.55}]
-    paint_box m1 $west $bottom $east [expr {$bottom + 10}]
+    paint_box m1 $west $bottom $east [expr {$bottom + 2}]
+    paint_box m1 $west $bottom [expr {$west + 1}] [expr {$bottom + 10}]
     pin vss metal1 $west $bottom [expr {$west + 1}] [expr {$bottom + 10}]
 
-    # Join the bottom plates down each column and up through TV1 to the tank bar.
-    # A TopMetal2 plane over the array would add about 5 fF to C(code 0).
+    # Join the bottom plates down each column and up through TV1 to the tank bar
+    # A TopMetal2 plane over the array would add about 5 fF to C(code 0). The
+    # Metal5 between plates is 1 um wide, which keeps it off the ptap strips.
     set bar_low [expr {$top + 2.5}]
     set bar_high [expr {$bar_low + 2}]
     set left -5.5
-    foreach x $columns {
-        paint_box m5 [expr {$x - 1.475}] -1.475 [expr {$x + 1.475}] [expr {$bar_low + 1.0}]
+    foreach x $columns column {0 1 2 3 4 5 6 7} {
+        paint_box m5 [expr {$x - 0.5}] $low($column) [expr {$x + 0.5}] $highest($column)
+        paint_box m5 [expr {$x - 1.475}] $highest($column) [expr {$x + 1.475}] [expr {$bar_low + 1.0}]
         paint_box via5 [expr {$x - 1.15}] [expr {$bar_low + 0.35}] \
             [expr {$x + 1.15}] [expr {$bar_low + 0.97}]
     }
@@ -613,8 +650,8 @@ proc draw_novalna_core {} {
 
     # Return the bank to the bypass on a TopMetal1 strap
     paint_box metal6 40.5 0 43.5 79
-    paint_box metal6 43.5 10.5 49 19
-    via_stack 46.8 10.5 49 19 metal6
+    paint_box metal6 43.5 9.6 49 11.6
+    via_stack 46.8 9.6 49 11.6 metal6
 
     # Bring the bank and the vss port together on Metal4 under the divider
     paint_box metal4 8 0 43.5 4
@@ -678,19 +715,22 @@ proc draw_novalna_core {} {
     save novalna_core
 }
 
-# Add EXTBlock (111/0) over every rppd in a written GDS
-# Magic leaves that layer out, and without it LVS sees no resistor. The block
-# grows 0.25 um so that neighbouring units merge, because EXTB.b asks 0.31 um.
+# Add EXTBlock (111/0) and pSD (14/0) over every rppd in a written GDS
+# Magic leaves EXTBlock out, and drops an rppd's pSD once the resistor sits in
+# a parent cell, and without either LVS sees no resistor. The block grows
+# 0.25 um so that neighbouring units merge, because EXTB.b asks 0.31 um.
 proc add_extblock {gds} {
     set script {
 import sys, klayout.db as db
 layout = db.Layout()
 layout.read(sys.argv[1])
 poly, body, block = layout.layer(5, 0), layout.layer(128, 0), layout.layer(111, 0)
+implant = layout.layer(14, 0)
 for cell in layout.each_cell():
     if cell.name.startswith("rppd"):
         resistor = db.Region(cell.shapes(poly)) + db.Region(cell.shapes(body))
         cell.shapes(block).insert(resistor.sized(250).merged())
+        cell.shapes(implant).insert(resistor.sized(180).merged())
 layout.write(sys.argv[1])
 }
     exec $::env(PYTHON_EXE) -c $script $gds

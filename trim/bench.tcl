@@ -329,7 +329,8 @@ proc bench::run {} {
         if {$nominal_code == $code} {
             set untrimmed $error
         } else {
-            set untrimmed [expr {([fine_peak $handle $nominal_code $centre] - $centre) / 1e6}]
+            set predicted [expr {1.0 / sqrt($a + $b * $nominal_code)}]
+            set untrimmed [expr {([fine_peak $handle $nominal_code $predicted] - $centre) / 1e6}]
         }
         puts [format "%-5d %-10.4f %-5d %-10.4f %-9.1f %-9.2f %-9.2f %-9.2f %-9.1f" \
             $index [expr {$centre / 1e9}] $code [expr {$peak / 1e9}] $error $gain $nf $s11 $untrimmed]

@@ -8,42 +8,48 @@ is an LC tank with a 6-bit binary-weighted cap_cmim bank switched by
 sg13_lv NMOS and set by six code pins. A Tcl production procedure measures
 the peak-gain frequency at codes 8 and 56, fits 1/f^2 against the code and
 writes the codes that put eight 125 MHz bands on the band plan (centres
-5.0625 to 5.9375 GHz). This release holds the whole amplifier as
-hand-written SPICE on the kit's devices. It is not drawn yet, and the
-real-number model is not built yet.
+5.0625 to 5.9375 GHz). The core (input devices, divider, bank, bias and
+bypass) is drawn by one Magic script from the kit's generators, and every
+binding row is simulated on its extraction. The real-number model is not
+built yet.
 
 ```
  chip pin --+-- ESD pair (board)                   vdd (package 1 nH, 0.5 ohm)
             |                                       |
-  rf_in ----+---------- e [lna_input] c ----+-------+-- Lt 2.2 nH (Q 10)
+  rf_in ----+---------- e [lna_input] c ----+-------+-- Lt 2.05 nH (Q 10) + drawn loop 0.04 nH
             |            3 x npn13G2   b    |
             Le 9 nH (Q 10)  Nx 10      |    +-- [lna_divider] C1 c-b, C2 b-vss
             |                          |    |
            vss                         |    +-- [lna_bank] 63 unit cells, code[5:0]
                                        |    |        +-- Cc 2 pF -- rf_out --> mixer
                        iref --> [lna_bias] -- base (rppd feed), replica mirror, supply bypass
+            |<------------------- novalna_core (drawn, 300 x 206 um) ------------------->|
 ```
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, from the
-run `signoff run signoff/novalna.toml` (rows over the four corners and eight
-mismatch samples), except the last four rows, which come from
-`make characterize` at typ. No layout is extracted yet.
+Every figure below is from the extracted layout (capacitance only), from
+the run `signoff run signoff/novalna.toml` (rows over the four corners and
+eight mismatch samples at typ), except the core's range, from `signoff run
+signoff/novalna_core.toml`, and the bank's own rows, from `signoff run
+signoff/lna_bank.toml`. The last four rows come from `make characterize` at
+typ on the schematic of each block.
 
 | Row | Limit | typ | Worst | Where |
 |---|---|---|---|---|
-| gain after trim (dB) | at least 11 | 12.22 | 11.86 | slow_hot |
-| noise figure (dB) | at most 4.5 | 1.56 | 2.01 | slow_hot |
-| S11 across each band (dB) | at most -9 | -12.22 | -11.45 | typ, mismatch sample 7 |
-| band error after trim (MHz) | at most 40 | 14.5 | 24.9 | slow_cold |
-| band error before trim (MHz) | printed | 14.5 | 198 | fast_cold |
-| Rollett K, 0.1 to 20 GHz, 64 codes | above 1 | 1.55 | 1.51 | fast_cold |
+| gain after trim (dB) | at least 11 | 11.98 | 11.66 | slow_hot |
+| noise figure (dB) | at most 4.5 | 1.57 | 2.02 | slow_hot |
+| S11 across each band (dB) | at most -9 | -12.21 | -11.80 | typ, mismatch sample 2 |
+| band error after trim (MHz) | at most 40 | 17.8 | 26.1 | slow_hot |
+| band error before trim, against the schematic's band table (MHz) | printed | 556 | 698 | slow_hot |
+| Rollett K, 0.1 to 20 GHz, 64 codes | above 1 | 1.54 | 1.50 | fast_cold |
 | abs(delta), 0.1 to 20 GHz, 64 codes | below 1 | 0.81 | 0.82 | fast_cold |
-| transient gain at the code 32 peak (dB) | at least 11 | 12.65 | 12.13 | slow_hot |
+| transient gain at the code 32 peak (dB) | at least 11 | 12.32 | 11.80 | slow_hot |
 | supply current at 1.2 V, 27 C (mA) | at most 6 | 5.04 | | typ |
-| start-up (ns) | at most 1000 | 263 | 289 | slow_cold |
-| bank Q at 5 GHz, every unit on | at least 12 (budget) | 14.6 | 10.5 | slow_hot, open |
+| start-up (ns) | at most 1000 | 268 | 296 | slow_cold |
+| core peak at code 0 (GHz) | at least 6.00 | 6.23 | 6.11 | slow_hot |
+| bank C(0) at 5 GHz (fF) | at most 123 | 108.0 | 111.9 | slow_hot |
+| bank Q at 5 GHz, every unit on | at least 12 (budget) | 14.5 | 10.4 | slow_hot, open |
 | Jc,opt of one npn13G2 Nx 10 (mA per emitter) | | 0.072 | | typ |
 | NFmin at Jc,opt (dB) | | 0.67 | | typ |
 | Rs,opt of the 30-emitter array at 0.15 mA per emitter (ohm) | | 149 | | typ |
@@ -54,24 +60,35 @@ items are listed in signoff/pending, which CI prints.
 
 ## Use
 
-You need ngspice 45, tclsh 8.6, GNU make, the ihp-sg13g2 kit under
-$PDK_ROOT and `signoff`, the project's sign-off tool. Only a `signoff run`
-whose last line reads SIGNOFF PASS is signed off. This release ends SIGNOFF
-OPEN, because the items in signoff/pending are still open.
+You need ngspice 45, Magic, tclsh 8.6, GNU make, a Python with the klayout
+module ($PYTHON_EXE), the ihp-sg13g2 kit under $PDK_ROOT and `signoff`, the
+project's sign-off tool. Only a `signoff run` whose last line reads SIGNOFF
+PASS is signed off. This release ends SIGNOFF OPEN, because the items in
+signoff/pending are still open.
 
 ```
-make trim    # the production procedure on the typical schematic: band table and results
-make test    # the measurement tests, then signoff run on every configuration in signoff/
+make test        # the measurement tests, the layout and its own rule check, then
+                 # signoff run on every configuration in signoff/ and the wiring report
+make layout      # build/layout/novalna_core.gds and lna_bank.gds from layout/novalna_core.tcl
+make trim        # the production procedure on the typical schematic: band table and results
+make crossings   # the shortest benches at the crossings of the ranges, outside CI
 ```
+
+| Configuration | Kind | Judges |
+|---|---|---|
+| signoff/novalna.toml | models | every row of the specification on the extracted core with Lt and Le |
+| signoff/novalna_core.toml | analog | the core's DRC, LVS and extraction, its range at code 0, and the planted faults |
+| signoff/lna_bank.toml | analog | the bank alone: DRC, LVS, its C(0) and its Q |
 
 `make trim` rewrites trim/nominal_table.tcl, the untrimmed band codes that
-the trim bench compares against. `make characterize` runs the device, bias
-and bank benches at typ, and `make plots` redraws the datasheet curves
-after `make trim`. The design is described in doc/datasheet.rst, the review
-of the plan in doc/design_review.rst and the failures met on the way in
-doc/failures.rst.
+the trim bench compares against, from the typical schematic of the core
+without any wiring. The untrimmed error on the extraction therefore shows
+how far layout pulls the band plan. `make characterize` runs the device,
+bias and bank benches at typ, and `make plots` redraws the datasheet curves
+from the typical schematic after `make trim`, and the picture of the core.
+The design is described in doc/datasheet.rst, the review of the plan in
+doc/design_review.rst, the runs at the crossings in doc/crossings.rst and
+the failures met on the way in doc/failures.rst.
 
 CI (.ci/run) installs what is missing, prints signoff/pending and calls
-`make test`. On a clean clone with 8 cores, `make test` took 72 to 78 s of wall
-time in two runs and about 8 CPU-minutes, nearly all of it in the spec check of
-`signoff run`.
+`make test`.
