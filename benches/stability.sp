@@ -8,6 +8,9 @@
 vsup vsup 0 {vdd}
 biref iref 0 i=50u*(temper+273.15)/300.15
 
+* read the simulator's temperature as a node voltage
+btemp temp_probe 0 v=temper
+
 * drive the code pins
 vc5 code5_drv 0 {vdd*(floor(code/32)-2*floor(code/64))}
 vc4 code4_drv 0 {vdd*(floor(code/16)-2*floor(code/32))}
@@ -55,6 +58,16 @@ while code < codes
   alterparam code = $&code
   reset
   alter vp1 dc = $&pin_dc
+
+  * show the conditions at the ends of the code range
+  if code = 0 | code = 63
+    op
+    let run_temp = v(temp_probe)
+    let run_supply = v(vsup)
+    let run_msb = v(code5)
+    let run_lsb = v(code0)
+    echo "code $&code at $&run_temp C and $&run_supply V, code5 at $&run_msb V, code0 at $&run_lsb V"
+  end
   sp dec 100 0.1G 20G
 
   if length(frequency) < expected

@@ -24,11 +24,15 @@ vc2 code2_drv 0 dc {vdd*(floor(code/4)-2*floor(code/8))} pwl(0 0 10n 0 10.05n {v
 vc1 code1_drv 0 dc {vdd*(floor(code/2)-2*floor(code/4))} pwl(0 0 10n 0 10.05n {vdd*(floor(code/2)-2*floor(code/4))})
 vc0 code0_drv 0 dc {vdd*(floor(code/1)-2*floor(code/2))} pwl(0 0 10n 0 10.05n {vdd*(floor(code/1)-2*floor(code/2))})
 
+* read the simulator's temperature as a node voltage
+btemp temp_probe 0 v=temper
+
 * start the -30 dBm tone at 1.2 us (20 mV EMF behind 50 ohm)
 vrf src 0 dc 0 ac 1 sin(0 20m {tone} 1.2u)
 
 .save i(vsup) v(rf_out) v(xdut.tank) v(xdut.xcore.base) v(rf_pin) i(l.xdut.xlt.ls)
 .save v(xdut.xcore.xbias_rep) v(xdut.xcore.xbias_repbase) v(xdut.xcore.xbias_repemit)
+.save v(vsup) v(code5) v(code0) v(temp_probe)
 
 .control
 
@@ -110,7 +114,7 @@ let amplitude = 2*sqrt(in_phase_integral^2+quadrature_integral^2)/(cycles/tone)
 let const.gain_db = 20*log10(amplitude/emf)
 
 * resample the start-up at 1 ns
-linearize i(vsup) v(xdut.tank) v(xdut.xcore.base) v(rf_pin) i(l.xdut.xlt.ls) v(xdut.xcore.xbias_rep) v(xdut.xcore.xbias_repbase) v(xdut.xcore.xbias_repemit)
+linearize i(vsup) v(xdut.tank) v(xdut.xcore.base) v(rf_pin) i(l.xdut.xlt.ls) v(xdut.xcore.xbias_rep) v(xdut.xcore.xbias_repbase) v(xdut.xcore.xbias_repemit) v(vsup) v(code5) v(code0) v(temp_probe)
 if length(time) < tone_index+1
   echo "resampled transient too short"
   quit 1
@@ -151,17 +155,27 @@ echo "ic_in_ma = $&ic_in_ma"
 echo "v_replica_v = $&v_replica_v"
 echo "vbe_rep_v = $&vbe_rep_v"
 echo "settle_ns = $&settle_ns"
+
+* show the conditions that the transient ran at
+let run_temp = mean(v(temp_probe)[mean_index,tone_index])
+let run_supply = mean(v(vsup)[mean_index,tone_index])
+let run_msb = mean(v(code5)[mean_index,tone_index])
+let run_lsb = mean(v(code0)[mean_index,tone_index])
+echo "code 32 ran at $&run_temp C and $&run_supply V, code5 at $&run_msb V, code0 at $&run_lsb V"
 destroy all
 
 * measure the idle current at code 63
 alterparam code=63
 reset
 tran 1n 1.2u 0 1n
-linearize i(vsup)
+linearize i(vsup) v(code5) v(code0)
 if length(time) < tone_index+1
   echo "resampled code 63 transient too short"
   quit 1
 end
+let run_msb = mean(v(code5)[mean_index,tone_index])
+let run_lsb = mean(v(code0)[mean_index,tone_index])
+echo "code 63 ran with code5 at $&run_msb V, code0 at $&run_lsb V"
 let idd = -i(vsup)
 let const.idd_code63 = mean(idd[mean_index,tone_index])*1e3
 destroy all
