@@ -688,7 +688,7 @@ proc draw_novalna_core {} {
         paint_box metal4 $xa $y0 [expr {$xa + 0.4}] [expr {$yb + 0.4}]
         paint_box metal4 $xa $yb [expr {$xc + 0.4}] [expr {$yb + 0.4}]
         paint_box metal4 $xc $yb [expr {$xc + 0.4}] [expr {$ypin + 0.4}]
-        paint_box via3 $xc [expr {$ypin - 0.0}] [expr {$xc + 0.4}] [expr {$ypin + 0.4}]
+        paint_box via3 $xc $ypin [expr {$xc + 0.4}] [expr {$ypin + 0.4}]
         paint_box metal3 $xc $ypin 92 [expr {$ypin + 0.4}]
     }
 
