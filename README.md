@@ -91,6 +91,6 @@ doc/design_review.rst, the runs at the crossings in doc/crossings.rst and
 the failures met on the way in doc/failures.rst.
 
 CI (.ci/run) installs what is missing, prints signoff/pending and calls
-`make test`. On a clean clone with 8 cores, `make test` took 216 s of wall
-time and the whole CI run about 21 CPU-minutes, most of it in the spec check
+`make test`. On a clean clone with 8 cores, `make test` took 216 and 229 s of
+wall time in two runs and the whole CI run about 22 CPU-minutes, most of it in the spec check
 of `signoff run signoff/novalna.toml` on the extracted core.
