@@ -49,8 +49,8 @@ test band-response {gain at the centre and worst S11 across the band} -body {
 } -result {1 1}
 
 test max-point-order {the maximum is picked in either order} -body {
-    list [bench::max_point {{1 0.5} {2 0.9} {3 0.2}}] [bench::max_point {{1 0.2} {2 0.9} {3 0.5}}] \
-        [bench::max_point {{1 0.9} {2 0.5}}] [bench::max_point {{1 0.5} {2 0.9}}]
+    list [trim::max_point {{1 0.5} {2 0.9} {3 0.2}}] [trim::max_point {{1 0.2} {2 0.9} {3 0.5}}] \
+        [trim::max_point {{1 0.9} {2 0.5}}] [trim::max_point {{1 0.5} {2 0.9}}]
 } -result {{1 0.9} {1 0.9} {0 0.9} {1 0.9}}
 
 test read-columns-missing {a missing output file fails} -body {

@@ -94,13 +94,13 @@ proc bench::check_code {handle code supply} {
 # parabola through the three highest fine points gives the frequency.
 proc bench::fine_peak {handle code centre} {
     set coarse [tester::sweep $handle $code [expr {$centre - 0.6e9}] [expr {$centre + 0.6e9}] 49]
-    set best [lindex [max_point $coarse] 0]
+    set best [lindex [trim::max_point $coarse] 0]
     if {$best == 0 || $best == [llength $coarse] - 1} {
         error "code $code has no gain peak within 0.6 GHz of [format %.4f [expr {$centre / 1e9}]] GHz"
     }
     set middle [lindex $coarse $best 0]
     set fine [tester::sweep $handle $code [expr {$middle - 30e6}] [expr {$middle + 30e6}] 31]
-    lassign [max_point $fine] index
+    lassign [trim::max_point $fine] index
     if {$index == 0 || $index == [llength $fine] - 1} {
         error "code $code peak fell off the fine sweep near [format %.4f [expr {$middle / 1e9}]] GHz"
     }
@@ -117,20 +117,6 @@ proc bench::parabola_peak {left middle right} {
         error "sweep is not peaked at [format %.4f [expr {$f2 / 1e9}]] GHz"
     }
     return [expr {$f2 + 0.5 * ($f3 - $f2) * ($g1 - $g3) / $curvature}]
-}
-
-proc bench::max_point {sweep} {
-    set best 0
-    set top [lindex $sweep 0 1]
-    set index 0
-    foreach point $sweep {
-        if {[lindex $point 1] > $top} {
-            set top [lindex $point 1]
-            set best $index
-        }
-        incr index
-    }
-    return [list $best $top]
 }
 
 # Run analyses at one code into a fresh output file

@@ -30,6 +30,22 @@ proc trim::is_finite {value} {
     return $finite
 }
 
+# Index and value of the greatest gain of a sweep
+# The first of equal maxima wins.
+proc trim::max_point {sweep} {
+    set best 0
+    set top [lindex $sweep 0 1]
+    set index 0
+    foreach point $sweep {
+        if {[lindex $point 1] > $top} {
+            set top [lindex $point 1]
+            set best $index
+        }
+        incr index
+    }
+    return [list $best $top]
+}
+
 # Solve a 3 by 3 system by Gaussian elimination with partial pivoting
 proc trim::solve3 {matrix rhs} {
     set scale 0.0

@@ -39,14 +39,7 @@ proc trim::measure {tester code f_start f_stop points} {
 # Returns {} when the coarse maximum sits at an end of the tester's range,
 # because the peak may then lie outside it.
 proc trim::fit_window {coarse span f_low f_high} {
-    set best 0
-    set index 0
-    foreach point $coarse {
-        if {[lindex $point 1] > [lindex $coarse $best 1]} {
-            set best $index
-        }
-        incr index
-    }
+    set best [lindex [max_point $coarse] 0]
     if {$best == 0 || $best == [llength $coarse] - 1} {
         return {}
     }

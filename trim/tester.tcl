@@ -195,8 +195,8 @@ proc tester::analyse {handle lines} {
 }
 
 proc tester::set_code {code} {
-    if {![string is integer -strict $code] || $code < 0 || $code > 63} {
-        error "code \"$code\" is not an integer from 0 to 63"
+    if {![string is integer -strict $code] || $code < 0 || $code > $trim::code_max} {
+        error "code \"$code\" is not an integer from 0 to $trim::code_max"
     }
     return "alter vcode dc=[expr {int($code)}]"
 }
