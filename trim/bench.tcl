@@ -22,7 +22,7 @@ proc bench::env {name} {
 # Write the session deck
 # The code pins follow the source vcode, and their high level follows vsup, so
 # that the tester sets both by alter and never resets the session.
-proc bench::write_deck {path header netlist vdd {control {}}} {
+proc bench::write_deck {path header netlist vdd {control {}} {source {{vrf src 0 dc 0 ac 1}}}} {
     variable root
     set deck [open $path w]
     puts $deck "novalna trim session"
@@ -30,14 +30,13 @@ proc bench::write_deck {path header netlist vdd {control {}}} {
     puts $deck ".include $netlist"
     puts $deck ".include [file join $root circuits novalna.spice]"
     puts $deck ".include [file join $root benches fixture.spice]"
-    puts $deck "vrf src 0 dc 0 ac 1"
+    foreach line $source {
+        puts $deck $line
+    }
     puts $deck "vsup vsup 0 dc $vdd"
     puts $deck "vcode code_value 0 dc 32"
     puts $deck "biref iref 0 i=50u*(temper+273.15)/300.15"
-    for {set bit 5} {$bit >= 0} {incr bit -1} {
-        set weight [expr {1 << $bit}]
-        puts $deck "bcode$bit code${bit}_drv 0 v=v(vsup)*(floor(v(code_value)/$weight)-2*floor(v(code_value)/[expr {2 * $weight}]))"
-    }
+    puts $deck [join [code_drivers] \n]
     if {[llength $control]} {
         puts $deck ".control"
         puts $deck [join $control \n]
@@ -45,6 +44,17 @@ proc bench::write_deck {path header netlist vdd {control {}}} {
     }
     puts $deck ".end"
     close $deck
+}
+
+# Code pin drivers
+# Each pin follows its bit of the source vcode at the level of vsup.
+proc bench::code_drivers {} {
+    set lines {}
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        set weight [expr {1 << $bit}]
+        lappend lines "bcode$bit code${bit}_drv 0 v=v(vsup)*(floor(v(code_value)/$weight)-2*floor(v(code_value)/[expr {2 * $weight}]))"
+    }
+    return $lines
 }
 
 proc bench::osdi_lines {} {

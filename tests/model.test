@@ -1,0 +1,268 @@
+# Model testbench measurements
+
+package require tcltest
+namespace import ::tcltest::*
+configure -verbose {start pass error}
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root model bench.tcl]
+set cases [file join $here cases]
+set run_dir [file join $root build model_tests]
+file delete -force $run_dir
+file mkdir $run_dir
+
+proc near {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance} {
+        return ok
+    }
+    return "got $value, expected $expected within $tolerance"
+}
+
+proc write_file {name text} {
+    set path [file join $::run_dir $name]
+    set file [open $path w]
+    puts -nonewline $file $text
+    close $file
+    return $path
+}
+
+proc read_text {path} {
+    set file [open $path r]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+# Parallel RLC tank in dB over a sweep
+proc rlc_sweep {f0 q start step count} {
+    set sweep {}
+    for {set i 0} {$i < $count} {incr i} {
+        set f [expr {$start + $i * $step}]
+        set x [expr {$q * ($f / $f0 - $f0 / $f)}]
+        lappend sweep [list $f [expr {-10.0 * log10(1.0 + $x * $x)}]]
+    }
+    return $sweep
+}
+
+# SPICE numbers
+test spice-value-suffixes {scale suffixes of SPICE numbers} -body {
+    set results {}
+    foreach {text value} {2.05n 2.05e-9 10p 1e-11 2k 2000.0 1meg 1e6 50 50.0 9N 9e-9 1e-3u 1e-9 0.04nH 4e-11} {
+        lappend results [near [model::spice_value $text] $value [expr {1e-12 * $value}]]
+    }
+    lsort -unique $results
+} -result ok
+
+test spice-value-garbled {a word that is no number fails} -body {
+    model::spice_value abc
+} -returnCodes error -match glob -result {*not a SPICE number*}
+
+test spice-lines-missing {a missing element line fails} -body {
+    model::spice_lines [write_file top.spice "xlt vdd tank 0 inductor l=2n\n"] {xlt lloop}
+} -returnCodes error -match glob -result {*no line for lloop*}
+
+test spice-lines-twice {an element written twice fails} -body {
+    model::spice_lines [write_file top2.spice "xlt a b 0 inductor l=2n\nxlt a c 0 inductor l=3n\n"] {xlt}
+} -returnCodes error -match glob -result {*two lines for xlt*}
+
+# Peak finder
+test peak-known-tank {the peak of a parallel tank lands on its resonance} -body {
+    set f0 5.4321e9
+    near [model::peak [rlc_sweep $f0 3.0 [expr {$f0 - 27e6}] 2e6 31]] $f0 0.05e6
+} -result ok
+
+test peak-high-q {a sharp tank off the grid is found too} -body {
+    set f0 4.98765e9
+    near [model::peak [rlc_sweep $f0 20.0 4.95e9 2e6 41]] $f0 0.2e6
+} -result ok
+
+test peak-at-end {a maximum at the end of the sweep is refused} -body {
+    model::peak [rlc_sweep 5.5e9 3.0 5.0e9 2e6 31]
+} -returnCodes error -match glob -result {*at its end*}
+
+# Worst over codes
+test worst-error-first {the largest error is picked when it comes first} -body {
+    model::worst_error {5.0e9 5.1e9 5.2e9} {5.012e9 5.095e9 5.2e9}
+} -result {12.0 0}
+
+test worst-error-last {the largest error is picked when it comes last} -body {
+    model::worst_error {5.2e9 5.1e9 5.0e9} {5.2e9 5.095e9 5.012e9}
+} -result {12.0 2}
+
+test worst-error-negative {a negative error counts by its magnitude} -body {
+    model::worst_error {5.0e9 5.1e9 5.2e9} {5.012e9 5.085e9 5.2e9}
+} -result {-15.0 1}
+
+test worst-error-counts {unequal lists fail} -body {
+    model::worst_error {5.0e9 5.1e9} {5.0e9}
+} -returnCodes error -match glob -result {*transistor peaks against*}
+
+test worst-iip3-orders {the lowest IIP3 is picked in either order} -body {
+    list [model::worst_iip3 {{0 5.0} {1 -3.0} {2 7.0}}] [model::worst_iip3 {{2 7.0} {1 -3.0} {0 5.0}}]
+} -result {{1 -3.0} {1 -3.0}}
+
+test worst-iip3-nonfinite {a band without a finite IIP3 fails} -body {
+    model::worst_iip3 {{0 5.0} {1 NaN}}
+} -returnCodes error -match glob -result {*no finite IIP3*}
+
+# Residual from the two-code line
+proc line_peaks {a b} {
+    set peaks {}
+    for {set code 0} {$code < 64} {incr code} {
+        lappend peaks [expr {1.0 / sqrt($a + $b * $code)}]
+    }
+    return $peaks
+}
+
+test line-residual-straight {peaks on the line leave no residual} -body {
+    near [model::line_residual [line_peaks 2.6e-20 2.5e-22] 8 56] 0.0 1e-6
+} -result ok
+
+test line-residual-bent {one code 10 MHz off the line gives 10 MHz} -body {
+    set peaks [line_peaks 2.6e-20 2.5e-22]
+    lset peaks 31 [expr {[lindex $peaks 31] + 10e6}]
+    near [model::line_residual $peaks 8 56] 10.0 1e-6
+} -result ok
+
+# Cubic term from the phasors of a two-tone run
+test cubic-ratio-compressive {a product in antiphase gives a negative a3} -body {
+    # Tones of 1 V at 30 and -20 degrees; the product at 2(-20) - 30 + 180 degrees
+    set deg [expr {acos(-1) / 180.0}]
+    set p1 [list [expr {cos(30 * $deg)}] [expr {sin(30 * $deg)}]]
+    set p2 [list [expr {cos(-20 * $deg)}] [expr {sin(-20 * $deg)}]]
+    set upper [list [expr {0.002 * cos(110 * $deg)}] [expr {0.002 * sin(110 * $deg)}]]
+    lassign [model::cubic_ratio [list $p1 $p2 {0 0} $upper] 1e-4] a3 phase
+    list [near $a3 -20.0 1e-9] [near [expr {abs($phase)}] 180.0 1e-6]
+} -result {ok ok}
+
+test cubic-ratio-expansive {a product in phase gives a positive a3} -body {
+    set p1 {0.5 0.0}
+    set p2 {0.5 0.0}
+    lassign [model::cubic_ratio [list $p1 $p2 {0 0} {0.0005 0.0}] 2e-5] a3 phase
+    list [near $a3 50.0 1e-9] [near $phase 0.0 1e-9]
+} -result {ok ok}
+
+test cubic-ratio-garbled {a phasor that is not a pair fails} -body {
+    model::cubic_ratio {{1 0} {1 0} {0 0} {0.1}} 1e-4
+} -returnCodes error -match glob -result {*not a complex pair*}
+
+# Simulator output
+test read-complex-garbled {a garbled AC file fails} -body {
+    model::read_complex [write_file garbled.txt "1e9 0.1 0.2\n2e9 0.1 x\n"] 1 {1e9 2e9}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test read-complex-missing {a missing AC file fails} -body {
+    model::read_complex [file join $run_dir absent.txt] 1 {1e9 2e9}
+} -returnCodes error -match glob -result {*wrote no file*}
+
+test read-complex-frequency {an AC file on another grid fails} -body {
+    model::read_complex [write_file shifted.txt "1e9 0.1 0.2\n2.5e9 0.1 0.3\n"] 1 {1e9 2e9}
+} -returnCodes error -match glob -result {*where 2e9 Hz was expected*}
+
+test read-complex-truncated {an AC file with a missing row fails} -body {
+    model::read_complex [write_file short.txt "1e9 0.1 0.2\n"] 1 {1e9 2e9}
+} -returnCodes error -match glob -result {*1 rows, 2 were expected*}
+
+# The model in Icarus
+set image [model::compile $run_dir]
+set typical [file join $cases model_typ.par]
+
+test model-parameters-missing {a missing parameter file stops the model} -body {
+    model::run_model $image [file join $run_dir absent.par] tones {{32 5.3e9}} 5 missing
+} -returnCodes error -match glob -result {*cannot open*}
+
+test model-parameters-garbled {a value that is no number stops the model} -body {
+    set text [read_text $typical]
+    regsub {a3_ratio \S+} $text {a3_ratio minus} text
+    model::run_model $image [write_file garbled.par $text] tones {{32 5.3e9}} 5 garbled
+} -returnCodes error -match glob -result {*garbled value of a3_ratio*}
+
+test model-parameters-truncated {a table cut short stops the model} -body {
+    set lines [split [string trim [read_text $typical]] \n]
+    set text [join [lrange $lines 0 end-20] \n]
+    model::run_model $image [write_file truncated.par $text\n] tones {{32 5.3e9}} 5 truncated
+} -returnCodes error -match glob -result {*row*}
+
+test model-parameters-scalar {a missing scalar stops the model} -body {
+    set text [read_text $typical]
+    regsub {\nl_loop \S+} $text {} text
+    model::run_model $image [write_file scalar.par $text] tones {{32 5.3e9}} 5 scalar
+} -returnCodes error -match glob -result {*lacks a scalar*}
+
+test model-carrier-range {a carrier outside the tables stops the model} -body {
+    model::run_model $image $typical tones {{32 9.0e9}} 5 outside
+} -returnCodes error -match glob -result {*outside the model*}
+
+# Gain against the transistors (EMF input)
+# The transistors' figures come from the model bench at typ, the run that
+# wrote model_typ.par: code 32 peaks at 5.279130 GHz with 12.3264 dB from the
+# source EMF. A model whose input were the pin voltage would read 6 dB high.
+test model-gain-transistors {the model's gain at code 32 matches the transistors} -body {
+    set rows [model::run_model $image $typical tones {{32 5.279130e9}} 5 gain]
+    near [lindex $rows 0 2] 12.3264 0.2
+} -result ok
+
+test model-peak-transistors {the model's peak at code 32 lies within 25 MHz of the transistors'} -body {
+    set job {}
+    for {set i 0} {$i < 41} {incr i} {
+        lappend job [format "32 %.6e" [expr {5.18e9 + $i * 5e6}]]
+    }
+    set sweep {}
+    foreach row [model::run_model $image $typical tones $job 5 peak32] {
+        lappend sweep [lrange $row 1 2]
+    }
+    near [model::peak $sweep] 5.279130e9 25e6
+} -result ok
+
+# Code 63 at slow_hot, where the switches' Ron is highest
+# The model bench at slow_hot, the run that wrote model_slow_hot.par, found
+# the transistors' code 63 peak at 4.554540 GHz.
+test model-code63-slow-hot {the model's code 63 peak at slow_hot lies within 25 MHz of the transistors'} -body {
+    set job {}
+    for {set i 0} {$i < 41} {incr i} {
+        lappend job [format "63 %.6e" [expr {4.455e9 + $i * 5e6}]]
+    }
+    set sweep {}
+    foreach row [model::run_model $image [file join $cases model_slow_hot.par] tones $job 5 peak63] {
+        lappend sweep [lrange $row 1 2]
+    }
+    near [model::peak $sweep] 4.554540e9 25e6
+} -result ok
+
+# IIP3 of the cubic on v_be
+# With a3/a1 set, the product equals the tone where the v_be amplitude a
+# meets a^2 = 4 / (3 |a3/a1|), so the EMF per tone at IIP3 is that amplitude
+# over the gain from EMF to v_be.
+proc model_iip3 {a3 name} {
+    set job {}
+    for {set dbm -40} {$dbm <= 0} {incr dbm 4} {
+        lappend job [format "0 21 5.5625e9 %d" $dbm]
+    }
+    set rows [model::run_model $::image $::typical two_tone $job 6 $name [list +a3_ratio=$a3]]
+    set points {}
+    foreach row $rows {
+        lappend points [lrange $row 3 5]
+    }
+    return [dict get [linearity::iip3 $points] iip3_dbm]
+}
+
+proc expected_iip3 {a3} {
+    set rows [model::run_model $::image $::typical tones {{21 5.5625e9}} 5 vbe]
+    set vbe_gain [expr {pow(10.0, [lindex $rows 0 3] / 20.0)}]
+    return [linearity::dbm_from_emf [expr {sqrt(4.0 / (3.0 * abs($a3))) / $vbe_gain}]]
+}
+
+test model-iip3-known {the two-tone sweep gives the cubic's IIP3} -body {
+    near [model_iip3 -40.0 iip3_a] [expected_iip3 -40.0] 0.05
+} -result ok
+
+test model-iip3-double {doubling a3 lowers IIP3 by 3 dB} -body {
+    near [expr {[model_iip3 -40.0 iip3_b] - [model_iip3 -80.0 iip3_c]}] 3.0103 0.02
+} -result ok
+
+test model-iip3-sign {an expansive a3 of the same size gives the same IIP3} -body {
+    near [model_iip3 40.0 iip3_d] [model_iip3 -40.0 iip3_e] 0.01
+} -result ok
+
+cleanupTests
