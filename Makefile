@@ -5,7 +5,7 @@ TRIM_LOG := build/signoff/novalna.sim.trim/spec/trim/typ/command.log
 PYTHON := $(or $(PYTHON_EXE),python3)
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all test check layout layout-rules signoff wiring trim characterize plots crossings clean
+.PHONY: all test check layout layout-rules signoff wiring trim characterize plots crossings linearity clean
 
 all: test
 
@@ -61,10 +61,20 @@ crossings:
 	done
 	signoff sim $(CROSSING_CONFIG) trim --corner fast_hot_low --samples 0 2>&1 | tee build/crossings/trim.fast_hot_low.log
 
-# Datasheet plots from the typical schematic after make trim, and the drawn core
+# Datasheet plots of the extracted core at typ with the codes that its trim
+# chose, of the model bench's results at every corner from the last make
+# signoff, and of the drawn core
 plots:
+	signoff sim signoff/novalna.toml trim --corner typ --samples 0
 	tclsh doc/plots/make_plots.tcl
 	$(PYTHON) doc/plots/layout_png.py build/layout/novalna_core.gds doc/plots/layout.png
+
+# Two-tone and compression record on the extracted core at slow_cold, outside CI
+linearity:
+	@mkdir -p build
+	@{ signoff sim signoff/novalna.toml linearity --corner slow_cold --samples 0; \
+		echo $$? > build/linearity.slow_cold.status; } 2>&1 | tee build/linearity.slow_cold.log
+	@exit $$(cat build/linearity.slow_cold.status)
 
 clean:
 	rm -rf build
