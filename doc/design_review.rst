@@ -5,8 +5,7 @@ The plan was read against the specification before the design work, and the
 faults R1 to R12 were found by hand calculation from the kit's model cards. A
 second reading added S1 to S4. R13 to R19 came from a reading of the first
 whole circuit, its benches and scripts, and of the layout plan. Each row gives the failing case, its
-severity, the fix, and the test or run that covers it. "Not covered yet"
-means that the part which would show the fault is not built.
+severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +34,8 @@ means that the part which would show the fault is not built.
    * - R4
      - A lossless bank in the model misses the peak shift of switch Ron by 26 to 40 MHz.
      - Serious
-     - Each bit of the model is a complex admittance from the bank bench at the corner.
-     - Not covered yet. The model is not built.
+     - Each bit of the model is the complex admittance that it adds at the tank, from block runs on the extracted core at the corner at each single-bit code.
+     - Row model_agreement at every corner over all 64 codes (model bench). The bench prints fpeak_error_code63_mhz, and test model.test checks code 63 at slow_hot against the transistors.
    * - R5
      - settle_ns fails with the tone on, and goes negative without it.
      - Serious
@@ -56,7 +55,7 @@ means that the part which would show the fault is not built.
      - The model's input could be off by a factor of 2.
      - Minor
      - rf_in of the model is the source EMF.
-     - Not covered yet. The model is not built.
+     - The model bench prints model_gain_db, transistor_gain_db and gain_error_db at code 32. Test model.test checks the model's gain at code 32 against the transistors' 12.33 dB.
    * - R9
      - A source that follows the corner's temperature passes a pad test at 27 C.
      - Minor
@@ -115,8 +114,8 @@ means that the part which would show the fault is not built.
    * - R16
      - Model parameters from schematic blocks miss the extracted peak by about 200 MHz.
      - Serious
-     - The model bench characterises the extracted core.
-     - Not covered yet. The model is not built.
+     - The model bench characterises the extracted core, at code 0 and at each single-bit code.
+     - Row model_agreement at every corner over all 64 codes, on the netlist that the rows judge.
    * - R17
      - Capacitance-only extraction hides the tank loop and any shared return of C2.
      - Serious
@@ -126,7 +125,7 @@ means that the part which would show the fault is not built.
      - An interleaved bank bends C(code) between codes 0 and 63.
      - Minor
      - Each bit's units sit in one contiguous, mirrored block with at least 2 um between plates.
-     - Trim bench figures fit_residual_16_mhz, fit_residual_31_mhz and fit_residual_47_mhz on the extraction, and row band_error.
+     - Trim bench figures fit_residual_16_mhz, fit_residual_31_mhz and fit_residual_47_mhz on the extraction, row band_error, and the model bench's fit_residual_max_mhz over all 64 codes.
    * - R19
      - The measurement tests let slips through, and the runner counted unnamed failures wrongly.
      - Minor

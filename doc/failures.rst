@@ -180,3 +180,35 @@ The redrawn bank's vss strap is 2 um tall instead of 10 um. The core's via
 stack from the bank's strap to the TopMetal1 return still covered the old
 height, so its Metal2 and Metal3 pads shorted three code buses to vss and
 LVS failed. The stack now covers the 2 um strap only.
+
+The first model missed the transistors' peak by 150 MHz
+-------------------------------------------------------
+
+The first model took Lt's far end as an ideal ground and put each peak 140
+to 180 MHz below the transistors' at typ. The tank current returns through
+the core's supply decoupling and the package, about 0.8 - j2.7 ohm at 5.5
+GHz, which acts as a capacitor in series with Lt and raises the resonance.
+The model bench now measures the impedance of the core's vdd with its
+package and puts it in series with Lt. The vdd swing that this return
+makes also reaches the core's bias, which a two-port of the emitter and the
+collector cannot hold. That leaves 5 to 9 MHz of error at every corner,
+against the model agreement's 25 MHz.
+
+The block runs counted the choke's end capacitance twice
+--------------------------------------------------------
+
+The emitter's DC feed in the first block deck was the choke's own model
+straight on rf_in, so its 45 fF end capacitance sat in the measured input
+admittance, and the model's choke added it again. The error was 50 to 80
+MHz. The DC feeds now pass through 1 mH before the inductor models, so that
+no part of Lt or Le hangs on a port.
+
+Ports of 1 F and 1 H gave a wrong AC solution
+---------------------------------------------
+
+With the block runs' ports behind 1 F and the feeds through 1 H, the core's
+admittances came out 1 to 2 degrees wrong near 6 GHz, and the model, built
+from them, sat 35 MHz above the transistors at code 0 although both
+described the same circuit. The same deck with 1 uF and 1 mH agrees with a
+direct simulation of the composed circuit to 1e-4 in magnitude and 0.01
+degree, and those values stay.
