@@ -5,7 +5,7 @@ TRIM_LOG := build/signoff/novalna.sim.trim/spec/trim/typ/command.log
 PYTHON := $(or $(PYTHON_EXE),python3)
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all test check layout layout-rules signoff wiring trim characterize plots crossings linearity clean
+.PHONY: all test check layout layout-rules signoff wiring trim characterize plots crossings linearity linearity-model clean
 
 all: test
 
@@ -69,12 +69,18 @@ plots:
 	tclsh doc/plots/make_plots.tcl
 	$(PYTHON) doc/plots/layout_png.py build/layout/novalna_core.gds doc/plots/layout.png
 
-# Two-tone and compression record on the extracted core at slow_cold, outside CI
+# Two-tone and compression record on the extracted core at slow_cold, outside
+# CI, with the bench's own log kept as build/linearity.slow_cold.log
 linearity:
 	@mkdir -p build
-	@{ signoff sim signoff/novalna.toml linearity --corner slow_cold --samples 0; \
-		echo $$? > build/linearity.slow_cold.status; } 2>&1 | tee build/linearity.slow_cold.log
-	@exit $$(cat build/linearity.slow_cold.status)
+	@status=0; signoff sim signoff/novalna.toml linearity --corner slow_cold --samples 0 || status=$$?; \
+		log=build/signoff/novalna.sim.linearity/spec/linearity/slow_cold/command.log; \
+		if [ -f $$log ]; then cp $$log build/linearity.slow_cold.log; cat build/linearity.slow_cold.log; fi; \
+		exit $$status
+
+# IIP3 of the model at every code and corner, from the last make signoff
+linearity-model:
+	tclsh model/iip3_codes.tcl
 
 clean:
 	rm -rf build

@@ -83,143 +83,243 @@ Operating conditions
 Performance
 -----------
 
-Gain, noise and S11 are taken after the production trim, which runs at
-1.2 V and 27 C at each process corner. The codes are then held while the
-part is measured at the corner's own supply and temperature, so the drift
-of a shipped part counts against the band error.
+Every row of the specification is judged at the four corners on the
+extraction of the drawn core, by `signoff run signoff/novalna.toml`. Gain,
+noise and S11 are taken after the production trim, which runs at 1.2 V and
+27 C at each process corner. The codes are then held while the part is
+measured at the corner's own supply and temperature, so the drift of a
+shipped part counts against the band error. The margin is the worst
+corner's distance from the limit. The source column says where each figure
+comes from: the extracted core (transistors), or the real-number model with
+its parameters from block runs on the extracted core at the same corner.
 
 .. list-table::
    :header-rows: 1
+   :widths: 30 10 8 8 8 8 8 20
 
-   * - Figure
+   * - Row
      - Limit
      - typ
      - slow_hot
      - slow_cold
      - fast_cold
-   * - least gain at a band centre (dB)
+     - Margin
+     - Source
+   * - gain, least at a band centre (dB)
      - at least 11
      - 11.98
      - 11.66
      - 12.02
      - 12.18
-   * - greatest noise figure at a band centre (dB)
+     - 0.66
+     - extracted, trim bench
+   * - noise figure, greatest at a band centre (dB)
      - at most 4.5
      - 1.57
      - 2.02
      - 1.35
      - 1.16
-   * - greatest S11 across a band (dB)
+     - 2.48
+     - extracted, trim bench
+   * - S11, greatest across a band (dB)
      - at most -9
      - -12.21
      - -11.93
      - -11.92
      - -12.15
-   * - greatest band error after trim (MHz)
+     - 2.92
+     - extracted, trim bench
+   * - band error after trim, greatest (MHz)
      - at most 40
      - 17.8
      - 26.1
      - 25.2
      - 22.6
-   * - greatest band error before trim (MHz)
+     - 13.9
+     - extracted, trim bench
+   * - band error before trim, greatest (MHz)
      - printed
      - 556
      - 698
      - 680
      - 404
-   * - drift from the trim conditions (MHz)
      -
-     - 0
-     - 19.2
-     - 11.5
-     - 13.9
-   * - peak of code 0 at 1.2 V, 27 C (GHz)
-     -
-     - 6.23
-     - 6.13
-     - 6.13
-     - 6.33
-   * - peak of code 63 at 1.2 V, 27 C (GHz)
-     -
-     - 4.70
-     - 4.56
-     - 4.56
-     - 4.86
-   * - transient gain at the code 32 peak (dB)
+     - extracted, trim bench
+   * - Rollett K, least from 0.1 to 20 GHz over every code
+     - above 1
+     - 1.54
+     - 1.58
+     - 1.57
+     - 1.50
+     - 0.50
+     - extracted, stability bench
+   * - abs(delta), greatest from 0.1 to 20 GHz over every code
+     - below 1
+     - 0.81
+     - 0.79
+     - 0.81
+     - 0.82
+     - 0.18
+     - extracted, stability bench
+   * - transient gain after power-up, at the code 32 peak (dB)
      - at least 11
      - 12.32
      - 11.80
      - 12.15
      - 12.65
+     - 0.80
+     - extracted, tran bench
    * - idle supply current (mA)
      - at most 6 at typ
      - 5.04
      - 5.91
      - 3.92
      - 3.91
+     - 0.96
+     - extracted, tran bench
+   * - idle supply current at code 63 (mA)
+     - at most 6 at typ
+     - 5.05
+     -
+     -
+     -
+     - 0.95
+     - extracted, tran bench
    * - start-up (ns)
      - at most 1000
      - 268
      - 263
      - 296
      - 278
-   * - least Rollett K, 0.1 to 20 GHz, every code
-     - above 1
-     - 1.54
-     - 1.58
-     - 1.57
-     - 1.50
-   * - greatest abs(delta), 0.1 to 20 GHz, every code
-     - below 1
-     - 0.81
-     - 0.79
-     - 0.81
-     - 0.82
+     - 704
+     - extracted, tran bench
+   * - model peak against the transistors, greatest over 64 codes (MHz)
+     - at most 25
+     - 7.8
+     - 7.1
+     - 6.7
+     - 8.6
+     - 16.4
+     - model against extracted, model bench
+   * - IIP3, least over the trimmed band centres (dBm)
+     - at least -10
+     - 9.90
+     - 8.51
+     - 7.97
+     - 10.16
+     - 18.0
+     - model, cubic term from the extracted core, model bench
+   * - production fit against the sweep maximum (MHz)
+     - at most 7
+     - 3.3
+     - 3.6
+     - 3.6
+     - 2.9
+     - 3.4
+     - extracted, trim bench
    * - core peak at code 0, corner's own supply and temperature (GHz)
      - at least 6.00
      - 6.23
      - 6.11
      -
      - 6.35
+     - 0.11
+     - extracted, core_range bench of signoff/novalna_core.toml
    * - core peak at code 63, corner's own supply and temperature (GHz)
      - printed
      - 4.70
      - 4.55
      -
      - 4.86
+     -
+     - extracted, core_range bench of signoff/novalna_core.toml
    * - bank C(0) at 5 GHz (fF)
      - at most 123
      - 108.0
      - 111.9
      -
      - 104.5
+     - 11.1
+     - extracted bank, bank bench of signoff/lna_bank.toml
    * - bank Q at 5 GHz, every unit on
-     - at least 12 (budget)
+     - at least 12
      - 14.5
      - 10.4
      -
      - 19.0
+     - -1.6, out of reach
+     - extracted bank, bank bench of signoff/lna_bank.toml
+
+The stretch rows at typ are met: the noise figure is 1.57 dB against 3.3 dB
+and S11 is -12.21 dB against -12 dB. The core's and the bank's own
+configurations run at typ, slow_hot and fast_cold only. The supply current
+follows iref, which is PTAT, so it is 5.9 mA at 85 C, and the row of 6 mA
+holds at 1.2 V and 27 C.
 
 The band error before trim is taken against the band table that `make trim`
 writes from the typical schematic of the core with no wiring at all, so it
 shows how far the drawn core pulls the band plan: about 9% in frequency.
-The configurations of the core and the bank run at typ, slow_hot and
-fast_cold only.
 
-The eight mismatch samples at typ give a band error of 13.1 to 21.2 MHz, a
-gain of 11.80 to 12.07 dB, an S11 of -13.02 to -11.80 dB and a noise figure
-of 1.53 to 1.60 dB. The supply current follows iref, which is PTAT, so it
-is 5.9 mA at 85 C. The row of 6 mA holds at 1.2 V and 27 C.
+Mismatch
+~~~~~~~~
 
-The curves below are from the typical schematic of the core without wiring
-(`make trim`, then `make plots`), so their peaks sit about 9% higher than
-on the extracted core.
+Eight fixed-seed mismatch samples of the trim bench at typ give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Spread over eight samples
+   * - band error after trim (MHz)
+     - at most 40
+     - 13.1 to 21.2
+   * - gain (dB)
+     - at least 11
+     - 11.80 to 12.07
+   * - S11 (dB)
+     - at most -9
+     - -13.02 to -11.80
+   * - noise figure (dB)
+     - at most 4.5
+     - 1.53 to 1.60
+
+Curves
+~~~~~~
+
+The curves are from the extracted core at typ with the codes that its trim
+chose (43, 37, 31, 26, 21, 16, 12 and 8 for bands 0 to 7). The thick part of
+each curve is its own band. `make plots` draws them after `make signoff`.
 
 .. image:: plots/gain.png
 
 .. image:: plots/s11.png
 
 .. image:: plots/nf.png
+
+Linearity
+~~~~~~~~~
+
+IIP3 is judged on the model, at each band centre with its trimmed code,
+with the model's cubic term taken from a transistor two-tone run of the
+extracted core at the same corner. The least is 7.97 dBm at slow_cold,
+where the input device has only about 0.25 V of Vcb. The plot shows the
+model's two-tone sweep at typ in the band with the least IIP3.
+
+.. image:: plots/iip3.png
+
+The transistor records at slow_cold (`make linearity`, doc/linearity.rst)
+give an IIP3 of 8.59 dBm in band 0, 0.6 dB above the model, and an input
+1 dB compression point of -5.4 dBm in band 0 and -6.3 dBm in band 7. Above
+about -20 dBm per tone the tank swing takes the drains of the off bank
+units below -0.3 V, where their junctions to the substrate conduct and
+clamp them near -0.44 V. The gain holds to within 0.2 dB up to -8 dBm, but
+the third-order products rise faster than a slope of 3 from about -13 dBm
+per tone. Once the junctions conduct, the off drains also charge up, to
+2.5 V at -1 dBm per tone, so an off switch then sees about twice the supply
+from drain to gate. The model does not hold the clamp, so use the
+transistor records for drives above -20 dBm. Over every code and corner the
+model's IIP3 lies between 7.7 and 10.8 dBm.
 
 Input device
 ------------
@@ -333,6 +433,115 @@ the worst band error is 26.1 MHz at slow_hot. The drift is largest at the
 low codes (22 MHz at code 0 against 6 MHz at code 63 at slow_hot), where the
 device's capacitance is the larger share of the tank.
 
+Real-number model
+-----------------
+
+model/novalna_model.sv is a SystemVerilog model of the macro for chip
+simulations. It covers gain, noise and cubic distortion at every code. It
+works on the complex envelope of the RF signal about a carrier that you set,
+one sample a rising edge of clk, and evaluates the macro's linear response at
+the carrier from the equations of the circuit. Across a 20 to 40 MHz channel
+the gain of the tank changes by less than 0.01 dB, which the model leaves
+out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Description
+   * - clk
+     - logic
+     - one envelope sample a rising edge
+   * - carrier_hz
+     - real
+     - the carrier in Hz, within the model's band of 3.5 to 7.5 GHz; 0 keeps the output at 0
+   * - code
+     - logic [5:0]
+     - the bank code, as on the pins
+   * - emf_i, emf_q
+     - real
+     - the peak EMF of the 50 ohm source, as a complex envelope (not the pin voltage)
+   * - out_i, out_q
+     - real
+     - the peak voltage at the mixer input, as a complex envelope
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Description
+   * - SAMPLE_RATE
+     - 1e9
+     - envelope sample rate in Hz, which sets the bandwidth of the noise
+   * - SEED
+     - 1
+     - seed of the noise generator
+   * - NOISE
+     - 1
+     - 0 turns the noise off
+
+The model reads its parameters from the file that you name with
+`+novalna_parameters=FILE`. The model bench writes that file,
+novalna_model.par, into its run folder at each corner, for example
+build/signoff/novalna/spec/model/slow_hot/novalna_model.par after `make
+signoff`. Take the file of the corner that you simulate, because nothing in
+it carries over between corners. A missing, garbled or truncated file stops
+the simulation with $fatal.
+
+The model solves, at the carrier, the tank made of Lt (with its Rdc, the Rp
+that sets Q = 10 at 5.5 GHz, its end capacitances and the 0.04 nH of drawn
+loop in series) returned through the measured impedance of the core's
+supply decoupling, the fixed admittance of the core at code 0, and the
+complex admittance that each bit adds when it is on. With ye and gm the
+core's input and forward admittances and k its feedback ratio, Zin = 1/ye +
+(gm/ye) k Zload, which is 1/gm + k Zload, and the gain from the source EMF
+is n gm Zload/(1 + gm k Zload) times the emitter's share of the EMF, where
+the board's DC block, the ESD pair and the choke load the source. n is the
+coupling from the tank to the mixer input. Every one of these admittances
+comes from AC runs of the extracted core at the corner, and the inductor
+values from circuits/novalna.spice.
+
+The cubic term acts on the device's v_be as v_be (1 + 3/4 (a3/a1)
+abs(v_be)^2), with a3/a1 taken from one transistor two-tone run of the
+extracted core at -20 dBm per tone at code 32. It is -35 per V^2 at typ,
+-42 at slow_hot, -51 at slow_cold and -37 at fast_cold. Above the amplitude
+where the cubic's slope reaches zero, the output is held, so a large input
+saturates. That output
+above the 1 dB compression point is an estimate, because the circuit's own
+large-signal limits (the off switches' drains and the collector's headroom)
+are not in the model.
+
+The noise is a seeded Gaussian EMF added at the input, sized for the noise
+factor that the same network gives from the collector's shot noise and the
+thermal noise of the tank's loss and of the choke and the ESD pair. The
+base's shot noise and resistance are not counted, so the model's noise
+figure is an estimate: at code 32 it reads 1.18 dB against the transistors'
+1.54 dB at typ, and 1.52 against 2.01 dB at slow_hot. Use the transistors'
+figure, not the model's, to judge a noise budget.
+
+Against the transistors of the extracted core, the model's peak-gain
+frequency agrees within 8.6 MHz at every code and corner, and its gain at
+code 32 within 0.06 dB. About 7 MHz of the error is the supply's swing,
+which the tank current makes on the core's vdd and which reaches the
+core's bias, and which a model of the emitter and the collector alone
+cannot hold. The residual of the transistors' peaks from the line through
+codes 8 and 56 is at most 14.5 MHz over all 64 codes (slow_cold).
+
+.. image:: plots/model_error.png
+
+To see the model's response at one code, run Icarus with the model's
+testbench::
+
+    iverilog -g2012 -o novalna_model.vvp model/novalna_model.sv model/novalna_model_tb.sv
+    echo "32 5.3e9" > tones.job
+    vvp -n novalna_model.vvp +mode=tones +job=tones.job +out=tones.out \
+        +novalna_parameters=build/signoff/novalna/spec/model/typ/novalna_model.par
+
+Each line of tones.out gives the code, the frequency, the gain from the EMF
+in dB, the gain to v_be in dB and the noise figure in dB.
+
 Layout
 ------
 
@@ -437,6 +646,11 @@ short.
 Known limits
 ------------
 
-The real-number model, its agreement row and IIP3 are not built. The bank's
-Q misses its budget at slow_hot, as described above. The open items are
-listed in signoff/pending.
+The bank's Q is 10.4 at slow_hot against its budget of 12, as described
+under Bank. It is recorded out of reach after three attempts
+(doc/attempts), and the gain row that the budget serves is met. The
+low-gain mode for strong-signal linearity is not built. Both stand in
+signoff/pending. Above about -20 dBm per tone the off bank switches' drains
+leave their rails (down to -0.46 V and up to 2.5 V at slow_cold), which
+bends the third-order products and stresses the switches. No row judges
+that stress, and the low-gain mode is the part meant for such inputs.

@@ -10,8 +10,10 @@ the peak-gain frequency at codes 8 and 56, fits 1/f^2 against the code and
 writes the codes that put eight 125 MHz bands on the band plan (centres
 5.0625 to 5.9375 GHz). The core (input devices, divider, bank, bias and
 bypass) is drawn by one Magic script from the kit's generators, and every
-binding row is simulated on its extraction. The real-number model is not
-built yet.
+binding row is simulated on its extraction. A real-number SystemVerilog
+model (model/novalna_model.sv) carries gain, noise and cubic distortion at
+every code for chip simulations, with its parameters from block runs on the
+extracted core at each corner.
 
 ```
  chip pin --+-- ESD pair (board)                   vdd (package 1 nH, 0.5 ohm)
@@ -47,6 +49,9 @@ typ on the schematic of each block.
 | transient gain at the code 32 peak (dB) | at least 11 | 12.32 | 11.80 | slow_hot |
 | supply current at 1.2 V, 27 C (mA) | at most 6 | 5.04 | | typ |
 | start-up (ns) | at most 1000 | 268 | 296 | slow_cold |
+| model peak against the transistors, 64 codes (MHz) | at most 25 | 7.8 | 8.6 | fast_cold |
+| IIP3 from the model, trimmed band centres (dBm) | at least -10 | 9.90 | 7.97 | slow_cold |
+| model gain against the transistors at code 32 (dB) | | -0.04 | -0.05 | fast_cold |
 | core peak at code 0 (GHz) | at least 6.00 | 6.23 | 6.11 | slow_hot |
 | bank C(0) at 5 GHz (fF) | at most 123 | 108.0 | 111.9 | slow_hot |
 | bank Q at 5 GHz, every unit on | at least 12 (budget) | 14.5 | 10.4 | slow_hot, open |
@@ -55,12 +60,16 @@ typ on the schematic of each block.
 | Rs,opt of the 30-emitter array at 0.15 mA per emitter (ohm) | | 149 | | typ |
 | bias block current with iref (mA) | 0.5 (budget) | 0.504 | | typ |
 
-The model rows (peak-gain agreement and IIP3) are not measured yet. The open
-items are listed in signoff/pending, which CI prints.
+The model rows compare the model, with its parameters from block runs on the
+extracted core at the corner, against the extracted transistors (peak
+agreement) or take its two-tone sweep with the cubic term from a transistor
+run (IIP3). The open items are listed in signoff/pending, which CI prints:
+the bank's Q, recorded out of reach, and the low-gain mode, which is not
+built.
 
 ## Use
 
-You need ngspice 45, Magic, tclsh 8.6, GNU make, a Python with the klayout
+You need ngspice 45, Magic, Icarus Verilog, tclsh 8.6, GNU make, a Python with the klayout
 module ($PYTHON_EXE), the ihp-sg13g2 kit under $PDK_ROOT and `signoff`, the
 project's sign-off tool. Only a `signoff run` whose last line reads SIGNOFF
 PASS is signed off. This release ends SIGNOFF OPEN, because the items in
@@ -72,11 +81,14 @@ make test        # the measurement tests, the layout and its own rule check, the
 make layout      # build/layout/novalna_core.gds and lna_bank.gds from layout/novalna_core.tcl
 make trim        # the production procedure on the typical schematic: band table and results
 make crossings   # the shortest benches at the crossings of the ranges, outside CI
+make linearity   # transistor two-tone and compression records at slow_cold, outside CI
+make linearity-model  # the model's IIP3 at every code and corner, after make signoff
+make plots       # the datasheet curves, after make signoff
 ```
 
 | Configuration | Kind | Judges |
 |---|---|---|
-| signoff/novalna.toml | models | every row of the specification on the extracted core with Lt and Le |
+| signoff/novalna.toml | models | every row of the specification on the extracted core with Lt and Le, and the planted fault loop_term_unconnected |
 | signoff/novalna_core.toml | analog | the core's DRC, LVS and extraction, its range at code 0, and the planted faults |
 | signoff/lna_bank.toml | analog | the bank alone: DRC, LVS, its C(0) and its Q |
 
@@ -85,10 +97,21 @@ the trim bench compares against, from the typical schematic of the core
 without any wiring. The untrimmed error on the extraction therefore shows
 how far layout pulls the band plan. `make characterize` runs the device,
 bias and bank benches at typ, and `make plots` redraws the datasheet curves
-from the typical schematic after `make trim`, and the picture of the core.
+from the extracted core and the last sign-off's model runs, and the picture
+of the core.
+
+Three faults are planted, each a patch in tests/faults that signoff applies
+to a copy. Two are circuit slips: Lt left at its value from before the core
+was drawn (lt_not_recentred, caught by the core's range row) and Lt wired
+straight to the tank so that the series term of the drawn loop hangs free
+(loop_term_unconnected, which moves the model's peak error past its row).
+One is a layout slip: the bank's substrate ties left out (bank_ties_left_out,
+caught by DRC). The macro holds no logic, because the chip's digital drives
+the code pins, so no logic fault is planted.
 The design is described in doc/datasheet.rst, the review of the plan in
-doc/design_review.rst, the runs at the crossings in doc/crossings.rst and
-the failures met on the way in doc/failures.rst.
+doc/design_review.rst, the runs at the crossings in doc/crossings.rst, the
+linearity records in doc/linearity.rst and the failures met on the way in
+doc/failures.rst.
 
 CI (.ci/run) installs what is missing, prints signoff/pending and calls
 `make test`. On a clean clone with 8 cores, `make test` took 216 and 229 s of
