@@ -114,6 +114,10 @@ linearity records in doc/linearity.rst and the failures met on the way in
 doc/failures.rst.
 
 CI (.ci/run) installs what is missing, prints signoff/pending and calls
-`make test`. On a clean clone with 8 cores, `make test` took 216 and 229 s of
-wall time in two runs and the whole CI run about 22 CPU-minutes, most of it in the spec check
-of `signoff run signoff/novalna.toml` on the extracted core.
+`make test`. On a clean clone with 8 cores, `make test` took 629 s of wall
+time and the whole CI run about 42 CPU-minutes (10.5 minutes of wall time),
+most of it in `signoff run signoff/novalna.toml` on the extracted core: the
+trim at four corners and eight mismatch samples, the model bench at four
+corners and the planted fault, which reruns the model bench at every corner.
+In that run signoff/novalna.toml and signoff/novalna_core.toml end SIGNOFF
+PASS and signoff/lna_bank.toml ends SIGNOFF OPEN on the bank's Q.
