@@ -110,35 +110,22 @@ proc record::bank_drains {path} {
 
 # Write the tone deck
 # ngspice cannot add an element to a loaded circuit and one source carries
-# one sine, so the tones run in their own deck, made from the session deck
-# with vrf split into two sources in series. KLU cuts the transient time by
+# one sine, so the tones run in their own deck, the session deck with vrf
+# split into two sources in series. KLU cuts the transient time by
 # about 40 % on this netlist, and only the nodes read here are saved.
 # At the default vntol and reltol the third-order product at -40 dBm sits on
 # a floor near -120 dBm, 5 dB above the level that tighter settings and a
 # 2.5 ps step agree on within 0.05 dB, so both are tightened.
 proc record::write_tone_deck {path header netlist vdd drains} {
-    bench::write_deck $path $header $netlist $vdd
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set source "vrf src 0 dc 0 ac 1"
-    set index [lsearch -exact -all $lines $source]
-    if {[llength $index] != 1} {
-        error "session deck $path holds \"$source\" [llength $index] times, once was expected"
-    }
     set saves {v(rf_out) v(vsup) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)}
     foreach net [dict values $drains] {
         lappend saves "v(xdut.xcore.$net)"
     }
-    set lines [lreplace $lines $index $index \
+    bench::write_deck $path $header $netlist $vdd {} [list \
         "vrf src tone_mid dc 0 ac 1 sin(0 0 1e9)" \
         "vrf2 tone_mid 0 dc 0 sin(0 0 1e9)" \
         ".options klu reltol=1e-4 vntol=1e-9 abstol=1e-14" \
         ".save $saves"]
-    set channel [open $path w]
-    puts -nonewline $channel [join $lines \n]
-    close $channel
 }
 
 # Run one transient with up to two tones
@@ -268,14 +255,8 @@ proc record::run {} {
     bench::write_deck $deck $header $netlist $vdd
     puts "linearity: trim session on $deck"
     set handle [tester::open $deck -dir $dir -init [bench::osdi_lines]]
-    bench::conditions $handle $bench::tester_vdd $bench::tester_temp
-    set result [trim::procedure [tester::bind $handle]]
+    set codes [dict get [bench::trim_part $handle] codes]
     tester::close $handle
-    puts "linearity: trim [dict get $result status], [dict get $result reason]"
-    set codes [dict get $result codes]
-    if {[llength $codes] != [llength [trim::band_centres]]} {
-        error "trim rejected the part: [dict get $result reason]"
-    }
     puts "linearity: band codes $codes"
 
     # Open the tone session at the corner

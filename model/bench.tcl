@@ -383,14 +383,16 @@ proc model::model_peaks {image parameters codes} {
     set rows [run_model $image $parameters tones $job 5 coarse]
     set job {}
     set fine_count [expr {2 * int(round($fine_span / $fine_step)) + 1}]
+    set position 0
     foreach code $codes {
         set sweep {}
-        foreach row [lrange $rows [expr {$code * $count}] [expr {($code + 1) * $count - 1}]] {
+        foreach row [lrange $rows [expr {$position * $count}] [expr {($position + 1) * $count - 1}]] {
             if {[lindex $row 0] != $code} {
                 error "the model's coarse sweep mixes codes"
             }
             lappend sweep [list [lindex $row 1] [lindex $row 2]]
         }
+        incr position
         set centre [lindex $sweep [lindex [trim::max_point $sweep] 0] 0]
         if {$centre - $fine_span < $coarse_start || $centre + $fine_span > $coarse_stop} {
             error "the model's code $code peaks at the end of its band, near $centre Hz"
@@ -401,11 +403,16 @@ proc model::model_peaks {image parameters codes} {
     }
     set rows [run_model $image $parameters tones $job 5 fine]
     set peaks {}
+    set position 0
     foreach code $codes {
         set sweep {}
-        foreach row [lrange $rows [expr {$code * $fine_count}] [expr {($code + 1) * $fine_count - 1}]] {
+        foreach row [lrange $rows [expr {$position * $fine_count}] [expr {($position + 1) * $fine_count - 1}]] {
+            if {[lindex $row 0] != $code} {
+                error "the model's fine sweep mixes codes"
+            }
             lappend sweep [list [lindex $row 1] [lindex $row 2]]
         }
+        incr position
         lappend peaks [peak $sweep]
     }
     return $peaks
@@ -476,7 +483,7 @@ proc model::transistor_two_tone {dir header netlist vdd temp code centre} {
     set log [open [file join $dir two_tone.log] w]
     puts $log $output
     close $log
-    if {$failed && ![file exists $path]} {
+    if {$failed} {
         error "ngspice failed on the two-tone run, see [file join $dir two_tone.log]"
     }
     if {[regexp -line {(?i)^.*(error|timestep too small).*$} $output line]} {
@@ -576,12 +583,8 @@ proc model::run {} {
     set deck [file join $dir transistors.sp]
     bench::write_deck $deck $header $netlist $vdd
     set handle [tester::open $deck -dir $dir -init [bench::osdi_lines]]
-    bench::conditions $handle $bench::tester_vdd $bench::tester_temp
-    set trim [trim::procedure [tester::bind $handle]]
+    set trim [bench::trim_part $handle]
     set codes [dict get $trim codes]
-    if {[llength $codes] == 0} {
-        error "trim rejected the part: [dict get $trim reason]"
-    }
     puts "model: trimmed codes $codes"
     set report [bench::conditions $handle $vdd $temp]
     set a [dict get $trim a]

@@ -247,9 +247,22 @@ proc bench::rollup {bands} {
     return $worst
 }
 
-proc bench::run {} {
+# Trim a part at the tester's supply and temperature
+# Returns the procedure's result, and fails when the part is rejected.
+proc bench::trim_part {handle} {
     variable tester_vdd
     variable tester_temp
+    conditions $handle $tester_vdd $tester_temp
+    puts "trim: procedure at $tester_vdd V and $tester_temp C"
+    set result [trim::procedure [tester::bind $handle]]
+    puts "trim: [dict get $result status], [dict get $result reason]"
+    if {[llength [dict get $result codes]] == 0} {
+        error "trim rejected the part: [dict get $result reason]"
+    }
+    return $result
+}
+
+proc bench::run {} {
     variable residual_codes
 
     set header [env SIGNOFF_HEADER]
@@ -265,14 +278,8 @@ proc bench::run {} {
     set handle [tester::open $deck -dir $dir -init [osdi_lines]]
 
     # Trim at the tester's supply and temperature
-    conditions $handle $tester_vdd $tester_temp
-    puts "trim: procedure at $tester_vdd V and $tester_temp C"
-    set result [trim::procedure [tester::bind $handle]]
-    puts "trim: [dict get $result status], [dict get $result reason]"
+    set result [trim_part $handle]
     set codes [dict get $result codes]
-    if {[llength $codes] == 0} {
-        error "trim rejected the part: [dict get $result reason]"
-    }
 
     # Check the line between the two trim codes
     set a [dict get $result a]
