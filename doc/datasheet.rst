@@ -319,7 +319,8 @@ per tone. Once the junctions conduct, the off drains also charge up, to
 2.5 V at -1 dBm per tone, so an off switch then sees about twice the supply
 from drain to gate. The model does not hold the clamp, so use the
 transistor records for drives above -20 dBm. Over every code and corner the
-model's IIP3 lies between 7.7 and 10.8 dBm.
+model's IIP3 lies between 7.7 and 10.8 dBm (`make linearity-model`, on the
+model bench's parameter files, doc/linearity.rst).
 
 Input device
 ------------
@@ -517,13 +518,14 @@ The noise is a seeded Gaussian EMF added at the input, sized for the noise
 factor that the same network gives from the collector's shot noise and the
 thermal noise of the tank's loss and of the choke and the ESD pair. The
 base's shot noise and resistance are not counted, so the model's noise
-figure is an estimate: at code 32 it reads 1.18 dB against the transistors'
-1.54 dB at typ, and 1.52 against 2.01 dB at slow_hot. Use the transistors'
+figure is an estimate: at code 32 the model bench reads 1.18 dB against
+the transistors' 1.54 dB at typ, and 1.52 against 2.01 dB at slow_hot. Use the transistors'
 figure, not the model's, to judge a noise budget.
 
-Against the transistors of the extracted core, the model's peak-gain
-frequency agrees within 8.6 MHz at every code and corner, and its gain at
-code 32 within 0.06 dB. About 7 MHz of the error is the supply's swing,
+In the model bench of `signoff run signoff/novalna.toml`, against the
+transistors of the extracted core, the model's peak-gain frequency agrees
+within 8.6 MHz at every code and corner, and its gain at code 32 within
+0.06 dB. About 7 MHz of the error is the supply's swing,
 which the tank current makes on the core's vdd and which reaches the
 core's bias, and which a model of the emitter and the collector alone
 cannot hold. The residual of the transistors' peaks from the line through

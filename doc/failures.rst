@@ -212,3 +212,23 @@ from them, sat 35 MHz above the transistors at code 0 although both
 described the same circuit. The same deck with 1 uF and 1 mH agrees with a
 direct simulation of the composed circuit to 1e-4 in magnitude and 0.01
 degree, and those values stay.
+
+The first transistor two-tone record found no intercept
+-------------------------------------------------------
+
+At ngspice's default vntol and reltol, the third-order products of the
+slow_cold record at -40 dBm per tone sat on a numerical floor near -120
+dBm, so no pair of neighbouring levels had a slope of 3 within 0.1 and the
+record stopped without an IIP3. The tone deck now sets reltol=1e-4,
+vntol=1e-9 and abstol=1e-14, and tighter settings move the product by less
+than 0.01 dB (doc/linearity.rst).
+
+The linearity record ran into signoff's time limit
+--------------------------------------------------
+
+signoff stops a bench command after 30 minutes. A version of the record
+with 16 single-tone levels and 16 ns windows took 1764 s alone, and a
+repeat on a loaded machine was stopped at its last level. The single-tone
+sweeps now have 12 levels, 5 ns of settling and an 8 ns window of whole
+periods, and the record takes about 22 minutes. Its gains agree with the
+longer runs within 0.02 dB.

@@ -34,8 +34,11 @@ Every figure below is from the extracted layout (capacitance only), from
 the run `signoff run signoff/novalna.toml` (rows over the four corners and
 eight mismatch samples at typ), except the core's range, from `signoff run
 signoff/novalna_core.toml`, and the bank's own rows, from `signoff run
-signoff/lna_bank.toml`. The last four rows come from `make characterize` at
-typ on the schematic of each block.
+signoff/lna_bank.toml`. The three model rows come from the model bench in
+the same `signoff run signoff/novalna.toml`: the model, with its parameters
+from the extracted core at the corner, against the extracted transistors.
+The last four rows come from `make characterize` at typ on the schematic
+of each block.
 
 | Row | Limit | typ | Worst | Where |
 |---|---|---|---|---|
