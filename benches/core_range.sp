@@ -15,6 +15,7 @@ vc3 code3_drv 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vc2 code2_drv 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vc1 code1_drv 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vc0 code0_drv 0 {vdd*(floor(code/1)-2*floor(code/2))}
+vhigh_gain high_gain_drv 0 {vdd}
 
 .control
 setplot const

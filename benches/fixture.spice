@@ -31,7 +31,10 @@ rcode2 code2_drv code2 100
 rcode1 code1_drv code1 100
 rcode0 code0_drv code0 100
 
-xdut rf_pin rf_out code5 code4 code3 code2 code1 code0 iref vdd_chip 0 novalna
+* gain mode pin driver
+rhigh_gain high_gain_drv high_gain 100
+
+xdut rf_pin rf_out code5 code4 code3 code2 code1 code0 high_gain iref vdd_chip 0 novalna
 
 * mixer input, noiseless because its noise is the mixer's own
 rmix rf_out 0 2k noisy=0

@@ -18,6 +18,7 @@ vc3 code3_drv 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vc2 code2_drv 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vc1 code1_drv 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vc0 code0_drv 0 {vdd*(floor(code/1)-2*floor(code/2))}
+vhigh_gain high_gain_drv 0 {vdd}
 
 * place port 1 at the chip pin and port 2 at the mixer input
 * Port 1 sits at rf_pin itself, so S11 is referred to the chip pin and its 50 ohm stands in for

@@ -24,6 +24,9 @@ vc2 code2_drv 0 dc {vdd*(floor(code/4)-2*floor(code/8))} pwl(0 0 10n 0 10.05n {v
 vc1 code1_drv 0 dc {vdd*(floor(code/2)-2*floor(code/4))} pwl(0 0 10n 0 10.05n {vdd*(floor(code/2)-2*floor(code/4))})
 vc0 code0_drv 0 dc {vdd*(floor(code/1)-2*floor(code/2))} pwl(0 0 10n 0 10.05n {vdd*(floor(code/1)-2*floor(code/2))})
 
+* hold high gain
+vhigh_gain high_gain_drv 0 dc {vdd} pwl(0 0 10n 0 10.05n {vdd})
+
 * read the simulator's temperature as a node voltage
 btemp temp_probe 0 v=temper
 

@@ -29,28 +29,30 @@ xqrep rep repbase repemit vss npn13G2 Nx=3
 
 * replica base feed
 * ten units in series, each a copy of the main feed, so the replica drop matches the main drop
-xrbrep1 rep rbrep1 vss rppd w=1u l=7.5u
-xrbrep2 rbrep1 rbrep2 vss rppd w=1u l=7.5u
-xrbrep3 rbrep2 rbrep3 vss rppd w=1u l=7.5u
-xrbrep4 rbrep3 rbrep4 vss rppd w=1u l=7.5u
-xrbrep5 rbrep4 rbrep5 vss rppd w=1u l=7.5u
-xrbrep6 rbrep5 rbrep6 vss rppd w=1u l=7.5u
-xrbrep7 rbrep6 rbrep7 vss rppd w=1u l=7.5u
-xrbrep8 rbrep7 rbrep8 vss rppd w=1u l=7.5u
-xrbrep9 rbrep8 rbrep9 vss rppd w=1u l=7.5u
-xrbrep10 rbrep9 repbase vss rppd w=1u l=7.5u
+xrbrep1 rep rbrep1 vss rppd w=0.5u l=38.5u
+xrbrep2 rbrep1 rbrep2 vss rppd w=0.5u l=38.5u
+xrbrep3 rbrep2 rbrep3 vss rppd w=0.5u l=38.5u
+xrbrep4 rbrep3 rbrep4 vss rppd w=0.5u l=38.5u
+xrbrep5 rbrep4 rbrep5 vss rppd w=0.5u l=38.5u
+xrbrep6 rbrep5 rbrep6 vss rppd w=0.5u l=38.5u
+xrbrep7 rbrep6 rbrep7 vss rppd w=0.5u l=38.5u
+xrbrep8 rbrep7 rbrep8 vss rppd w=0.5u l=38.5u
+xrbrep9 rbrep8 rbrep9 vss rppd w=0.5u l=38.5u
+xrbrep10 rbrep9 repbase vss rppd w=0.5u l=38.5u
 
 * replica emitter
 * 45 ohm is 10 times the DC resistance of the emitter choke, so both emitters sit at the same 20 mV
 xrerep repemit vss vss rppd w=10u l=1.45u
 
 * main base feed
-* 2 kohm drops about 11 mV at 5.6 uA of base current, and seen through the 50 ohm base node it adds about 1.3 ohm of noise resistance
-xrbmain rep base vss rppd w=1u l=7.5u
+* In low gain the base node carries only about 150 fF, and the feed's noise current
+* sets much of the low-gain NF there. 20 kohm adds about 0.26 to F at slow_hot and
+* drops about 90 mV at slow_cold, which still leaves 0.17 V for the mirror.
+xrbmain rep base vss rppd w=0.5u l=38.5u
 
 * feed dummies at both ends of the feed array, shorted to vss
-xrbdum1 vss vss vss rppd w=1u l=7.5u
-xrbdum2 vss vss vss rppd w=1u l=7.5u
+xrbdum1 vss vss vss rppd w=0.5u l=38.5u
+xrbdum2 vss vss vss rppd w=0.5u l=38.5u
 
 * supply bypass
 * undamped 10 pF keeps the tank return at RF ground, 1.6 ohm at 5 GHz

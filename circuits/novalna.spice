@@ -1,10 +1,10 @@
 * novalna
 .include inductor.spice
 
-.subckt novalna rf_in rf_out code5 code4 code3 code2 code1 code0 iref vdd vss
+.subckt novalna rf_in rf_out code5 code4 code3 code2 code1 code0 high_gain iref vdd vss
 
 * drawn core
-xcore rf_in tank rf_out code5 code4 code3 code2 code1 code0 iref vdd vss novalna_core
+xcore rf_in tank rf_out code5 code4 code3 code2 code1 code0 high_gain iref vdd vss novalna_core
 
 * emitter choke, 9 nH resonates the bootstrapped input capacitance near 5.5 GHz
 xle rf_in vss vss inductor l=9n

@@ -33,7 +33,7 @@ namespace eval model {
     variable iip3_tolerance 0.1
 
     # Fixture parts that the block runs share with every bench
-    variable fixture_parts {lpkg rpkg riref ciref rcode5 rcode4 rcode3 rcode2 rcode1 rcode0
+    variable fixture_parts {lpkg rpkg riref ciref rcode5 rcode4 rcode3 rcode2 rcode1 rcode0 rhigh_gain
         rmix cmix xesdp xesdn}
 }
 
@@ -148,7 +148,7 @@ proc model::write_block_deck {path header netlist vdd values} {
     puts $deck "vcode code_value 0 dc 0"
     puts $deck "biref iref 0 i=50u*(temper+273.15)/300.15"
     puts $deck [join [bench::code_drivers] \n]
-    puts $deck "xcore rf_in tank rf_out code5 code4 code3 code2 code1 code0 iref vdd_chip 0 novalna_core"
+    puts $deck "xcore rf_in tank rf_out code5 code4 code3 code2 code1 code0 high_gain iref vdd_chip 0 novalna_core"
     puts $deck "lchoke rf_in choke_dc 1m"
     puts $deck "xle choke_dc 0 0 inductor l=[dict get $values l_choke]"
     puts $deck "ltank tank tank_dc 1m"

@@ -46,14 +46,17 @@ proc bench::write_deck {path header netlist vdd {control {}} {source {{vrf src 0
     close $deck
 }
 
-# Code pin drivers
-# Each pin follows its bit of the source vcode at the level of vsup.
+# Code and mode pin drivers
+# Each code pin follows its bit of the source vcode at the level of vsup, and
+# high_gain follows vmode, which stays at 1 for high gain.
 proc bench::code_drivers {} {
     set lines {}
     for {set bit 5} {$bit >= 0} {incr bit -1} {
         set weight [expr {1 << $bit}]
         lappend lines "bcode$bit code${bit}_drv 0 v=v(vsup)*(floor(v(code_value)/$weight)-2*floor(v(code_value)/[expr {2 * $weight}]))"
     }
+    lappend lines "vmode mode_value 0 dc 1"
+    lappend lines "bhigh_gain high_gain_drv 0 v=v(vsup)*v(mode_value)"
     return $lines
 }
 
