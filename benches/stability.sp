@@ -1,6 +1,6 @@
 * novalna two-port stability
 
-.param code=0
+.param code=0 high_gain=1
 .include circuits/novalna.spice
 .include benches/fixture.spice
 
@@ -18,7 +18,7 @@ vc3 code3_drv 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vc2 code2_drv 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vc1 code1_drv 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vc0 code0_drv 0 {vdd*(floor(code/1)-2*floor(code/2))}
-vhigh_gain high_gain_drv 0 {vdd}
+vhigh_gain high_gain_drv 0 {vdd*high_gain}
 
 * place port 1 at the chip pin and port 2 at the mixer input
 * Port 1 sits at rf_pin itself, so S11 is referred to the chip pin and its 50 ohm stands in for
@@ -34,8 +34,10 @@ let expected = 231
 let k_min = 1e9
 let delta_max = 0
 let k_min_code = -1
+let k_min_mode = -1
 let k_min_ghz = 0
 let delta_max_code = -1
+let delta_max_mode = -1
 let delta_max_ghz = 0
 let failures = 0
 let pin_dc = 0
@@ -54,9 +56,13 @@ destroy all
 * keep a one-point frequency vector in const to catch a failed analysis
 let frequency = vector(1)
 
+* run every code in high gain, then in low gain
+let mode = 1
+while mode > -1
 let code = 0
 while code < codes
   alterparam code = $&code
+  alterparam high_gain = $&mode
   reset
   alter vp1 dc = $&pin_dc
 
@@ -67,12 +73,13 @@ while code < codes
     let run_supply = v(vsup)
     let run_msb = v(code5)
     let run_lsb = v(code0)
-    echo "code $&code at $&run_temp C and $&run_supply V, code5 at $&run_msb V, code0 at $&run_lsb V"
+    let run_mode = v(high_gain)
+    echo "mode $&mode code $&code at $&run_temp C and $&run_supply V, code5 at $&run_msb V, code0 at $&run_lsb V, high_gain at $&run_mode V"
   end
   sp dec 100 0.1G 20G
 
   if length(frequency) < expected
-    echo "sp failed at code $&code"
+    echo "sp failed at mode $&mode code $&code"
     let const.failures = failures+1
   else
     * compute the Rollett factor and determinant per frequency
@@ -84,6 +91,7 @@ while code < codes
     if vecmin(k) < k_min
       let const.k_min = vecmin(k)
       let const.k_min_code = code
+      let const.k_min_mode = mode
       let index = 0
       while index < points
         if k[index] = k_min
@@ -96,6 +104,7 @@ while code < codes
     if vecmax(delta) > delta_max
       let const.delta_max = vecmax(delta)
       let const.delta_max_code = code
+      let const.delta_max_mode = mode
       let index = 0
       while index < points
         if delta[index] = delta_max
@@ -110,14 +119,18 @@ while code < codes
   destroy all
   let code = code+1
 end
+let mode = mode-1
+end
 
 * print only when every code ran
 if failures = 0
   echo "k_min = $&k_min"
   echo "k_min_code = $&k_min_code"
+  echo "k_min_mode = $&k_min_mode"
   echo "k_min_ghz = $&k_min_ghz"
   echo "delta_max = $&delta_max"
   echo "delta_max_code = $&delta_max_code"
+  echo "delta_max_mode = $&delta_max_mode"
   echo "delta_max_ghz = $&delta_max_ghz"
 else
   echo "$&failures codes without a full sweep"

@@ -29,16 +29,16 @@ xqrep rep repbase repemit vss npn13G2 Nx=3
 
 * replica base feed
 * ten units in series, each a copy of the main feed, so the replica drop matches the main drop
-xrbrep1 rep rbrep1 vss rppd w=0.5u l=38.5u
-xrbrep2 rbrep1 rbrep2 vss rppd w=0.5u l=38.5u
-xrbrep3 rbrep2 rbrep3 vss rppd w=0.5u l=38.5u
-xrbrep4 rbrep3 rbrep4 vss rppd w=0.5u l=38.5u
-xrbrep5 rbrep4 rbrep5 vss rppd w=0.5u l=38.5u
-xrbrep6 rbrep5 rbrep6 vss rppd w=0.5u l=38.5u
-xrbrep7 rbrep6 rbrep7 vss rppd w=0.5u l=38.5u
-xrbrep8 rbrep7 rbrep8 vss rppd w=0.5u l=38.5u
-xrbrep9 rbrep8 rbrep9 vss rppd w=0.5u l=38.5u
-xrbrep10 rbrep9 repbase vss rppd w=0.5u l=38.5u
+xrbrep1 rep rbrep1 vss rppd w=0.5u l=19u
+xrbrep2 rbrep1 rbrep2 vss rppd w=0.5u l=19u
+xrbrep3 rbrep2 rbrep3 vss rppd w=0.5u l=19u
+xrbrep4 rbrep3 rbrep4 vss rppd w=0.5u l=19u
+xrbrep5 rbrep4 rbrep5 vss rppd w=0.5u l=19u
+xrbrep6 rbrep5 rbrep6 vss rppd w=0.5u l=19u
+xrbrep7 rbrep6 rbrep7 vss rppd w=0.5u l=19u
+xrbrep8 rbrep7 rbrep8 vss rppd w=0.5u l=19u
+xrbrep9 rbrep8 rbrep9 vss rppd w=0.5u l=19u
+xrbrep10 rbrep9 repbase vss rppd w=0.5u l=19u
 
 * replica emitter
 * 45 ohm is 10 times the DC resistance of the emitter choke, so both emitters sit at the same 20 mV
@@ -46,13 +46,13 @@ xrerep repemit vss vss rppd w=10u l=1.45u
 
 * main base feed
 * In low gain the base node carries only about 150 fF, and the feed's noise current
-* sets much of the low-gain NF there. 20 kohm adds about 0.26 to F at slow_hot and
-* drops about 90 mV at slow_cold, which still leaves 0.17 V for the mirror.
-xrbmain rep base vss rppd w=0.5u l=38.5u
+* is a large part of the low-gain NF. 10 kohm drops about 0.18 V at slow_hot, which
+* leaves the mirror 0.18 V, and a larger feed takes the mirror out of saturation there.
+xrbmain rep base vss rppd w=0.5u l=19u
 
 * feed dummies at both ends of the feed array, shorted to vss
-xrbdum1 vss vss vss rppd w=0.5u l=38.5u
-xrbdum2 vss vss vss rppd w=0.5u l=38.5u
+xrbdum1 vss vss vss rppd w=0.5u l=19u
+xrbdum2 vss vss vss rppd w=0.5u l=19u
 
 * supply bypass
 * undamped 10 pF keeps the tank return at RF ground, 1.6 ohm at 5 GHz

@@ -22,10 +22,9 @@ xrhold1 c2b hold vss rppd w=0.5u l=38.5u
 xrhold2 hold vss vss rppd w=0.5u l=38.5u
 
 * low-gain shunt at rf_in
-* Rsh of 100 ohm with S2's 15 ohm keeps the low-gain S11 below -12 dB, and is as large
-* as the match allows, because its noise is the largest part of the low-gain NF after
-* the source's own.
-xrsh rf_in shunt vss rppd w=10u l=3.6u
+* Rsh of about 120 ohm with S2's 15 ohm is as large as the low-gain match allows,
+* because its noise is the largest part of the low-gain NF after the source's own.
+xrsh rf_in shunt vss rppd w=10u l=4.5u
 * W=40u is a compromise between its Ron spread and the 26 fF that it hangs on rf_in in high gain
 xs2 shunt high_gain_n vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=46.8u ps=58.5u
 .ends lna_mode
