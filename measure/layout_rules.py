@@ -48,6 +48,11 @@ def load(path, cell_name):
     return layout, top
 
 
+# Decimals that show one database step
+def grid_digits(layout):
+    return max(0, math.ceil(-math.log10(layout.dbu) - 1e-9))
+
+
 def region(layout, top, pair):
     index = layout.find_layer(*pair)
     if index is None:
@@ -57,11 +62,11 @@ def region(layout, top, pair):
     return shapes
 
 
-# Farthest N+ outside a well from a substrate tie
-# The ties are grown in 50 nm steps by bisection until they cover every N+
-# area, so the figure is the worst distance to within 50 nm.
-def lu_b(layout, top):
-    um = 1.0 / layout.dbu
+# Farthest N+ outside a well from a substrate tie, in database units
+# The search and the judgement stay on the layout's grid. A bisection in um
+# ends a rounding step off the grid (20.000000000000004 for an area exactly
+# 20 um away), which failed a layout that meets the rule.
+def lu_b(layout, top, limit):
     wells = region(layout, top, NWELL) + region(layout, top, NBULAY)
     wells.merge()
     active = region(layout, top, ACTIV)
@@ -69,25 +74,26 @@ def lu_b(layout, top):
     nplus = (active - psd) - wells
     ties = ((active & psd) - wells).interacting(region(layout, top, CONT))
     if nplus.is_empty():
-        return 0.0, 0
+        return 0, 0
     if ties.is_empty():
-        return math.inf, nplus.count()
+        return None, nplus.count()
 
     def uncovered(distance):
-        return nplus - ties.sized(int(round(distance * um)))
+        return nplus - ties.sized(distance)
 
-    low, high = 0.0, 0.05
+    # Bracket the distance, then close in on the least covering size
+    low, high = 0, 64
     while not uncovered(high).is_empty():
-        low, high = high, high * 2.0
-        if high > 1e4:
+        low, high = high, high * 2
+        if high * layout.dbu > 1e4:
             fail("N+ area more than 10 mm from every tie")
-    while high - low > 0.05:
-        middle = (low + high) / 2.0
+    while high - low > 1:
+        middle = (low + high) // 2
         if uncovered(middle).is_empty():
             high = middle
         else:
             low = middle
-    return high, uncovered(LU_B_UM).count()
+    return high, uncovered(limit).count()
 
 
 # Spaces beside wide lines that break a rule
@@ -119,23 +125,24 @@ def main(arguments):
     print(f"layout_rules: {path}, cell {top.name}")
 
     # Measure LU.b
-    distance, count = lu_b(layout, top)
+    limit = int(round(LU_B_UM / layout.dbu))
+    distance, count = lu_b(layout, top, limit)
     failed = False
-    if math.isinf(distance):
+    if distance is None:
         print(f"layout_rules: {count} N+ areas and no substrate tie")
         print(f"lu_b_violations = {count}")
         failed = True
     else:
-        print(f"lu_b_max_distance_um = {distance:.2f}")
+        print(f"lu_b_max_distance_um = {distance * layout.dbu:.{grid_digits(layout)}f}")
         print(f"lu_b_violations = {count}")
-        failed = failed or distance > LU_B_UM
+        failed = failed or distance > limit
 
     # Measure the wide-metal spaces
     for name, layers, width, run, space in SPACING_RULES:
         violations, worst = wide_spacing(layout, top, layers, width, run, space)
         print(f"{name}_violations = {violations}")
         if violations:
-            print(f"{name}_worst_space_um = {worst:.3f}")
+            print(f"{name}_worst_space_um = {worst:.{grid_digits(layout)}f}")
             failed = True
     return 1 if failed else 0
 

@@ -77,21 +77,29 @@ puts "latch-up"
 
 test lu-b-known {the far edge of an N+ area 15 um from a tie reads 15 um} -body {
     figures [measure [write_case lu_known [concat [tie 0] [nplus 15]]]] exit lu_b_max_distance_um lu_b_violations
-} -result {0 15.00 0}
+} -result {0 15.000 0}
 
 test lu-b-worst-order {the farther of two N+ areas counts, in either order} -body {
     set one [measure [write_case lu_order_one [concat [tie 20] [nplus 9] [nplus 38]]]]
     set two [measure [write_case lu_order_two [concat [nplus 38] [nplus 9] [tie 20]]]]
     list [figures $one lu_b_max_distance_um] [figures $two lu_b_max_distance_um]
-} -result {18.00 18.00}
+} -result {18.000 18.000}
 
 test lu-b-violation {the far edge of an N+ area 25 um from the tie fails} -body {
     figures [measure [write_case lu_far [concat [tie 0] [nplus 25]]]] exit lu_b_max_distance_um lu_b_violations
-} -result {1 25.00 1}
+} -result {1 25.000 1}
 
 test lu-b-well {N+ inside an NWell is not counted} -body {
     figures [measure [write_case lu_well [concat [tie 0] [nplus 40] [list "31 0 38 -2 43 3"]]]] exit lu_b_max_distance_um
-} -result {0 0.00}
+} -result {0 0.000}
+
+test lu-b-at-limit {an N+ area exactly 20 um from the tie passes} -body {
+    figures [measure [write_case lu_limit [concat [tie 0] [nplus 20]]]] exit lu_b_max_distance_um lu_b_violations
+} -result {0 20.000 0}
+
+test lu-b-one-step-beyond {an N+ area one grid step beyond 20 um fails} -body {
+    figures [measure [write_case lu_beyond [concat [tie 0] [nplus 20.001]]]] exit lu_b_max_distance_um lu_b_violations
+} -result {1 20.001 1}
 
 test lu-b-no-tie {N+ with no tie fails} -body {
     set result [measure [write_case lu_none [nplus 0]]]
@@ -146,6 +154,56 @@ test spacing-worst-order {the smaller of two spaces is the worst, in either orde
     set two [measure [write_case worst_two [lreverse $boxes]]]
     list [figures $one m1_wide_violations m1_wide_worst_space_um] [figures $two m1_wide_violations m1_wide_worst_space_um]
 } -result {{2 0.150} {2 0.150}}
+
+puts "rule edges"
+
+test m1-wide-at-space {exactly 0.22 um beside a wide Metal1 line passes} -body {
+    figures [measure [write_case m1_at_space {"8 0 0 0 2 0.5" "8 0 0 0.72 2 0.82"}]] exit m1_wide_violations
+} -result {0 0}
+
+test m1-wide-step-inside {0.219 um beside a wide Metal1 line fails} -body {
+    figures [measure [write_case m1_step_inside {"8 0 0 0 2 0.5" "8 0 0 0.719 2 0.819"}]] exit m1_wide_violations m1_wide_worst_space_um
+} -result {1 1 0.219}
+
+test m1-wide-step-wider {a Metal1 line of 0.301 um is wide} -body {
+    figures [measure [write_case m1_step_wider {"8 0 0 0 2 0.301" "8 0 0 0.501 2 0.601"}]] m1_wide_violations m1_wide_worst_space_um
+} -result {1 0.200}
+
+test m1-run-at-limit {a run of exactly 1 um is not counted} -body {
+    figures [measure [write_case m1_run_limit {"8 0 0 0 1 0.5" "8 0 0 0.7 1 0.8"}]] m1_wide_violations
+} -result 0
+
+test m1-run-step-longer {a run of 1.001 um is counted} -body {
+    figures [measure [write_case m1_run_longer {"8 0 0 0 1.001 0.5" "8 0 0 0.7 1.001 0.8"}]] m1_wide_violations
+} -result 1
+
+test metal3-at-space {exactly 0.24 um beside a wide Metal3 line passes} -body {
+    figures [measure [write_case m3_at_space {"30 0 0 0 2 0.4" "30 0 0 0.64 2 0.74"}]] exit mx_wide_violations
+} -result {0 0}
+
+test metal3-step-inside {0.239 um beside a wide Metal3 line fails} -body {
+    figures [measure [write_case m3_step_inside {"30 0 0 0 2 0.4" "30 0 0 0.639 2 0.739"}]] exit mx_wide_violations mx_wide_worst_space_um
+} -result {1 1 0.239}
+
+test metal3-step-wider {a Metal3 line of 0.391 um is wide} -body {
+    figures [measure [write_case m3_step_wider {"30 0 0 0 2 0.391" "30 0 0 0.621 2 0.721"}]] mx_wide_violations
+} -result 1
+
+test metal2-very-wide-at-space {exactly 0.6 um beside a very wide Metal2 line passes} -body {
+    figures [measure [write_case m2_very_at_space {"10 0 0 0 12 12" "10 0 0 12.6 12 13"}]] exit m1to5_very_wide_violations
+} -result {0 0}
+
+test metal2-very-wide-step-inside {0.599 um beside a very wide Metal2 line fails} -body {
+    figures [measure [write_case m2_very_step_inside {"10 0 0 0 12 12" "10 0 0 12.599 12 13"}]] exit m1to5_very_wide_violations m1to5_very_wide_worst_space_um
+} -result {1 1 0.599}
+
+test topmetal2-at-space {exactly 5 um beside a wide TopMetal2 line passes} -body {
+    figures [measure [write_case tm2_at_space {"134 0 0 0 60 6" "134 0 0 11 60 12"}]] exit tm2_wide_violations
+} -result {0 0}
+
+test topmetal2-step-inside {4.999 um beside a wide TopMetal2 line fails} -body {
+    figures [measure [write_case tm2_step_inside {"134 0 0 0 60 6" "134 0 0 10.999 60 12"}]] exit tm2_wide_violations tm2_wide_worst_space_um
+} -result {1 1 4.999}
 
 puts "bad input"
 
