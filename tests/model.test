@@ -197,10 +197,21 @@ test model-carrier-range {a carrier outside the tables stops the model} -body {
 # Gain against the transistors (EMF input)
 # The transistors' figures come from the model bench at typ, the run that
 # wrote model_typ.par: code 32 peaks at 5.279130 GHz with 12.3264 dB from the
-# source EMF. A model whose input were the pin voltage would read 6 dB high.
+# source EMF and a noise figure of 1.5367 dB. A model whose input were the
+# pin voltage would read 6 dB high.
 test model-gain-transistors {the model's gain at code 32 matches the transistors} -body {
     set rows [model::run_model $image $typical tones {{32 5.279130e9}} 5 gain]
     near [lindex $rows 0 2] 12.3264 0.2
+} -result ok
+
+# The model leaves the base's noise out, so it reads 0.25 to 0.5 dB below
+# the transistors. Its NF must lie from 0.6 dB below theirs up to theirs,
+# which a model with twice or half the noise power (3 dB) misses.
+test model-nf-transistors {the model's NF at code 32 lies up to 0.6 dB below the transistors'} -body {
+    set rows [model::run_model $image $typical tones {{32 5.279130e9}} 5 noise]
+    set difference [expr {[lindex $rows 0 4] - 1.5367}]
+    puts [format "    model NF %.4f dB, %.4f dB from the transistors" [lindex $rows 0 4] $difference]
+    expr {$difference >= -0.6 && $difference <= 0.0 ? "ok" : "model NF [lindex $rows 0 4] dB"}
 } -result ok
 
 test model-peak-transistors {the model's peak at code 32 lies within 25 MHz of the transistors'} -body {
