@@ -241,16 +241,13 @@ test model-code63-slow-hot {the model's code 63 peak at slow_hot lies within 25 
     near [model::peak $sweep] 4.554540e9 25e6
 } -result ok
 
-# IIP3 of the cubic on v_be
-# With a3/a1 set, the product equals the tone where the v_be amplitude a
-# meets a^2 = 4 / (3 |a3/a1|), so the EMF per tone at IIP3 is that amplitude
-# over the gain from EMF to v_be.
-proc model_iip3 {a3 name} {
+# Two-tone IIP3 of the model at one code and carrier
+proc model_iip3 {parameters code centre a3 name} {
     set job {}
     for {set dbm -40} {$dbm <= 0} {incr dbm 4} {
-        lappend job [format "0 21 5.5625e9 %d" $dbm]
+        lappend job [format "0 %d %.6e %d" $code $centre $dbm]
     }
-    set rows [model::run_model $::image $::typical two_tone $job 6 $name [list +a3_ratio=$a3]]
+    set rows [model::run_model $::image $parameters two_tone $job 6 $name [list +a3_ratio=$a3]]
     set points {}
     foreach row $rows {
         lappend points [lrange $row 3 5]
@@ -258,22 +255,62 @@ proc model_iip3 {a3 name} {
     return [dict get [linearity::iip3 $points] iip3_dbm]
 }
 
-proc expected_iip3 {a3} {
-    set rows [model::run_model $::image $::typical tones {{21 5.5625e9}} 5 vbe]
-    set vbe_gain [expr {pow(10.0, [lindex $rows 0 3] / 20.0)}]
-    return [linearity::dbm_from_emf [expr {sqrt(4.0 / (3.0 * abs($a3))) / $vbe_gain}]]
-}
+# Network worked by hand
+# model_hand.par holds at code 5 and 5.5625 GHz: a 50 ohm source behind a
+# 1 uF block (-j29 uohm, left out), ye = 25 mS, gm = 20 mS, k = 0.25,
+# n = 0.5 and a load of 2 mS (the fixed 1 mS with bits 0 and 2). The ESD
+# column holds minus the admittance of the 9 nH choke at the carrier
+# (0.320 - j1.606 mS from 4.5 ohm, Rp 3.64 kohm and 45 fF by the model's
+# inductor rules), so the emitter node sees no shunt, and a 1 mH loop takes
+# Lt off the tank.
+#   gm k Zload = 0.02 * 0.25 * 500 = 2.5, Zin = (1 + 2.5) / 0.025 = 140 ohm
+#   v_e  = 1 / (1 + 50/140)                = 14/19 per volt of EMF
+#   v_c  = gm Zload / (1 + 2.5) * v_e      = (20/7)(14/19) = 40/19
+#   v_be = k v_c - v_e = 10/19 - 14/19     = -4/19, -13.5339 dB
+#   gain = n v_c                           = 20/19, 0.4455 dB
+# With a3/a1 = -40 per V^2 the product meets the tone where the v_be
+# amplitude is sqrt(4 / (3 * 40)) = 0.18257 V, at an EMF of
+# 0.18257 * 19/4 = 0.86723 V per tone. Its available power is
+# 0.86723^2 / (8 * 50) = 1.8802 mW, so IIP3 is 2.742 dBm.
+# Noise at 290 K (16.85 C) with 1 mA of collector current and a 2 kohm mixer,
+# from the node equations:
+#   det = 0.045 * 0.007 - 0.00625 * 0.02 = 1.9e-4 S^2
+#   t_e = gm/det = 2000/19 ohm, t_c = 0.045/det = 4500/19 ohm
+# and in units of 4kT:
+#   source  50 (t_e/50)^2                     = 80000/361
+#   load    (2 mS - 0.5^2/2 kohm) t_c^2        = 37968.75/361
+#   shot    q I/(2kT) (t_e - t_c)^2 = 0.020008 * 6250000/361 = 125048.7/361
+#   F = 1 + (37968.75 + 125048.7) / 80000 = 3.0377, NF 4.8255 dB
+set hand [file join $cases model_hand.par]
 
-test model-iip3-known {the two-tone sweep gives the cubic's IIP3} -body {
-    near [model_iip3 -40.0 iip3_a] [expected_iip3 -40.0] 0.05
+test model-hand-tones {the model's gain, v_be gain and NF match the hand network} -body {
+    lassign [lindex [model::run_model $image $hand tones {{5 5.5625e9}} 5 hand_tones] 0] code frequency gain vbe nf
+    puts [format "    hand network: gain %.4f dB, v_be %.4f dB, NF %.4f dB" $gain $vbe $nf]
+    list $code [near $frequency 5.5625e9 1.0] [near $gain 0.4455 0.001] [near $vbe -13.5339 0.001] [near $nf 4.8255 0.005]
+} -result {5 ok ok ok ok}
+
+test model-iip3-known {the model's IIP3 matches the hand network's 2.742 dBm} -body {
+    set iip3 [model_iip3 $hand 5 5.5625e9 -40.0 iip3_hand]
+    puts [format "    hand network: IIP3 %.4f dBm" $iip3]
+    near $iip3 2.742 0.05
 } -result ok
 
+# The fundamental at -40 dBm is pin + 20 log10(20/19) + 10 log10(400/4000)
+# = -49.554 dBm into the 2 kohm mixer, less 0.001 dB of compression, and
+# the product lies 2 (IIP3 - pin) = 85.484 dB below the uncompressed tone,
+# at -135.038 dBm.
+test model-hand-two-tone-columns {each column of a two-tone row lands in its place} -body {
+    set rows [model::run_model $image $hand two_tone {{3 5 5.5625e9 -40}} 6 hand_row]
+    lassign [lindex $rows 0] label code centre pin fund im3
+    list $label $code [near $centre 5.5625e9 1.0] [near $pin -40.0 1e-9] [near $fund -49.555 0.003] [near $im3 -135.038 0.01]
+} -result {3 5 ok ok ok ok}
+
 test model-iip3-double {doubling a3 lowers IIP3 by 3 dB} -body {
-    near [expr {[model_iip3 -40.0 iip3_b] - [model_iip3 -80.0 iip3_c]}] 3.0103 0.02
+    near [expr {[model_iip3 $typical 21 5.5625e9 -40.0 iip3_b] - [model_iip3 $typical 21 5.5625e9 -80.0 iip3_c]}] 3.0103 0.02
 } -result ok
 
 test model-iip3-sign {an expansive a3 of the same size gives the same IIP3} -body {
-    near [model_iip3 40.0 iip3_d] [model_iip3 -40.0 iip3_e] 0.01
+    near [model_iip3 $typical 21 5.5625e9 40.0 iip3_d] [model_iip3 $typical 21 5.5625e9 -40.0 iip3_e] 0.01
 } -result ok
 
 cleanupTests
