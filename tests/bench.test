@@ -53,6 +53,31 @@ test max-point-order {the maximum is picked in either order} -body {
         [trim::max_point {{1 0.9} {2 0.5}}] [trim::max_point {{1 0.5} {2 0.9}}]
 } -result {{1 0.9} {1 0.9} {0 0.9} {1 0.9}}
 
+test read-columns-good {each column of a clean output file lands in its place} -body {
+    set rows {}
+    foreach row [bench::read_columns [file join $cases bench_columns.txt] 4 3] {
+        lappend rows [format "%.4f %.4f %.4f %.4f" [expr {[lindex $row 0] / 1e9}] [lindex $row 1] \
+            [expr {[lindex $row 2] / 1e9}] [lindex $row 3]]
+    }
+    set rows
+} -result {{5.2375 11.8125 5.2375 -13.6250} {5.2500 12.0625 5.2500 -14.1875} {5.2625 11.9375 5.2625 -12.9375}}
+
+test read-columns-count {a file of four columns read as three fails} -body {
+    bench::read_columns [file join $cases bench_columns.txt] 3 3
+} -returnCodes error -match glob -result {*unexpected line*}
+
+# Band table of a root whose table gives every band its own code
+test read-table-good {each band's code lands in its place} -setup {
+    set saved_root $bench::root
+    set bench::root [file join $run_dir table_root]
+    file mkdir [file join $bench::root trim]
+    file copy -force [file join $cases bench_nominal_table.tcl] [file join $bench::root trim nominal_table.tcl]
+} -body {
+    dict get [bench::read_table] codes
+} -cleanup {
+    set bench::root $saved_root
+} -result {47 41 36 30 25 21 17 13}
+
 test read-columns-missing {a missing output file fails} -body {
     bench::read_columns [file join $run_dir no_such_file.txt] 4 11
 } -returnCodes error -match glob -result {*wrote no file*}

@@ -93,6 +93,10 @@ test lu-b-well {N+ inside an NWell is not counted} -body {
     figures [measure [write_case lu_well [concat [tie 0] [nplus 40] [list "31 0 38 -2 43 3"]]]] exit lu_b_max_distance_um
 } -result {0 0.000}
 
+test lu-b-nbulay {N+ inside an NBuLay is not counted} -body {
+    figures [measure [write_case lu_nbulay [concat [tie 0] [nplus 40] [list "32 0 38 -2 43 3"]]]] exit lu_b_max_distance_um
+} -result {0 0.000}
+
 test lu-b-at-limit {an N+ area exactly 20 um from the tie passes} -body {
     figures [measure [write_case lu_limit [concat [tie 0] [nplus 20]]]] exit lu_b_max_distance_um lu_b_violations
 } -result {0 20.000 0}
@@ -204,6 +208,29 @@ test topmetal2-at-space {exactly 5 um beside a wide TopMetal2 line passes} -body
 test topmetal2-step-inside {4.999 um beside a wide TopMetal2 line fails} -body {
     figures [measure [write_case tm2_step_inside {"134 0 0 0 60 6" "134 0 0 10.999 60 12"}]] exit tm2_wide_violations tm2_wide_worst_space_um
 } -result {1 1 4.999}
+
+puts "layers"
+
+foreach {name layer} {metal2 10 metal3 30 metal4 50 metal5 67} {
+    test $name-layer "0.23 um beside a wide line on $name (layer $layer) fails" -body {
+        figures [measure [write_case ${name}_layer [list "$layer 0 0 0 2 0.4" "$layer 0 0 0.63 2 0.73"]]] mx_wide_violations mx_wide_worst_space_um
+    } -result {1 0.230}
+}
+
+# Every figure of one layout holds its own value, so a figure read from
+# another rule or layer reads wrong.
+test figures-distinct {each rule reports its own shapes} -body {
+    set boxes [concat [tie 0] [nplus 13] {
+        "8 0 100 0 102 0.5" "8 0 100 0.7 102 0.8"
+        "50 0 200 0 202 0.4" "50 0 200 0.61 202 0.71"
+        "67 0 300 0 302 0.4" "67 0 300 0.63 302 0.73"
+        "10 0 400 0 412 12" "10 0 400 12.5 412 13"
+        "134 0 500 0 560 6" "134 0 500 10.5 560 12"
+    }]
+    figures [measure [write_case distinct $boxes]] exit lu_b_max_distance_um lu_b_violations \
+        m1_wide_violations m1_wide_worst_space_um mx_wide_violations mx_wide_worst_space_um \
+        m1to5_very_wide_violations m1to5_very_wide_worst_space_um tm2_wide_violations tm2_wide_worst_space_um
+} -result {1 13.000 0 1 0.200 2 0.210 1 0.500 1 4.500}
 
 puts "bad input"
 

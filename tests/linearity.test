@@ -193,6 +193,19 @@ test phasor-nyquist {a tone at the Nyquist frequency is refused} -body {
     linearity::tone_phasors [case_file linearity_good.dat] 0.5 0 16
 } -returnCodes error -match glob -result {*Nyquist*}
 
+test wave-columns {each time and value of the small case file lands in its place} -body {
+    lassign [linearity::read_wave [case_file linearity_good.dat]] times values
+    set errors {}
+    set index 0
+    foreach time $times value $values {
+        if {$time != $index || abs($value - 0.5 * cos($pi * $index / 4.0)) > 1e-15} {
+            lappend errors "sample $index: $time s, $value"
+        }
+        incr index
+    }
+    list [llength $times] $errors
+} -result {16 {}}
+
 test phasor-missing {a missing file is refused} -body {
     linearity::tone_phasors [case_file linearity_no_such_file.dat] 0.125 0 16
 } -returnCodes error -match glob -result {*does not exist*}

@@ -66,6 +66,28 @@ test spice-lines-twice {an element written twice fails} -body {
     model::spice_lines [write_file top2.spice "xlt a b 0 inductor l=2n\nxlt a c 0 inductor l=3n\n"] {xlt}
 } -returnCodes error -match glob -result {*two lines for xlt*}
 
+test spice-lines-order {lines come back in the order of the names asked for} -body {
+    model::spice_lines [file join $cases model_circuit_top.spice] {xlt lloop xle}
+} -result {{xlt vdd tank_loop vss inductor l=2.31n} {lloop tank_loop tank 0.053n} {xle rf_in vss vss inductor l=8.7n}}
+
+# Element values of a circuit whose every value differs
+test circuit-values {each element value lands under its own key} -setup {
+    set saved_root $model::root
+    set model::root [file join $run_dir circuit_root]
+    file mkdir [file join $model::root circuits] [file join $model::root benches]
+    file copy -force [file join $cases model_circuit_top.spice] [file join $model::root circuits novalna.spice]
+    file copy -force [file join $cases model_circuit_fixture.spice] [file join $model::root benches fixture.spice]
+} -body {
+    set values [model::circuit_values]
+    set results {}
+    foreach {key expected} {l_tank 2.31e-9 l_loop 5.3e-11 l_choke 8.7e-9 r_source 47.0 c_block 1.2e-11 r_mixer 1900.0} {
+        lappend results $key [near [dict get $values $key] $expected [expr {1e-12 * $expected}]]
+    }
+    set results
+} -cleanup {
+    set model::root $saved_root
+} -result {l_tank ok l_loop ok l_choke ok r_source ok c_block ok r_mixer ok}
+
 # Peak finder
 test peak-known-tank {the peak of a parallel tank lands on its resonance} -body {
     set f0 5.4321e9
@@ -148,6 +170,18 @@ test cubic-ratio-garbled {a phasor that is not a pair fails} -body {
 } -returnCodes error -match glob -result {*not a complex pair*}
 
 # Simulator output
+test read-complex-good {each vector's real and imaginary parts land in their place} -body {
+    set vectors {}
+    foreach vector [model::read_complex [file join $cases model_complex_good.txt] 2 {1e9 2e9 3e9}] {
+        set parts {}
+        foreach value $vector {
+            lappend parts [format "%.2f %.2f" {*}$value]
+        }
+        lappend vectors $parts
+    }
+    set vectors
+} -result {{{0.11 -0.12} {0.13 -0.14} {0.15 -0.16}} {{0.21 -0.22} {0.23 -0.24} {0.25 -0.26}}}
+
 test read-complex-garbled {a garbled AC file fails} -body {
     model::read_complex [write_file garbled.txt "1e9 0.1 0.2\n2e9 0.1 x\n"] 1 {1e9 2e9}
 } -returnCodes error -match glob -result {*not a finite number*}
@@ -258,11 +292,13 @@ proc model_iip3 {parameters code centre a3 name} {
 # Network worked by hand
 # model_hand.par holds at code 5 and 5.5625 GHz: a 50 ohm source behind a
 # 1 uF block (-j29 uohm, left out), ye = 25 mS, gm = 20 mS, k = 0.25,
-# n = 0.5 and a load of 2 mS (the fixed 1 mS with bits 0 and 2). The ESD
-# column holds minus the admittance of the 9 nH choke at the carrier
-# (0.320 - j1.606 mS from 4.5 ohm, Rp 3.64 kohm and 45 fF by the model's
-# inductor rules), so the emitter node sees no shunt, and a 1 mH loop takes
-# Lt off the tank.
+# n = 0.5 and a load of 2 mS (the fixed 1 + j0.7 mS with bits 0 and 2,
+# whose susceptances cancel). ye, gm, k, n and the bank columns hold values
+# of their own, so one read from the wrong place moves the answers below.
+# The ESD column holds minus the admittance of the 9 nH choke at the
+# carrier (0.320 - j1.606 mS from 4.5 ohm, Rp 3.64 kohm and 45 fF by the
+# model's inductor rules), so the emitter node sees no shunt, and a 1 mH
+# loop takes Lt off the tank.
 #   gm k Zload = 0.02 * 0.25 * 500 = 2.5, Zin = (1 + 2.5) / 0.025 = 140 ohm
 #   v_e  = 1 / (1 + 50/140)                = 14/19 per volt of EMF
 #   v_c  = gm Zload / (1 + 2.5) * v_e      = (20/7)(14/19) = 40/19

@@ -179,6 +179,14 @@ test read-good {a clean spectrum reads as pairs} -body {
     llength [noise::read_spectrum [case_file noise_interp.dat]]
 } -result 3
 
+test read-columns {each frequency and density lands in its place} -body {
+    set pairs {}
+    foreach pair [noise::read_spectrum [case_file noise_rising.dat]] {
+        lappend pairs [format "%.8e %.8e" {*}$pair]
+    }
+    set pairs
+} -result {{5.00000000e+09 1.00405069e-09} {5.50000000e+09 1.12656340e-09} {6.00000000e+09 1.26402493e-09}}
+
 test read-missing {a missing file is refused} -body {
     noise::read_spectrum [case_file noise_missing.dat]
 } -returnCodes error -match glob -result {*does not exist*}

@@ -36,6 +36,10 @@ test net-sums {each net sums the capacitors that touch it} -body {
     list [wiring::net_ff $capacitors tank] [wiring::net_ff $capacitors base] [wiring::net_ff $capacitors rf_in]
 } -result {21.0 4.0 15.0}
 
+test capacitors {each capacitor's nets and value land in their place} -body {
+    dict get [wiring::read_netlist [file join $cases wiring_core.spice]] capacitors
+} -result {{tank vss 2e-14} {base vss 3e-15} {tank base 1e-15} {rf_in vss 1.5e-14} {drain_a vss 1e-16} {drain_b vss 3e-16} {drain_a drain_b 2e-17}}
+
 test drains {the drains are the top plates on the tank, without the dummy} -body {
     dict get [wiring::read_netlist [file join $cases wiring_core.spice]] drains
 } -result {drain_a drain_b}
