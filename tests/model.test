@@ -66,6 +66,28 @@ test spice-lines-twice {an element written twice fails} -body {
     model::spice_lines [write_file top2.spice "xlt a b 0 inductor l=2n\nxlt a c 0 inductor l=3n\n"] {xlt}
 } -returnCodes error -match glob -result {*two lines for xlt*}
 
+test spice-lines-order {lines come back in the order of the names asked for} -body {
+    model::spice_lines [file join $cases model_circuit_top.spice] {xlt lloop xle}
+} -result {{xlt vdd tank_loop vss inductor l=2.31n} {lloop tank_loop tank 0.053n} {xle rf_in vss vss inductor l=8.7n}}
+
+# Element values of a circuit whose every value differs
+test circuit-values {each element value lands under its own key} -setup {
+    set saved_root $model::root
+    set model::root [file join $run_dir circuit_root]
+    file mkdir [file join $model::root circuits] [file join $model::root benches]
+    file copy -force [file join $cases model_circuit_top.spice] [file join $model::root circuits novalna.spice]
+    file copy -force [file join $cases model_circuit_fixture.spice] [file join $model::root benches fixture.spice]
+} -body {
+    set values [model::circuit_values]
+    set results {}
+    foreach {key expected} {l_tank 2.31e-9 l_loop 5.3e-11 l_choke 8.7e-9 r_source 47.0 c_block 1.2e-11 r_mixer 1900.0} {
+        lappend results $key [near [dict get $values $key] $expected [expr {1e-12 * $expected}]]
+    }
+    set results
+} -cleanup {
+    set model::root $saved_root
+} -result {l_tank ok l_loop ok l_choke ok r_source ok c_block ok r_mixer ok}
+
 # Peak finder
 test peak-known-tank {the peak of a parallel tank lands on its resonance} -body {
     set f0 5.4321e9
@@ -148,6 +170,18 @@ test cubic-ratio-garbled {a phasor that is not a pair fails} -body {
 } -returnCodes error -match glob -result {*not a complex pair*}
 
 # Simulator output
+test read-complex-good {each vector's real and imaginary parts land in their place} -body {
+    set vectors {}
+    foreach vector [model::read_complex [file join $cases model_complex_good.txt] 2 {1e9 2e9 3e9}] {
+        set parts {}
+        foreach value $vector {
+            lappend parts [format "%.2f %.2f" {*}$value]
+        }
+        lappend vectors $parts
+    }
+    set vectors
+} -result {{{0.11 -0.12} {0.13 -0.14} {0.15 -0.16}} {{0.21 -0.22} {0.23 -0.24} {0.25 -0.26}}}
+
 test read-complex-garbled {a garbled AC file fails} -body {
     model::read_complex [write_file garbled.txt "1e9 0.1 0.2\n2e9 0.1 x\n"] 1 {1e9 2e9}
 } -returnCodes error -match glob -result {*not a finite number*}
@@ -197,10 +231,21 @@ test model-carrier-range {a carrier outside the tables stops the model} -body {
 # Gain against the transistors (EMF input)
 # The transistors' figures come from the model bench at typ, the run that
 # wrote model_typ.par: code 32 peaks at 5.279130 GHz with 12.3264 dB from the
-# source EMF. A model whose input were the pin voltage would read 6 dB high.
+# source EMF and a noise figure of 1.5367 dB. A model whose input were the
+# pin voltage would read 6 dB high.
 test model-gain-transistors {the model's gain at code 32 matches the transistors} -body {
     set rows [model::run_model $image $typical tones {{32 5.279130e9}} 5 gain]
     near [lindex $rows 0 2] 12.3264 0.2
+} -result ok
+
+# The model leaves the base's noise out, so it reads 0.25 to 0.5 dB below
+# the transistors. Its NF must lie from 0.6 dB below theirs up to theirs,
+# which a model with twice or half the noise power (3 dB) misses.
+test model-nf-transistors {the model's NF at code 32 lies up to 0.6 dB below the transistors'} -body {
+    set rows [model::run_model $image $typical tones {{32 5.279130e9}} 5 noise]
+    set difference [expr {[lindex $rows 0 4] - 1.5367}]
+    puts [format "    model NF %.4f dB, %.4f dB from the transistors" [lindex $rows 0 4] $difference]
+    expr {$difference >= -0.6 && $difference <= 0.0 ? "ok" : "model NF [lindex $rows 0 4] dB"}
 } -result ok
 
 test model-peak-transistors {the model's peak at code 32 lies within 25 MHz of the transistors'} -body {
@@ -230,16 +275,13 @@ test model-code63-slow-hot {the model's code 63 peak at slow_hot lies within 25 
     near [model::peak $sweep] 4.554540e9 25e6
 } -result ok
 
-# IIP3 of the cubic on v_be
-# With a3/a1 set, the product equals the tone where the v_be amplitude a
-# meets a^2 = 4 / (3 |a3/a1|), so the EMF per tone at IIP3 is that amplitude
-# over the gain from EMF to v_be.
-proc model_iip3 {a3 name} {
+# Two-tone IIP3 of the model at one code and carrier
+proc model_iip3 {parameters code centre a3 name} {
     set job {}
     for {set dbm -40} {$dbm <= 0} {incr dbm 4} {
-        lappend job [format "0 21 5.5625e9 %d" $dbm]
+        lappend job [format "0 %d %.6e %d" $code $centre $dbm]
     }
-    set rows [model::run_model $::image $::typical two_tone $job 6 $name [list +a3_ratio=$a3]]
+    set rows [model::run_model $::image $parameters two_tone $job 6 $name [list +a3_ratio=$a3]]
     set points {}
     foreach row $rows {
         lappend points [lrange $row 3 5]
@@ -247,22 +289,64 @@ proc model_iip3 {a3 name} {
     return [dict get [linearity::iip3 $points] iip3_dbm]
 }
 
-proc expected_iip3 {a3} {
-    set rows [model::run_model $::image $::typical tones {{21 5.5625e9}} 5 vbe]
-    set vbe_gain [expr {pow(10.0, [lindex $rows 0 3] / 20.0)}]
-    return [linearity::dbm_from_emf [expr {sqrt(4.0 / (3.0 * abs($a3))) / $vbe_gain}]]
-}
+# Network worked by hand
+# model_hand.par holds at code 5 and 5.5625 GHz: a 50 ohm source behind a
+# 1 uF block (-j29 uohm, left out), ye = 25 mS, gm = 20 mS, k = 0.25,
+# n = 0.5 and a load of 2 mS (the fixed 1 + j0.7 mS with bits 0 and 2,
+# whose susceptances cancel). ye, gm, k, n and the bank columns hold values
+# of their own, so one read from the wrong place moves the answers below.
+# The ESD column holds minus the admittance of the 9 nH choke at the
+# carrier (0.320 - j1.606 mS from 4.5 ohm, Rp 3.64 kohm and 45 fF by the
+# model's inductor rules), so the emitter node sees no shunt, and a 1 mH
+# loop takes Lt off the tank.
+#   gm k Zload = 0.02 * 0.25 * 500 = 2.5, Zin = (1 + 2.5) / 0.025 = 140 ohm
+#   v_e  = 1 / (1 + 50/140)                = 14/19 per volt of EMF
+#   v_c  = gm Zload / (1 + 2.5) * v_e      = (20/7)(14/19) = 40/19
+#   v_be = k v_c - v_e = 10/19 - 14/19     = -4/19, -13.5339 dB
+#   gain = n v_c                           = 20/19, 0.4455 dB
+# With a3/a1 = -40 per V^2 the product meets the tone where the v_be
+# amplitude is sqrt(4 / (3 * 40)) = 0.18257 V, at an EMF of
+# 0.18257 * 19/4 = 0.86723 V per tone. Its available power is
+# 0.86723^2 / (8 * 50) = 1.8802 mW, so IIP3 is 2.742 dBm.
+# Noise at 290 K (16.85 C) with 1 mA of collector current and a 2 kohm mixer,
+# from the node equations:
+#   det = 0.045 * 0.007 - 0.00625 * 0.02 = 1.9e-4 S^2
+#   t_e = gm/det = 2000/19 ohm, t_c = 0.045/det = 4500/19 ohm
+# and in units of 4kT:
+#   source  50 (t_e/50)^2                     = 80000/361
+#   load    (2 mS - 0.5^2/2 kohm) t_c^2        = 37968.75/361
+#   shot    q I/(2kT) (t_e - t_c)^2 = 0.020008 * 6250000/361 = 125048.7/361
+#   F = 1 + (37968.75 + 125048.7) / 80000 = 3.0377, NF 4.8255 dB
+set hand [file join $cases model_hand.par]
 
-test model-iip3-known {the two-tone sweep gives the cubic's IIP3} -body {
-    near [model_iip3 -40.0 iip3_a] [expected_iip3 -40.0] 0.05
+test model-hand-tones {the model's gain, v_be gain and NF match the hand network} -body {
+    lassign [lindex [model::run_model $image $hand tones {{5 5.5625e9}} 5 hand_tones] 0] code frequency gain vbe nf
+    puts [format "    hand network: gain %.4f dB, v_be %.4f dB, NF %.4f dB" $gain $vbe $nf]
+    list $code [near $frequency 5.5625e9 1.0] [near $gain 0.4455 0.001] [near $vbe -13.5339 0.001] [near $nf 4.8255 0.005]
+} -result {5 ok ok ok ok}
+
+test model-iip3-known {the model's IIP3 matches the hand network's 2.742 dBm} -body {
+    set iip3 [model_iip3 $hand 5 5.5625e9 -40.0 iip3_hand]
+    puts [format "    hand network: IIP3 %.4f dBm" $iip3]
+    near $iip3 2.742 0.05
 } -result ok
 
+# The fundamental at -40 dBm is pin + 20 log10(20/19) + 10 log10(400/4000)
+# = -49.554 dBm into the 2 kohm mixer, less 0.001 dB of compression, and
+# the product lies 2 (IIP3 - pin) = 85.484 dB below the uncompressed tone,
+# at -135.038 dBm.
+test model-hand-two-tone-columns {each column of a two-tone row lands in its place} -body {
+    set rows [model::run_model $image $hand two_tone {{3 5 5.5625e9 -40}} 6 hand_row]
+    lassign [lindex $rows 0] label code centre pin fund im3
+    list $label $code [near $centre 5.5625e9 1.0] [near $pin -40.0 1e-9] [near $fund -49.555 0.003] [near $im3 -135.038 0.01]
+} -result {3 5 ok ok ok ok}
+
 test model-iip3-double {doubling a3 lowers IIP3 by 3 dB} -body {
-    near [expr {[model_iip3 -40.0 iip3_b] - [model_iip3 -80.0 iip3_c]}] 3.0103 0.02
+    near [expr {[model_iip3 $typical 21 5.5625e9 -40.0 iip3_b] - [model_iip3 $typical 21 5.5625e9 -80.0 iip3_c]}] 3.0103 0.02
 } -result ok
 
 test model-iip3-sign {an expansive a3 of the same size gives the same IIP3} -body {
-    near [model_iip3 40.0 iip3_d] [model_iip3 -40.0 iip3_e] 0.01
+    near [model_iip3 $typical 21 5.5625e9 40.0 iip3_d] [model_iip3 $typical 21 5.5625e9 -40.0 iip3_e] 0.01
 } -result ok
 
 cleanupTests
