@@ -5,7 +5,7 @@ TRIM_LOG := build/signoff/novalna.sim.trim/spec/trim/typ/command.log
 PYTHON := $(or $(PYTHON_EXE),python3)
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all test check layout layout-rules signoff wiring trim characterize plots crossings linearity linearity-model clean
+.PHONY: all test check layout layout-rules loop signoff wiring trim characterize plots crossings linearity linearity-model clean
 
 all: test
 
@@ -23,6 +23,10 @@ layout:
 # LU.b and the wide-metal spacing rules, measured by the project's own script
 layout-rules:
 	$(PYTHON) measure/layout_rules.py build/layout/novalna_core.gds novalna_core
+
+# Tank loop inductance from the path that the layout script drew
+loop:
+	tclsh measure/loop.tcl build/layout/novalna_core.loop
 
 # Wiring of the budgeted nets, from the core's sign-off extraction
 wiring:
@@ -48,7 +52,7 @@ characterize:
 # Shortest benches at the crossings of the ranges, outside CI
 CROSSING_CONFIG := crossings/novalna_crossings.toml
 CROSSING_CORNERS := fast_hot_low ff_wcs_cold ff_wcs_hot ss_bcs_cold ss_bcs_hot
-CROSSING_BENCHES := bias tran stability
+CROSSING_BENCHES := bias mode tran stability
 
 crossings:
 	@mkdir -p build/crossings

@@ -24,8 +24,8 @@ vc2 code2_drv 0 dc {vdd*(floor(code/4)-2*floor(code/8))} pwl(0 0 10n 0 10.05n {v
 vc1 code1_drv 0 dc {vdd*(floor(code/2)-2*floor(code/4))} pwl(0 0 10n 0 10.05n {vdd*(floor(code/2)-2*floor(code/4))})
 vc0 code0_drv 0 dc {vdd*(floor(code/1)-2*floor(code/2))} pwl(0 0 10n 0 10.05n {vdd*(floor(code/1)-2*floor(code/2))})
 
-* hold high gain
-vhigh_gain high_gain_drv 0 dc {vdd} pwl(0 0 10n 0 10.05n {vdd})
+* step high_gain at 10 ns, then toggle it to low gain at 1.22 us and back at 1.37 us
+vhigh_gain high_gain_drv 0 dc {vdd} pwl(0 0 10n 0 10.05n {vdd} 1.22u {vdd} 1.22005u 0 1.37u 0 1.37005u {vdd})
 
 * read the simulator's temperature as a node voltage
 btemp temp_probe 0 v=temper
@@ -35,7 +35,7 @@ vrf src 0 dc 0 ac 1 sin(0 20m {tone} 1.2u)
 
 .save i(vsup) v(rf_out) v(xdut.tank) v(xdut.xcore.base) v(rf_pin) i(l.xdut.xlt.ls)
 .save v(xdut.xcore.xbias_rep) v(xdut.xcore.xbias_repbase) v(xdut.xcore.xbias_repemit)
-.save v(vsup) v(code5) v(code0) v(temp_probe)
+.save v(vsup) v(code5) v(code0) v(temp_probe) v(high_gain) v(vdd_chip)
 
 .control
 
@@ -80,14 +80,20 @@ let idd_code32 = 0
 let idd_code63 = 0
 let max_step = 5p
 let tone_end = 1.22u
+let run_end = 1.52u
+let settle_db = 0.5
+let lg_settle_ns = 0
+let hg_settle_ns = 0
+let mode_settle_ns = 0
+let tran_step_db = 0
 let tone_index = 1200
 let mean_index = 1100
 let gain_db = 0
 let failures = 0
 
-tran 1n 1.22u 0 1n
+tran 1n 1.52u 0 1n
 let steps = length(time)
-if time[steps-1] < tone_end-1p
+if time[steps-1] < run_end-1p
   echo "transient stopped early"
   quit 1
 end
@@ -97,10 +103,11 @@ let fourier_start = tone_end-cycles/tone
 let left = time[0,steps-2]
 let right = time[1,steps-1]
 let step_sizes = right-left
-let in_window = left ge fourier_start
-let longest_step = vecmax(step_sizes*in_window)
+let in_tone = left ge fourier_start
+let in_window = in_tone*(right le tone_end)
+let longest_step = vecmax(step_sizes*in_tone)
 if longest_step > max_step
-  echo "step of $&longest_step s in the tone window"
+  echo "step of $&longest_step s while the tone runs"
   let const.failures = failures+1
 end
 
@@ -116,8 +123,63 @@ let quadrature_integral = mean(quadrature_areas)*length(quadrature_areas)
 let amplitude = 2*sqrt(in_phase_integral^2+quadrature_integral^2)/(cycles/tone)
 let const.gain_db = 20*log10(amplitude/emf)
 
+* time the gain step after each edge of high_gain
+* The amplitude of each tone period is half its peak-to-peak swing at rf_out, and the
+* final value is the mean of the last 20 periods before the next edge.
+let period = 1/tone
+compose edge_times values 1.22u 1.37u
+compose state_ends values 1.37u 1.52u
+let mode_settle = vector(2)
+let mode_final_db = vector(2)
+let edge = 0
+while edge < 2
+  let t_begin = edge_times[edge]
+  let t_end = state_ends[edge]
+  let segment_first = steps-mean(time ge t_begin)*steps
+  let segment_last = steps-mean(time ge t_end)*steps-1
+  let segment_time = time[segment_first,segment_last]
+  let segment_wave = v(rf_out)[segment_first,segment_last]
+  let segment_points = length(segment_time)
+  let count = floor((t_end-t_begin)/period)
+  let amplitude_db = vector(count)
+  let window = 0
+  while window < count
+    let start = t_begin+window*period
+    let first = segment_points-mean(segment_time ge start)*segment_points
+    let last = segment_points-mean(segment_time ge start+period)*segment_points-1
+    let slice = segment_wave[first,last]
+    let amplitude_db[window] = 20*log10((vecmax(slice)-vecmin(slice))/2/emf)
+    let window = window+1
+  end
+  let final_db = mean(amplitude_db[count-20,count-1])
+  let index = count-1
+  while index > -1
+    if abs(amplitude_db[index]-final_db) > settle_db
+      break
+    end
+    let index = index-1
+  end
+  let mode_settle[edge] = (index+1)*period*1e9
+  let mode_final_db[edge] = final_db
+  let edge = edge+1
+end
+let const.lg_settle_ns = mode_settle[0]
+let const.hg_settle_ns = mode_settle[1]
+let const.mode_settle_ns = vecmax(mode_settle)
+let const.tran_step_db = mode_final_db[1]-mode_final_db[0]
+let lg_final_db = mode_final_db[0]
+let hg_final_db = mode_final_db[1]
+
+* show the mode pin in each state
+let high_gain_in = time ge 1.36u
+let high_gain_low = mean(v(high_gain)*high_gain_in*(time le 1.37u))/mean(high_gain_in*(time le 1.37u))
+let high_gain_back = time ge 1.51u
+let high_gain_high = mean(v(high_gain)*high_gain_back)/mean(high_gain_back)
+echo "high_gain at $&high_gain_low V in low gain and $&high_gain_high V back in high gain"
+echo "low gain settles in $&lg_settle_ns ns to $&lg_final_db dB, high gain in $&hg_settle_ns ns to $&hg_final_db dB"
+
 * resample the start-up at 1 ns
-linearize i(vsup) v(xdut.tank) v(xdut.xcore.base) v(rf_pin) i(l.xdut.xlt.ls) v(xdut.xcore.xbias_rep) v(xdut.xcore.xbias_repbase) v(xdut.xcore.xbias_repemit) v(vsup) v(code5) v(code0) v(temp_probe)
+linearize i(vsup) v(vdd_chip) v(xdut.tank) v(xdut.xcore.base) v(rf_pin) i(l.xdut.xlt.ls) v(xdut.xcore.xbias_rep) v(xdut.xcore.xbias_repbase) v(xdut.xcore.xbias_repemit) v(vsup) v(code5) v(code0) v(temp_probe)
 if length(time) < tone_index+1
   echo "resampled transient too short"
   quit 1
@@ -135,6 +197,7 @@ let vcb_in_v = mean(vcb_wave[mean_index,tone_index])
 * take the collector current from the tank inductor branch
 let ic_in_ma = mean(i(l.xdut.xlt.ls)[mean_index,tone_index])*1e3
 let v_replica_v = mean(v(xdut.xcore.xbias_rep)[mean_index,tone_index])
+let mirror_headroom_v = mean(v(vdd_chip)[mean_index,tone_index])-v_replica_v
 let vbe_rep_v = mean(vbe_rep_wave[mean_index,tone_index])
 
 * search back for the last sample outside the window
@@ -156,6 +219,7 @@ echo "vbe_in_v = $&vbe_in_v"
 echo "vcb_in_v = $&vcb_in_v"
 echo "ic_in_ma = $&ic_in_ma"
 echo "v_replica_v = $&v_replica_v"
+echo "mirror_headroom_v = $&mirror_headroom_v"
 echo "vbe_rep_v = $&vbe_rep_v"
 echo "settle_ns = $&settle_ns"
 
@@ -193,6 +257,10 @@ echo "idd_code63_ma = $&idd_code63"
 echo "idd_ma = $&idd_ma"
 if failures = 0
   echo "gain_db = $&gain_db"
+  echo "lg_settle_ns = $&lg_settle_ns"
+  echo "hg_settle_ns = $&hg_settle_ns"
+  echo "mode_settle_ns = $&mode_settle_ns"
+  echo "tran_step_db = $&tran_step_db"
 end
 .endc
 

@@ -547,6 +547,41 @@ proc model::worst_iip3 {results} {
     return $worst
 }
 
+# Read the model peaks of peaks.txt
+# Each row holds code, f_transistor_hz, f_model_hz and error_mhz, with the
+# codes 0 to 63 in order. Returns the 64 model peaks in Hz.
+proc model::read_peaks {path} {
+    if {![file readable $path]} {
+        error "$path is missing, run make signoff first"
+    }
+    set file [open $path r]
+    set text [read $file]
+    close $file
+    set peaks {}
+    foreach line [split $text \n] {
+        if {[string match #* $line] || [string trim $line] eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 4} {
+            error "$path has an unexpected line: $line"
+        }
+        foreach field $fields {
+            if {![trim::is_finite $field]} {
+                error "$path has a value that is not a finite number: $line"
+            }
+        }
+        if {[lindex $fields 0] != [llength $peaks]} {
+            error "$path lists code [lindex $fields 0] where code [llength $peaks] was expected"
+        }
+        lappend peaks [lindex $fields 2]
+    }
+    if {[llength $peaks] != 64} {
+        error "$path holds [llength $peaks] codes, 64 were expected"
+    }
+    return $peaks
+}
+
 proc model::write_table {path header rows} {
     set file [open $path w]
     puts $file "# $header"

@@ -25,27 +25,11 @@ if {[catch {model::compile $out_dir} image]} {
 # Sweep each code at its model peak
 foreach corner {typ slow_hot slow_cold fast_cold} {
     set parameters [file join $runs $corner novalna_model.par]
-    set peaks_path [file join $runs $corner peaks.txt]
-    foreach path [list $parameters $peaks_path] {
-        if {![file readable $path]} {
-            fail "$path is missing, run make signoff first"
-        }
+    if {![file readable $parameters]} {
+        fail "$parameters is missing, run make signoff first"
     }
-    set file [open $peaks_path r]
-    set peaks {}
-    foreach line [split [read $file] \n] {
-        if {[string match #* $line] || [string trim $line] eq ""} {
-            continue
-        }
-        if {[llength $line] != 4 || ![trim::is_finite [lindex $line 2]]} {
-            close $file
-            fail "$peaks_path has an unexpected line: $line"
-        }
-        lappend peaks [lindex $line 2]
-    }
-    close $file
-    if {[llength $peaks] != 64} {
-        fail "$peaks_path holds [llength $peaks] codes, 64 were expected"
+    if {[catch {model::read_peaks [file join $runs $corner peaks.txt]} peaks]} {
+        fail $peaks
     }
 
     set job {}

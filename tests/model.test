@@ -202,6 +202,30 @@ test read-complex-truncated {an AC file with a missing row fails} -body {
 set image [model::compile $run_dir]
 set typical [file join $cases model_typ.par]
 
+test read-peaks-good {the model peak of each code comes from the third column} -body {
+    set peaks [model::read_peaks [file join $cases model_peaks.txt]]
+    list [llength $peaks] [lindex $peaks 0] [lindex $peaks 5] [lindex $peaks 63]
+} -result {64 6.2010000000e+09 6.1060000000e+09 4.9410000000e+09}
+
+test read-peaks-order {a code out of order fails} -body {
+    set text [read_text [file join $cases model_peaks.txt]]
+    set path [write_file peaks_swapped.txt [string map {"\n5 " "\n6 "} $text]]
+    model::read_peaks $path
+} -returnCodes error -match glob -result {*lists code 6 where code 5 was expected}
+
+test read-peaks-short {a file with a code missing fails} -body {
+    set lines [split [string trim [read_text [file join $cases model_peaks.txt]]] \n]
+    model::read_peaks [write_file peaks_short.txt [join [lrange $lines 0 end-1] \n]]
+} -returnCodes error -match glob -result {*holds 63 codes, 64 were expected}
+
+test read-peaks-garbled {a row with a word in it fails} -body {
+    model::read_peaks [write_file peaks_garbled.txt "0 6.2e9 six 1.0\n"]
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test read-peaks-missing {a missing peaks file fails} -body {
+    model::read_peaks [file join $run_dir no_peaks.txt]
+} -returnCodes error -match glob -result {*is missing*}
+
 test model-parameters-missing {a missing parameter file stops the model} -body {
     model::run_model $image [file join $run_dir absent.par] tones {{32 5.3e9}} 5 missing
 } -returnCodes error -match glob -result {*cannot open*}
