@@ -92,8 +92,10 @@ proc draw_lna_input {} {
         lna_input_place lna_npn10 xq[expr {$i + 1}] 10 $x $y
 
         # Stack the emitter up to the TopMetal1 lead
+        # The stack and the lead are kept short and narrow, because their fringe
+        # counts against the rf_in wiring budget that also carries Rsh's end.
         foreach via {via2 via3 via4 via5} {
-            paint_box $via [expr {$x - 0.4}] 12.3 [expr {$x + 0.4}] 17.3
+            paint_box $via [expr {$x - 0.4}] 13.55 [expr {$x + 0.4}] 16.05
         }
 
         # Stack the collector up to the TopMetal2 lead
@@ -135,7 +137,8 @@ proc draw_lna_input {} {
     paint_box via1 [expr {$x - 0.4}] 0.2 [expr {$x + 0.4}] 1.3
 
     # Paint the leads, base bus and vss rail
-    paint_box metal6 0 9.8 23.2 19.8
+    paint_box metal6 0 9.8 2.0 19.8
+    paint_box metal6 0 12.8 23.2 16.8
     paint_box metal7 0 27.0 28.7 37.0
     paint_box metal7 26.5 0 28.7 27.0
     paint_box metal3 6.8 2.5 29.8 3.0
@@ -152,16 +155,26 @@ proc draw_lna_input {} {
     save lna_input
 }
 
-# Draw lna_divider below lna_input: C1 from collector to base, C2 from base to vss
+# Draw lna_divider below lna_input: C1 from collector to base, C2a from base to
+# vss and C2b from base to the drain of S1
 proc draw_lna_divider {} {
+    set c2a_size 3.6
+    set c2b_size 22.6
     cellname create lna_divider
     load lna_divider
 
-    # Draw C2 with its bottom plate on the vss strap
-    box values 1.0um -26.2um 1.0um -26.2um
-    magic::gencell sg13g2::cap_cmim xc2 w 23 l 23
-    paint_box metal5 8.0 -2.1 12.0 1.5
-    paint_box metal5 8.0 -28.0 12.0 -26.1
+    # Draw C2b in the lower left corner with its bottom plate on c2b
+    # The plate's right edge stays at x 24.4, where S1's drain stack meets it.
+    set x [expr {24.4 - $c2b_size - 1.2}]
+    box values ${x}um -27.8um ${x}um -27.8um
+    magic::gencell sg13g2::cap_cmim xc2b w $c2b_size l $c2b_size
+
+    # Draw C2a below C1 from its top left corner, and tie its bottom plate to the strap
+    set y [expr {-10.4 - $c2a_size - 1.2}]
+    box values 30.5um ${y}um 30.5um ${y}um
+    magic::gencell sg13g2::cap_cmim xc2a w $c2a_size l $c2a_size
+    paint_box metal5 31.5 -12.4 43.5 -10.9
+    paint_box via5 41.0 -12.2 43.0 -11.1
 
     # Draw C1 under the generator's 2 um default minimum
     # At 1.5 um the generator leaves no room for a Vmim cut and the top plate floats,
@@ -174,21 +187,174 @@ proc draw_lna_divider {} {
     paint_box via6 26.5 -2.2 28.7 0
     paint_box metal7 26.5 -2.2 28.7 0.5
 
-    # Join the C1 bottom plate to the C2 top plate and the base bus
+    # Join the C1 bottom plate to the top plates of C2a and C2b and to the base bus
     paint_box metal5 26.2 -9.5 30.0 -3.2
     paint_box via5 26.4 -9.0 28.0 -7.6
     paint_box metal6 23.0 -9.5 28.5 -7.1
+    paint_box metal6 28.5 -11.7 32.94 -7.1
     paint_box via4 29.0 -5.0 29.8 -4.2
     paint_box via3 29.0 -5.0 29.8 -4.2
-    paint_box metal3 29.0 -5.0 29.8 3.0
+    paint_box metal3 29.0 -6.8 29.8 3.0
 
     # Label the ports
     pin c metal7 26.5 -1.0 28.7 0.5
     pin b metal3 29.0 -1.0 29.8 0.5
-    pin vss metal5 8.0 -28.0 12.0 -27.0
+    pin c2b metal5 23.4 -18.0 24.4 -17.0
+    pin vss metal5 38.0 -12.4 40.0 -10.9
     save lna_divider
 }
 
+# Draw lna_mode in core coordinates: S1 right of C2b with its gate and hold
+# resistors along the bottom edge, and Rsh, S2 and the inverter in the band
+# between C2b and the input row, under the first emitter
+proc draw_lna_mode {} {
+    set s1_w 5
+    set s1_nf 20
+    set s2_w 5
+    set s2_nf 8
+    set unit_w 0.5
+    set unit_l 38.5
+    set rsh_w 10
+    set rsh_l 3.6
+    set inverter_wn 1
+    set inverter_wp 2
+
+    # Generate the devices
+    # The generator calls the even strips drains, but c2b and shunt go on the odd
+    # ones. Vias only on the lower part of the odd strips and the upper part of
+    # the even ones keep the two nets' Metal2 from facing each other.
+    set s1 [magic::gencell_makecell sg13g2::sg13_lv_nmos w $s1_w l 0.13 nf $s1_nf \
+        viadrn -40 viasrc +40]
+    set s2 [magic::gencell_makecell sg13g2::sg13_lv_nmos w $s2_w l 0.13 nf $s2_nf \
+        viagate 0 viadrn -30 viasrc +30]
+    set units [magic::gencell_makecell sg13g2::rppd w $unit_w l $unit_l nx 3 bar 0 guard 0]
+    set rsh [magic::gencell_makecell sg13g2::rppd w $rsh_w l $rsh_l bar 0 guard 0 vias 0]
+    set inverter_n [magic::gencell_makecell sg13g2::sg13_lv_nmos w $inverter_wn l 0.13 nf 1]
+    set inverter_p [magic::gencell_makecell sg13g2::sg13_lv_pmos w $inverter_wp l 0.13 nf 1 guard 1]
+    open_cell lna_mode
+
+    # Lay the gate and hold units along the bottom edge
+    # From the top they are the S1 gate feed, the hold unit on c2b and the hold
+    # unit on vss. Their left ends line up under S1's first finger.
+    set left 25.81
+    set right [expr {$left + $unit_l + 0.48}]
+    place $units [expr {($left + $right) / 2}] 1.9 90
+
+    # Place S1 right of C2b, with a substrate tie beside its last finger
+    set x 31.0
+    set y 7.6
+    place $s1 $x $y
+    box values 36.8um 5.1um 37.1um 10.1um
+    sg13g2::subconn_draw
+    paint_box metal1 36.1 7.3 37.0 7.7
+
+    # Join the S1 gates above and below the fingers, and feed them from the gate unit
+    paint_box metal1 [expr {$left - 0.145}] 4.775 36.06 4.985
+    paint_box metal1 25.94 10.215 36.06 10.425
+    paint_box metal2 26.055 4.735 35.945 5.025
+    paint_box metal2 26.055 10.175 35.945 10.465
+    paint_box metal1 [expr {$left - 0.145}] 2.65 [expr {$left + 0.145}] 4.985
+    paint_box metal2 [expr {$left - 0.185}] 2.67 [expr {$left + 0.185}] 3.09
+
+    # Collect the S1 drains on Metal3 and lift them into the C2b plate
+    paint_box metal3 23.9 5.4 35.7 7.2
+    paint_box via3 24.0 5.5 24.7 7.1
+    paint_box via4 24.0 5.5 24.7 7.1
+    for {set i 1} {$i < $s1_nf} {incr i 2} {
+        set xs [expr {$x + ($i - $s1_nf / 2.0) * 0.51}]
+        paint_box via2 [expr {$xs - 0.1}] 5.5 [expr {$xs + 0.1}] 7.1
+    }
+
+    # Collect the S1 sources on Metal3 and drop them to the vss strap on Metal4
+    paint_box metal3 25.8 8.0 37.6 9.8
+    paint_box via3 36.7 8.1 37.5 9.7
+    paint_box metal4 36.6 0 37.6 9.8
+    for {set i 0} {$i <= $s1_nf} {incr i 2} {
+        set xs [expr {$x + ($i - $s1_nf / 2.0) * 0.51}]
+        paint_box via2 [expr {$xs - 0.1}] 8.1 [expr {$xs + 0.1}] 9.7
+    }
+
+    # Tie the hold units: c2b on the middle unit into the C2b plate, vss on the
+    # lower one to the strap, and the two joined at their right ends
+    paint_box metal2 23.9 1.72 [expr {$left + 0.185}] 2.08
+    foreach via {via2 via3 via4} {
+        paint_box $via 24.0 1.6 24.7 2.2
+    }
+    paint_box metal2 [expr {$left - 0.185}] 0.74 27.8 1.1
+    foreach via {via2 via3} {
+        paint_box $via 27.2 0.62 27.8 1.22
+    }
+    paint_box metal1 [expr {$right - 0.145}] 0.69 [expr {$right + 0.145}] 2.13
+    paint_box metal2 [expr {$right - 0.185}] 0.74 [expr {$right + 0.185}] 2.08
+
+    # Bring the gate unit's right end up to the high_gain line
+    paint_box metal2 [expr {$right - 0.185}] 2.7 [expr {$right + 0.185}] 4.8
+
+    # Hang Rsh from the first emitter, its shunt end at the bottom
+    # Its top end stays 1 um below the input row's vss rail whatever its length.
+    set y [expr {27.0 - $rsh_l / 2 - 0.36}]
+    place $rsh 5.9 $y
+    set top [expr {$y + $rsh_l / 2 + 0.28}]
+    paint_box metal1 5.06 [expr {$top - 0.15}] 5.46 [expr {$top + 0.15}]
+    paint_box via1 5.16 [expr {$top - 0.1}] 5.36 [expr {$top + 0.1}]
+    paint_box metal2 5.16 [expr {$top - 0.15}] 5.36 33.6
+    set bottom [expr {$y - $rsh_l / 2 - 0.28}]
+    paint_box metal1 10.3 [expr {$bottom - 0.15}] 10.8 [expr {$bottom + 0.15}]
+    paint_box via1 10.45 [expr {$bottom - 0.1}] 10.65 [expr {$bottom + 0.1}]
+
+    # Place S2 beside Rsh, with its drains to Rsh and its sources up to the rail
+    set x 13.89
+    set y 24.8
+    place $s2 $x $y
+    paint_box metal1 11.975 27.44 16.76 27.6
+    paint_box metal1 11.975 22.0 15.805 22.16
+    # The input row's vss stack at x 8 to 12 already joins the first source,
+    # and a second Via1 over it would break its cuts.
+    for {set i 0} {$i <= $s2_nf} {incr i} {
+        set xs [expr {$x + ($i - $s2_nf / 2.0) * 0.51}]
+        if {$i % 2 == 0} {
+            paint_box metal2 [expr {$xs - 0.1}] 27.0 [expr {$xs + 0.1}] 29.5
+            if {$xs > 12.2} {
+                paint_box via1 [expr {$xs - 0.1}] 28.2 [expr {$xs + 0.1}] 29.3
+            }
+        } else {
+            paint_box metal2 [expr {$xs - 0.1}] 21.0 [expr {$xs + 0.1}] 22.6
+        }
+    }
+    paint_box metal2 10.45 21.0 [expr {$x + $s2_nf / 2.0 * 0.51 - 0.41}] 21.3
+    paint_box metal2 10.45 21.0 10.65 [expr {$bottom + 0.15}]
+
+    # Place the inverter right of S2, with the gate contacts level at the bottom
+    place $inverter_n 17.6 24.5
+    place $inverter_p 20.8 25.0
+
+    # Join the gates on the high_gain line and the drains on Metal3
+    paint_box metal2 17.5 23.635 25.0 23.925
+    paint_box via2 17.245 24.3 17.445 24.7
+    paint_box via2 20.445 24.3 20.645 24.7
+    paint_box metal3 17.245 24.25 20.645 24.75
+    paint_box metal2 17.5 25.075 17.7 25.8
+    paint_box metal2 20.7 26.075 20.9 26.8
+
+    # Take high_gain_n to the S2 gates, the NMOS source to the rail and the
+    # PMOS source to its ring
+    paint_box metal1 16.5 24.4 17.475 24.8
+    paint_box metal1 16.5 24.4 16.76 27.6
+    paint_box metal1 17.725 24.3 18.3 24.93
+    paint_box metal1 18.04 24.3 18.3 28.1
+    paint_box metal1 21.185 25.0 21.645 25.4
+    paint_box metal1 21.25 26.4 21.9 26.9
+    paint_box via1 21.5 26.5 21.8 26.8
+    paint_box metal2 21.3 26.35 25.6 26.85
+
+    # Label the ports
+    pin high_gain metal2 18.0 23.635 19.0 23.925
+    pin c2b metal3 32.0 5.4 33.0 7.2
+    pin rf_in metal2 5.16 30.0 5.36 31.0
+    pin vdd metal2 21.5 26.35 22.5 26.85
+    pin vss metal4 36.6 0 37.6 1.0
+    save lna_mode
+}
 
 # stack vias from a Metal3 track up to TopMetal2
 proc lna_bias_stack {x y} {
@@ -282,9 +448,11 @@ proc draw_lna_bias {} {
     set mx 98.55
     set yb 30.05
     set ya 42.15
-    set fx 12.4
-    set fy 14.2
-    set ex 29.82
+    set feed_w 0.5
+    set feed_l 38.5
+    set fx 22.0
+    set fy 14.9
+    set ex 50.0
     set ey 11.175
     set rx 196.74
     set ry 10.7
@@ -309,25 +477,38 @@ proc draw_lna_bias {} {
     lna_bias_row lna_bias $mx $yb
     lna_bias_row lna_bias $mx $ya
 
-    # place the feed units: dummy, main feed, ten replica units, dummy
-    device lna_bias $fx $fy rppd w 1 l 7.5 nx 13 bar 0
+    # place the feed units along the bottom: dummy, ten replica units, dummy
+    # The units lie along x at the generator's pitch in y, and the chain
+    # starts and ends on the left, where the pin lines leave.
+    set feed [magic::gencell_makecell sg13g2::rppd w $feed_w l $feed_l nx 12 bar 0]
+    load lna_bias
+    place $feed $fx $fy 90
+    set pitch [expr {$feed_w + 0.48}]
+    set west [expr {$fx - $feed_l / 2 - 0.24}]
+    set east [expr {$fx + $feed_l / 2 + 0.24}]
     set unit {}
-    for {set u 0} {$u <= 12} {incr u} {
-        lappend unit [expr {$fx + ($u - 6) * 1.48}]
+    for {set u 0} {$u < 12} {incr u} {
+        lappend unit [expr {$fy + ($u - 5.5) * $pitch}]
     }
-    set far [expr {$fy + 3.99}]
-    set near [expr {$fy - 3.99}]
+
+    # widen each end's Metal2 to the minimum area
+    foreach y $unit {
+        foreach x [list $west $east] {
+            paint_box m2 [expr {$x - 0.185}] [expr {$y - 0.21}] [expr {$x + 0.185}] [expr {$y + 0.21}]
+        }
+    }
 
     # tie the dummies to the ring
-    foreach y [list $far $near] {
-        paint_box m1 [expr {$fx - 10.02}] [expr {$y - 0.145}] [expr {[lindex $unit 0] + 0.48}] [expr {$y + 0.145}]
-        paint_box m1 [expr {[lindex $unit 12] - 0.48}] [expr {$y - 0.145}] [expr {$fx + 10.02}] [expr {$y + 0.145}]
+    foreach u {0 11} {
+        set y [lindex $unit $u]
+        paint_box m1 [expr {$west - 0.75}] [expr {$y - 0.23}] [expr {$west + 0.145}] [expr {$y + 0.23}]
+        paint_box m1 [expr {$east - 0.145}] [expr {$y - 0.23}] [expr {$east + 0.75}] [expr {$y + 0.23}]
     }
 
-    # chain the replica units, with rep at the far ends of units 1 and 2
-    foreach {a b y} [list 1 2 $far 3 4 $far 5 6 $far 7 8 $far 9 10 $far \
-                         2 3 $near 4 5 $near 6 7 $near 8 9 $near 10 11 $near] {
-        paint_box m1 [expr {[lindex $unit $a] - 0.48}] [expr {$y - 0.145}] [expr {[lindex $unit $b] + 0.48}] [expr {$y + 0.145}]
+    # chain the replica units from rep on unit 1 to repbase on unit 10
+    foreach {u x} [list 1 $east 2 $west 3 $east 4 $west 5 $east 6 $west 7 $east 8 $west 9 $east] {
+        paint_box m1 [expr {$x - 0.145}] [expr {[lindex $unit $u] - 0.23}] \
+            [expr {$x + 0.145}] [expr {[lindex $unit [expr {$u + 1}]] + 0.23}]
     }
 
     # place the emitter resistor and the damping pair
@@ -337,36 +518,32 @@ proc draw_lna_bias {} {
     paint_box m2 [expr {$rx - 10.17}] [expr {$ry - 0.675}] [expr {$rx + 10.17}] [expr {$ry - 0.305}]
 
     # drop the rings and lower terminals to the strap
-    paint_box m1 [expr {$fx - 9.0}] 7.5 [expr {$fx + 9.0}] [expr {$fy - 4.66}]
+    paint_box m1 [expr {$fx - 15.0}] 7.5 [expr {$fx + 15.0}] [expr {$fy - 6.1}]
     paint_box m1 [expr {$ex - 5.0}] 7.5 [expr {$ex + 5.0}] [expr {$ey - 1.635}]
     paint_box m1 [expr {$rx - 10.0}] 7.5 [expr {$rx + 10.0}] [expr {$ry - 1.16}]
     paint_box m2 [expr {$ex - 4.93}] 7.5 [expr {$ex + 4.93}] [expr {$ey - 0.78}]
     paint_box m2 [expr {$rx - 10.17}] 7.5 [expr {$rx + 10.17}] [expr {$ry - 0.305}]
 
-    # run the pin lines on Metal3 to the left edge
-    set x1 [expr {[lindex $unit 1] + 0.5}]
-    set x11 [lindex $unit 11]
-    paint_box m3 0 [expr {$far - 0.4}] $x1 [expr {$far + 0.4}]
-    paint_box m3 0 [expr {$near - 0.4}] $x1 [expr {$near + 0.4}]
-    paint_box m3 [expr {$x11 - 0.45}] [expr {$far - 0.4}] [expr {$x11 + 0.45}] [expr {$far + 2.0}]
-    paint_box m3 0 [expr {$far + 1.2}] [expr {$x11 + 0.45}] [expr {$far + 2.0}]
-    paint_box m3 [expr {$ex - 4.9}] [expr {$ey + 0.7}] [expr {$ex - 3.5}] [expr {$far + 3.6}]
-    paint_box m3 0 [expr {$far + 2.8}] [expr {$ex - 3.5}] [expr {$far + 3.6}]
-    paint_box m3 0 [expr {$far + 4.4}] [expr {$mx + 0.75}] [expr {$far + 5.2}]
-    foreach x [list [lindex $unit 1] $x11] {
-        paint_box via2 [expr {$x - 0.43}] [expr {$far - 0.185}] [expr {$x + 0.43}] [expr {$far + 0.185}]
+    # run the pin lines on Metal3 to the left edge, the last two above the feed
+    set rep [lindex $unit 1]
+    set repbase [lindex $unit 10]
+    set line [expr {$fy + 6.7}]
+    foreach y [list $rep $repbase] {
+        paint_box m3 0 [expr {$y - 0.25}] [expr {$west + 0.3}] [expr {$y + 0.25}]
+        paint_box via2 [expr {$west - 0.1}] [expr {$y - 0.1}] [expr {$west + 0.1}] [expr {$y + 0.1}]
     }
-    set x [lindex $unit 1]
-    paint_box via2 [expr {$x - 0.43}] [expr {$near - 0.185}] [expr {$x + 0.43}] [expr {$near + 0.185}]
+    paint_box m3 [expr {$ex - 4.9}] [expr {$ey + 0.7}] [expr {$ex - 3.5}] [expr {$line + 0.5}]
+    paint_box m3 0 $line [expr {$ex - 3.5}] [expr {$line + 0.5}]
+    paint_box m3 0 [expr {$line + 1.1}] [expr {$mx + 0.75}] [expr {$line + 1.7}]
     paint_box via2 [expr {$ex - 4.85}] [expr {$ey + 0.78}] [expr {$ex - 3.55}] [expr {$ey + 1.15}]
 
     # strap rep and iref on Metal4 from the rows to the pin lines
-    paint_box m4 0.6 [expr {$far - 0.4}] 1.9 [expr {$ya + 1.0}]
-    foreach y [list $far $yb $ya] {
-        paint_box via3 0.7 [expr {$y - 0.3}] 1.8 [expr {$y + 0.3}]
+    paint_box m4 0.6 [expr {$rep - 0.25}] 1.9 [expr {$ya + 1.0}]
+    foreach y [list $rep $yb $ya] {
+        paint_box via3 0.7 [expr {$y - 0.2}] 1.8 [expr {$y + 0.2}]
     }
-    paint_box m4 [expr {$mx - 0.75}] [expr {$far + 4.4}] [expr {$mx + 0.75}] [expr {$ya - 2.2}]
-    paint_box via3 [expr {$mx - 0.65}] [expr {$far + 4.5}] [expr {$mx + 0.65}] [expr {$far + 5.1}]
+    paint_box m4 [expr {$mx - 0.75}] [expr {$line + 1.1}] [expr {$mx + 0.75}] [expr {$ya - 2.2}]
+    paint_box via3 [expr {$mx - 0.65}] [expr {$line + 1.2}] [expr {$mx + 0.65}] [expr {$line + 1.6}]
     foreach y [list $yb $ya] {
         paint_box via3 [expr {$mx - 0.65}] [expr {$y - 4.6}] [expr {$mx + 0.65}] [expr {$y - 2.6}]
     }
@@ -388,11 +565,10 @@ proc draw_lna_bias {} {
     # label the ports
     pin vdd m7 100 [expr {$top - 8.0}] 110 [expr {$top - 2.0}]
     pin vss m7 100 1 110 7
-    pin rep m3 0 [expr {$far - 0.4}] 1.0 [expr {$far + 0.4}]
-    pin base m3 0 [expr {$near - 0.4}] 1.0 [expr {$near + 0.4}]
-    pin repbase m3 0 [expr {$far + 1.2}] 1.0 [expr {$far + 2.0}]
-    pin repemit m3 0 [expr {$far + 2.8}] 1.0 [expr {$far + 3.6}]
-    pin iref m3 0 [expr {$far + 4.4}] 1.0 [expr {$far + 5.2}]
+    pin rep m3 0 [expr {$rep - 0.25}] 1.0 [expr {$rep + 0.25}]
+    pin repbase m3 0 [expr {$repbase - 0.25}] 1.0 [expr {$repbase + 0.25}]
+    pin repemit m3 0 $line 1.0 [expr {$line + 0.5}]
+    pin iref m3 0 [expr {$line + 1.1}] 1.0 [expr {$line + 1.7}]
 }
 
 proc draw_lna_bypass {} {
@@ -638,9 +814,12 @@ proc via_stack {x1 y1 x2 y2 top} {
 # tank's RF loop runs from the tank port through the bank and the vss strap
 # into the bypass and out at the vdd port beside the tank port.
 proc draw_novalna_core {} {
+    set feed_w 0.5
+    set feed_l 38.5
     open_cell novalna_core
     place lna_divider 0 28
     place lna_input 0 28
+    place lna_mode 0 0
     place lna_bank 46 9.6
     place lna_bypass 0 69
     place lna_bias 91 69
@@ -653,13 +832,17 @@ proc draw_novalna_core {} {
     paint_box metal6 43.5 9.6 49 11.6
     via_stack 46.8 9.6 49 11.6 metal6
 
-    # Bring the bank and the vss port together on Metal4 under the divider
-    paint_box metal4 8 0 43.5 4
+    # Bring the bank, S1 and the vss port together on Metal4 right of C2b
+    paint_box metal4 27 0 43.5 4
     foreach via {via4 via5} {
         paint_box $via 41.0 0.5 43.0 3.5
     }
     paint_box metal5 40.5 0 43.5 4
-    paint_box via4 8.5 0.3 11.5 1.5
+    paint_box metal5 36 0 40 1.5
+    paint_box via4 36.5 0.3 39.5 1.2
+
+    # Tie the input row's vss rail to the strap
+    via_stack 40.0 28.0 42.0 29.7 metal6
 
     # Join the supplies of the bypass and the bias
     foreach layer {metal5 metal6 metal7} {
@@ -667,15 +850,27 @@ proc draw_novalna_core {} {
     }
     paint_box metal7 86.9 159.94 95 169.94
 
-    # Route the replica and base nets from the input row to the bias
+    # Place the main base feed upright in the gap beside the input row
+    # Its lower end sits level with the base drop under C1, and its upper end
+    # meets the rep track, so that the long route to the bias carries rep.
+    set y [expr {21.215 + $feed_l / 2 + 0.385}]
+    device novalna_core 42.4 $y rppd w $feed_w l $feed_l bar 0 guard 0
+    paint_box metal2 28.9 21.2 42.58 21.5
+    paint_box via2 29.1 21.25 29.7 21.45
+    set y [expr {$y + $feed_l / 2 + 0.24}]
+    paint_box metal2 42.22 [expr {$y - 0.18}] 43.0 [expr {$y + 0.18}]
+    foreach via {via2 via3} {
+        paint_box $via 42.6 [expr {$y - 0.18}] 43.0 [expr {$y + 0.18}]
+    }
+
+    # Route the replica nets from the input row to the bias
     # Each net runs up a track of the gap beside the bank, across above the
     # bank and up the gap beside the bypass, on Metal4, and lands on the bias
     # pin on Metal3. A net that leaves the input lower turns further right.
     set nets {
-        base    29.3 30.55 metal3 45.0 60.0 89.7 79.21
-        repbase 31.13 32.0 metal2 44.2 61.0 88.9 88.79
-        repemit 29.71 44.6 metal3 43.4 62.0 88.1 90.39
-        rep     28.41 46.2 metal2 42.6 63.0 87.3 87.19
+        repbase 31.13 32.0 metal2 44.2 61.0 88.9 88.11
+        repemit 29.71 44.6 metal3 43.4 62.0 88.1 90.65
+        rep     28.41 46.2 metal2 42.6 63.0 87.3 79.29
     }
     foreach {net x0 y0 layer xa yb xc ypin} $nets {
         if {$layer eq "metal2"} {
@@ -697,6 +892,35 @@ proc draw_novalna_core {} {
     paint_box via3 85.5 91.79 86.1 92.19
     paint_box metal4 0 91.79 86.1 92.19
 
+    # Bring vdd to the inverter from the bypass's first cap
+    # TopMetal1 leaves the cap's top plate into the gap above the bypass's vss
+    # strip and drops to Metal3, which runs down the left edge and along the top
+    # of the tank lead. Metal2 takes it down the gap right of the main feed,
+    # under C2a and up between C2b and C1, so that it crosses no base wiring.
+    foreach layer {metal3 metal4 metal5} {
+        paint_box $layer 1.0 80.7 3.0 82.7
+    }
+    foreach via {via3 via4 via5} {
+        paint_box $via 1.5 81.2 2.5 82.2
+    }
+    paint_box metal6 1.0 80.7 3.0 84.2
+    paint_box metal3 1.0 66.0 1.4 82.7
+    paint_box metal3 1.0 66.0 45.95 66.4
+    paint_box via2 45.75 66.1 45.95 66.3
+    paint_box metal2 45.7 11.9 45.95 66.4
+    paint_box metal2 25.3 11.9 45.95 12.2
+    paint_box metal2 25.3 11.9 25.6 26.85
+
+    # Run high_gain from its pin beside the code pins to the gate unit, then
+    # under C2a and up beside C2b to the inverter
+    paint_box metal2 68.4 0 68.6 4.8
+    paint_box metal2 46.1 4.5 68.6 4.8
+    paint_box via2 46.15 4.55 46.35 4.75
+    paint_box metal3 46.1 4.5 46.4 11.6
+    paint_box via2 46.15 11.35 46.35 11.55
+    paint_box metal2 24.7 11.3 46.4 11.6
+    paint_box metal2 24.7 11.3 25.0 23.925
+
     # Run the code lines and rf_out to the bottom edge
     for {set bit 5} {$bit >= 0} {incr bit -1} {
         set x [expr {69.2 + $bit * 0.6}]
@@ -709,9 +933,10 @@ proc draw_novalna_core {} {
     pin rf_in metal6 0 37.8 2 47.8
     pin tank metal7 0 55 2 65
     pin rf_out metal6 134.8 0 136.44 1
+    pin high_gain metal2 68.4 0 68.6 0.2
     pin iref metal4 0 91.79 1 92.19
     pin vdd metal7 0 84 4 94
-    pin vss metal5 8 0 12 1
+    pin vss metal5 36 0 40 1
     save novalna_core
 }
 
@@ -747,7 +972,7 @@ drc off
 crashbackups stop
 units microns
 snap internal
-foreach block {lna_input lna_divider lna_bank lna_bypass lna_bias novalna_core} {
+foreach block {lna_input lna_divider lna_mode lna_bank lna_bypass lna_bias novalna_core} {
     puts "layout: drawing $block"
     draw_$block
 }
