@@ -6,6 +6,14 @@ proc paint_box {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Take the contacts and Metal1 off part of a diffusion strip, given in um
+proc uncontact {x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    erase ndc
+    erase m1
+    paint ndiff
+}
+
 # Label a port on its metal
 proc pin {name layer x1 y1 x2 y2} {
     paint_box $layer $x1 $y1 $x2 $y2
@@ -155,10 +163,9 @@ proc draw_lna_input {} {
     save lna_input
 }
 
-# Draw lna_divider below lna_input: C1 from collector to base, C2a from base to
-# vss and C2b from base to the drain of S1
+# Draw lna_divider below lna_input: C1 from collector to base and C2b from base
+# to the drain of S1
 proc draw_lna_divider {} {
-    set c2a_size 3.6
     set c2b_size 22.6
     cellname create lna_divider
     load lna_divider
@@ -168,13 +175,6 @@ proc draw_lna_divider {} {
     set x [expr {24.4 - $c2b_size - 1.2}]
     box values ${x}um -27.8um ${x}um -27.8um
     magic::gencell sg13g2::cap_cmim xc2b w $c2b_size l $c2b_size
-
-    # Draw C2a below C1 from its top left corner, and tie its bottom plate to the strap
-    set y [expr {-10.4 - $c2a_size - 1.2}]
-    box values 30.5um ${y}um 30.5um ${y}um
-    magic::gencell sg13g2::cap_cmim xc2a w $c2a_size l $c2a_size
-    paint_box metal5 31.5 -12.4 43.5 -10.9
-    paint_box via5 41.0 -12.2 43.0 -11.1
 
     # Draw C1 under the generator's 2 um default minimum
     # At 1.5 um the generator leaves no room for a Vmim cut and the top plate floats,
@@ -187,20 +187,18 @@ proc draw_lna_divider {} {
     paint_box via6 26.5 -2.2 28.7 0
     paint_box metal7 26.5 -2.2 28.7 0.5
 
-    # Join the C1 bottom plate to the top plates of C2a and C2b and to the base bus
+    # Join the C1 bottom plate to the C2b top plate and to the base bus
     paint_box metal5 26.2 -9.5 30.0 -3.2
     paint_box via5 26.4 -9.0 28.0 -7.6
     paint_box metal6 23.0 -9.5 28.5 -7.1
-    paint_box metal6 28.5 -11.7 32.94 -7.1
     paint_box via4 29.0 -5.0 29.8 -4.2
     paint_box via3 29.0 -5.0 29.8 -4.2
-    paint_box metal3 29.0 -6.8 29.8 3.0
+    paint_box metal3 29.0 -5.0 29.8 3.0
 
     # Label the ports
     pin c metal7 26.5 -1.0 28.7 0.5
     pin b metal3 29.0 -1.0 29.8 0.5
     pin c2b metal5 23.4 -18.0 24.4 -17.0
-    pin vss metal5 38.0 -12.4 40.0 -10.9
     save lna_divider
 }
 
@@ -209,22 +207,24 @@ proc draw_lna_divider {} {
 # between C2b and the input row, under the first emitter
 proc draw_lna_mode {} {
     set s1_w 5
-    set s1_nf 20
+    set s1_nf 10
+    set s1_drain_contact 1.9
+    set s1_source_gap 0.4
     set s2_w 5
     set s2_nf 8
     set unit_w 0.5
     set unit_l 38.5
     set rsh_w 10
-    set rsh_l 3.6
+    set rsh_l 4
     set inverter_wn 1
     set inverter_wp 2
 
     # Generate the devices
     # The generator calls the even strips drains, but c2b and shunt go on the odd
-    # ones. Vias only on the lower part of the odd strips and the upper part of
-    # the even ones keep the two nets' Metal2 from facing each other.
+    # ones. S1 has its gates contacted at the bottom alone and no labels,
+    # because it is flattened below and its strips are contacted anew.
     set s1 [magic::gencell_makecell sg13g2::sg13_lv_nmos w $s1_w l 0.13 nf $s1_nf \
-        viadrn -40 viasrc +40]
+        viadrn 0 viasrc 0 viagate 0 topc 0 botc 1 doports 0]
     set s2 [magic::gencell_makecell sg13g2::sg13_lv_nmos w $s2_w l 0.13 nf $s2_nf \
         viagate 0 viadrn -30 viasrc +30]
     set units [magic::gencell_makecell sg13g2::rppd w $unit_w l $unit_l nx 3 bar 0 guard 0]
@@ -240,39 +240,69 @@ proc draw_lna_mode {} {
     set right [expr {$left + $unit_l + 0.48}]
     place $units [expr {($left + $right) / 2}] 1.9 90
 
-    # Place S1 right of C2b, with a substrate tie beside its last finger
-    set x 31.0
+    # Place S1 against C2b, with a substrate tie beside its last strip
+    # The generator centres the strips 0.095 um above the origin when only the
+    # bottom gate contacts are drawn.
+    set x 28.2
     set y 7.6
+    set half [expr {$s1_nf / 2.0 * 0.51}]
+    set middle [expr {$y + 0.095}]
+    set top [expr {$y + 2.85}]
     place $s1 $x $y
-    box values 36.8um 5.1um 37.1um 10.1um
+    identify xs1
+    select cell xs1
+    flatten -doinplace
+    set tie [expr {$x + $half + 0.7}]
+    box values ${tie}um [expr {$y - 2.5}]um [expr {$tie + 0.3}]um [expr {$y + 2.5}]um
     sg13g2::subconn_draw
-    paint_box metal1 36.1 7.3 37.0 7.7
 
-    # Join the S1 gates above and below the fingers, and feed them from the gate unit
-    paint_box metal1 [expr {$left - 0.145}] 4.775 36.06 4.985
-    paint_box metal1 25.94 10.215 36.06 10.425
-    paint_box metal2 26.055 4.735 35.945 5.025
-    paint_box metal2 26.055 10.175 35.945 10.465
-    paint_box metal1 [expr {$left - 0.145}] 2.65 [expr {$left + 0.145}] 4.985
+    # Contact the drains in the middle of each strip and the sources at both ends
+    # A source contact never faces a drain contact, so the drain's Metal1 sees
+    # only diffusion and poly beside it.
+    set drain [expr {$s1_drain_contact / 2.0}]
+    set source [expr {$drain + $s1_source_gap}]
+    set bottom [expr {$middle - ($source + 2.43) / 2}]
+    for {set i 0} {$i <= $s1_nf} {incr i} {
+        set xs [expr {$x + ($i - $s1_nf / 2.0) * 0.51}]
+        if {$i % 2} {
+            uncontact [expr {$xs - 0.13}] [expr {$middle + $drain}] [expr {$xs + 0.13}] [expr {$middle + 2.5}]
+            uncontact [expr {$xs - 0.13}] [expr {$middle - 2.5}] [expr {$xs + 0.13}] [expr {$middle - $drain}]
+            paint_box metal1 [expr {$xs - 0.13}] [expr {$middle - $drain - 0.05}] \
+                [expr {$xs + 0.13}] [expr {$middle + $drain + 0.05}]
+            paint_box via1 [expr {$xs - 0.1}] [expr {$middle - 0.1}] [expr {$xs + 0.1}] [expr {$middle + 0.1}]
+        } else {
+            uncontact [expr {$xs - 0.13}] [expr {$middle - $source}] [expr {$xs + 0.13}] [expr {$middle + $source}]
+            paint_box metal1 [expr {$xs - 0.13}] [expr {$middle + $source - 0.05}] \
+                [expr {$xs + 0.13}] [expr {$top + 0.3}]
+            paint_box metal1 [expr {$xs - 0.13}] [expr {$middle - 2.43}] \
+                [expr {$xs + 0.13}] [expr {$middle - $source + 0.05}]
+            paint_box via1 [expr {$xs - 0.1}] [expr {$bottom - 0.1}] [expr {$xs + 0.1}] [expr {$bottom + 0.1}]
+        }
+    }
+
+    # Join the gates along the bottom and feed them from the gate unit
+    paint_box metal1 [expr {$left - 0.145}] [expr {$y - 2.705}] \
+        [expr {$x + $half - 0.125}] [expr {$y - 2.545}]
+    paint_box metal1 [expr {$left - 0.145}] 2.65 [expr {$left + 0.145}] [expr {$y - 2.545}]
     paint_box metal2 [expr {$left - 0.185}] 2.67 [expr {$left + 0.185}] 3.09
 
-    # Collect the S1 drains on Metal3 and lift them into the C2b plate
-    paint_box metal3 23.9 5.4 35.7 7.2
-    paint_box via3 24.0 5.5 24.7 7.1
-    paint_box via4 24.0 5.5 24.7 7.1
-    for {set i 1} {$i < $s1_nf} {incr i 2} {
-        set xs [expr {$x + ($i - $s1_nf / 2.0) * 0.51}]
-        paint_box via2 [expr {$xs - 0.1}] 5.5 [expr {$xs + 0.1}] 7.1
+    # Join the drains on a Metal2 bar through the middle and lift it into the C2b plate
+    paint_box metal2 23.9 [expr {$middle - 0.15}] [expr {$x + $half - 0.41}] [expr {$middle + 0.15}]
+    paint_box metal2 23.9 [expr {$middle - 0.35}] 24.8 [expr {$middle + 0.35}]
+    foreach via {via2 via3 via4} {
+        paint_box $via 24.0 [expr {$middle - 0.3}] 24.7 [expr {$middle + 0.3}]
     }
 
-    # Collect the S1 sources on Metal3 and drop them to the vss strap on Metal4
-    paint_box metal3 25.8 8.0 37.6 9.8
-    paint_box via3 36.7 8.1 37.5 9.7
-    paint_box metal4 36.6 0 37.6 9.8
-    for {set i 0} {$i <= $s1_nf} {incr i 2} {
-        set xs [expr {$x + ($i - $s1_nf / 2.0) * 0.51}]
-        paint_box via2 [expr {$xs - 0.1}] 8.1 [expr {$xs + 0.1}] 9.7
+    # Join the sources on a Metal1 comb above the fingers and a Metal2 comb
+    # across the lower contacts, both to the tie, and drop the tie to the vss
+    # strap on Metal4
+    paint_box metal1 [expr {$x - $half - 0.13}] $top [expr {$tie + 0.3}] [expr {$top + 0.3}]
+    paint_box metal1 $tie [expr {$y + 2.5}] [expr {$tie + 0.3}] $top
+    paint_box metal2 [expr {$x - $half - 0.13}] [expr {$bottom - 0.15}] [expr {$tie + 0.3}] [expr {$bottom + 0.15}]
+    foreach via {via1 via2 via3} {
+        paint_box $via $tie [expr {$bottom - 0.35}] [expr {$tie + 0.3}] [expr {$bottom + 0.35}]
     }
+    paint_box metal4 [expr {$tie - 0.15}] 0 [expr {$tie + 0.45}] [expr {$bottom + 0.35}]
 
     # Tie the hold units: c2b on the middle unit into the C2b plate, vss on the
     # lower one to the strap, and the two joined at their right ends
@@ -292,13 +322,13 @@ proc draw_lna_mode {} {
 
     # Hang Rsh from the first emitter, its shunt end at the bottom
     # Its top end stays 1 um below the input row's vss rail whatever its length.
-    set y [expr {27.0 - $rsh_l / 2 - 0.36}]
+    set y [expr {27.0 - $rsh_l / 2.0 - 0.36}]
     place $rsh 5.9 $y
-    set top [expr {$y + $rsh_l / 2 + 0.28}]
+    set top [expr {$y + $rsh_l / 2.0 + 0.28}]
     paint_box metal1 5.06 [expr {$top - 0.15}] 5.46 [expr {$top + 0.15}]
     paint_box via1 5.16 [expr {$top - 0.1}] 5.36 [expr {$top + 0.1}]
     paint_box metal2 5.16 [expr {$top - 0.15}] 5.36 33.6
-    set bottom [expr {$y - $rsh_l / 2 - 0.28}]
+    set bottom [expr {$y - $rsh_l / 2.0 - 0.28}]
     paint_box metal1 10.3 [expr {$bottom - 0.15}] 10.8 [expr {$bottom + 0.15}]
     paint_box via1 10.45 [expr {$bottom - 0.1}] 10.65 [expr {$bottom + 0.1}]
 
@@ -349,10 +379,10 @@ proc draw_lna_mode {} {
 
     # Label the ports
     pin high_gain metal2 18.0 23.635 19.0 23.925
-    pin c2b metal3 32.0 5.4 33.0 7.2
+    pin c2b metal2 26.5 [expr {$middle - 0.15}] 27.5 [expr {$middle + 0.15}]
     pin rf_in metal2 5.16 30.0 5.36 31.0
     pin vdd metal2 21.5 26.35 22.5 26.85
-    pin vss metal4 36.6 0 37.6 1.0
+    pin vss metal4 [expr {$tie - 0.15}] 0 [expr {$tie + 0.45}] 1.0
     save lna_mode
 }
 
@@ -449,7 +479,7 @@ proc draw_lna_bias {} {
     set yb 30.05
     set ya 42.15
     set feed_w 0.5
-    set feed_l 38.5
+    set feed_l 19
     set fx 22.0
     set fy 14.9
     set ex 50.0
@@ -484,8 +514,8 @@ proc draw_lna_bias {} {
     load lna_bias
     place $feed $fx $fy 90
     set pitch [expr {$feed_w + 0.48}]
-    set west [expr {$fx - $feed_l / 2 - 0.24}]
-    set east [expr {$fx + $feed_l / 2 + 0.24}]
+    set west [expr {$fx - $feed_l / 2.0 - 0.24}]
+    set east [expr {$fx + $feed_l / 2.0 + 0.24}]
     set unit {}
     for {set u 0} {$u < 12} {incr u} {
         lappend unit [expr {$fy + ($u - 5.5) * $pitch}]
@@ -815,7 +845,7 @@ proc via_stack {x1 y1 x2 y2 top} {
 # into the bypass and out at the vdd port beside the tank port.
 proc draw_novalna_core {} {
     set feed_w 0.5
-    set feed_l 38.5
+    set feed_l 19
     open_cell novalna_core
     place lna_divider 0 28
     place lna_input 0 28
@@ -850,18 +880,23 @@ proc draw_novalna_core {} {
     }
     paint_box metal7 86.9 159.94 95 169.94
 
-    # Place the main base feed upright in the gap beside the input row
-    # Its lower end sits level with the base drop under C1, and its upper end
-    # meets the rep track, so that the long route to the bias carries rep.
-    set y [expr {21.215 + $feed_l / 2 + 0.385}]
-    device novalna_core 42.4 $y rppd w $feed_w l $feed_l bar 0 guard 0
-    paint_box metal2 28.9 21.2 42.58 21.5
-    paint_box via2 29.1 21.25 29.7 21.45
-    set y [expr {$y + $feed_l / 2 + 0.24}]
-    paint_box metal2 42.22 [expr {$y - 0.18}] 43.0 [expr {$y + 0.18}]
-    foreach via {via2 via3} {
-        paint_box $via 42.6 [expr {$y - 0.18}] 43.0 [expr {$y + 0.18}]
+    # Place the main base feed upright right of S1
+    # Its upper end meets the base drop under C1 on Metal3, and its lower end
+    # runs on Metal3 to the gap beside the input row and up to the corner of the
+    # rep track, so that the long route carries rep rather than base.
+    set x 34.0
+    set y [expr {24.0 - $feed_l / 2.0 - 0.24}]
+    device novalna_core $x $y rppd w $feed_w l $feed_l bar 0 guard 0
+    set top [expr {$y + $feed_l / 2.0 + 0.24}]
+    set bottom [expr {$y - $feed_l / 2.0 - 0.24}]
+    foreach end [list $top $bottom] {
+        paint_box metal2 [expr {$x - 0.185}] [expr {$end - 0.21}] [expr {$x + 0.185}] [expr {$end + 0.21}]
+        paint_box via2 [expr {$x - 0.1}] [expr {$end - 0.1}] [expr {$x + 0.1}] [expr {$end + 0.1}]
     }
+    paint_box metal3 29.4 [expr {$top - 0.2}] [expr {$x + 0.2}] [expr {$top + 0.2}]
+    paint_box metal3 [expr {$x - 0.2}] [expr {$bottom - 0.2}] 43.0 [expr {$bottom + 0.2}]
+    paint_box metal3 42.6 [expr {$bottom - 0.2}] 43.0 46.6
+    paint_box via3 42.6 46.2 43.0 46.6
 
     # Route the replica nets from the input row to the bias
     # Each net runs up a track of the gap beside the bank, across above the
@@ -895,8 +930,8 @@ proc draw_novalna_core {} {
     # Bring vdd to the inverter from the bypass's first cap
     # TopMetal1 leaves the cap's top plate into the gap above the bypass's vss
     # strip and drops to Metal3, which runs down the left edge and along the top
-    # of the tank lead. Metal2 takes it down the gap right of the main feed,
-    # under C2a and up between C2b and C1, so that it crosses no base wiring.
+    # of the tank lead. Metal2 takes it down the gap beside the bank, across
+    # above S1 and up between C2b and C1, so that it crosses no base wiring.
     foreach layer {metal3 metal4 metal5} {
         paint_box $layer 1.0 80.7 3.0 82.7
     }
@@ -912,7 +947,7 @@ proc draw_novalna_core {} {
     paint_box metal2 25.3 11.9 25.6 26.85
 
     # Run high_gain from its pin beside the code pins to the gate unit, then
-    # under C2a and up beside C2b to the inverter
+    # across above S1 and up beside C2b to the inverter
     paint_box metal2 68.4 0 68.6 4.8
     paint_box metal2 46.1 4.5 68.6 4.8
     paint_box via2 46.15 4.55 46.35 4.75
