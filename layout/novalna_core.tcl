@@ -207,7 +207,7 @@ proc draw_lna_divider {} {
 # between C2b and the input row, under the first emitter
 proc draw_lna_mode {} {
     set s1_w 5
-    set s1_nf 10
+    set s1_nf 20
     set s1_drain_contact 1.9
     set s1_source_gap 0.4
     set s2_w 5
@@ -215,7 +215,7 @@ proc draw_lna_mode {} {
     set unit_w 0.5
     set unit_l 38.5
     set rsh_w 10
-    set rsh_l 4
+    set rsh_l 3.6
     set inverter_wn 1
     set inverter_wp 2
 
@@ -243,9 +243,9 @@ proc draw_lna_mode {} {
     # Place S1 against C2b, with a substrate tie beside its last strip
     # The generator centres the strips 0.095 um above the origin when only the
     # bottom gate contacts are drawn.
-    set x 28.2
-    set y 7.6
     set half [expr {$s1_nf / 2.0 * 0.51}]
+    set x [expr {25.65 + $half}]
+    set y 7.6
     set middle [expr {$y + 0.095}]
     set top [expr {$y + 2.85}]
     place $s1 $x $y
@@ -625,6 +625,8 @@ proc draw_lna_bypass {} {
     # label the ports
     pin vdd m7 40 [expr {$top - 8.0}] 46 [expr {$top - 2.0}]
     pin vss m7 40 2 46 8
+    set ::tank_run(bypass_vss_y) 5.0
+    set ::tank_run(bypass_column_x) 14.27
 }
 
 
@@ -817,6 +819,13 @@ proc draw_lna_bank {} {
     pin tank metal7 $left $bar_low [expr {$left + 1}] $bar_high
     pin rf_out metal6 [expr {$cx + 18.2}] [expr {$cy - 1}] [expr {$cx + 19.84}] [expr {$cy + 1}]
 
+    # Keep the tank current's runs for the loop path, in the moved cell's frame
+    set ::tank_run(bar_y) [expr {($bar_low + $bar_high) / 2.0 - $bottom}]
+    set ::tank_run(bar_width) [expr {$bar_high - $bar_low}]
+    set ::tank_run(array_x) [expr {($last + [lindex $columns 0]) / 2.0 - $left}]
+    set ::tank_run(array_width) [expr {$last - [lindex $columns 0] + 1.0}]
+    set ::tank_run(bank_vss_y) 1.0
+
     # Move the lower left corner to the origin
     box values -1000um -1000um 1000um 1000um
     select area
@@ -846,21 +855,53 @@ proc via_stack {x1 y1 x2 y2 top} {
 proc draw_novalna_core {} {
     set feed_w 0.5
     set feed_l 19
+    set bank_x 46
+    set bank_y 9.6
+    set bypass_y 69
+    set lead {0 55 47 65}
+    set strap {40.5 0 43.5 79}
+    set foot {43.5 9.6 49 11.6}
+    set vdd_port {0 84 4 94}
     open_cell novalna_core
     place lna_divider 0 28
     place lna_input 0 28
     place lna_mode 0 0
-    place lna_bank 46 9.6
-    place lna_bypass 0 69
+    place lna_bank $bank_x $bank_y
+    place lna_bypass 0 $bypass_y
     place lna_bias 91 69
 
     # Join the input's tank lead to the bank's tank bar
-    paint_box metal7 28.7 55 47 65
+    lassign $lead lead_x1 lead_y1 lead_x2 lead_y2
+    paint_box metal7 28.7 $lead_y1 $lead_x2 $lead_y2
 
     # Return the bank to the bypass on a TopMetal1 strap
-    paint_box metal6 40.5 0 43.5 79
-    paint_box metal6 43.5 9.6 49 11.6
-    via_stack 46.8 9.6 49 11.6 metal6
+    lassign $strap strap_x1 strap_y1 strap_x2 strap_y2
+    lassign $foot foot_x1 foot_y1 foot_x2 foot_y2
+    paint_box metal6 $strap_x1 $strap_y1 $strap_x2 $strap_y2
+    paint_box metal6 $foot_x1 $foot_y1 $foot_x2 $foot_y2
+    via_stack 46.8 $foot_y1 $foot_x2 $foot_y2 metal6
+
+    # List the tank current's runs for make loop
+    set lead_y [expr {($lead_y1 + $lead_y2) / 2.0}]
+    set bar_y [expr {$bank_y + $::tank_run(bar_y)}]
+    set array_x [expr {$bank_x + $::tank_run(array_x)}]
+    set vss_y [expr {$bank_y + $::tank_run(bank_vss_y)}]
+    set strap_x [expr {($strap_x1 + $strap_x2) / 2.0}]
+    set via_x [expr {(46.8 + $foot_x2) / 2.0}]
+    set bypass_vss_y [expr {$bypass_y + $::tank_run(bypass_vss_y)}]
+    set column_x $::tank_run(bypass_column_x)
+    set vdd_y [expr {([lindex $vdd_port 1] + [lindex $vdd_port 3]) / 2.0}]
+    set ::tank_path [list \
+        lead metal7 $lead_x1 $lead_y $lead_x2 $lead_y [expr {$lead_y2 - $lead_y1}] \
+        lead_drop metal7 $lead_x2 $lead_y $lead_x2 $bar_y $::tank_run(bar_width) \
+        bank_bar metal7 $lead_x2 $bar_y $array_x $bar_y $::tank_run(bar_width) \
+        bank metal5 $array_x $bar_y $array_x $vss_y $::tank_run(array_width) \
+        bank_vss metal1 $array_x $vss_y $via_x $vss_y [expr {$foot_y2 - $foot_y1}] \
+        foot metal6 $via_x $vss_y $strap_x $vss_y [expr {$foot_y2 - $foot_y1}] \
+        return metal6 $strap_x $vss_y $strap_x $bypass_vss_y [expr {$strap_x2 - $strap_x1}] \
+        bypass_vss stack $strap_x $bypass_vss_y $column_x $bypass_vss_y 10.0 \
+        bypass stack $column_x $bypass_vss_y $column_x $vdd_y 10.0 \
+        vdd_lead metal7 $column_x $vdd_y [lindex $vdd_port 0] $vdd_y [expr {[lindex $vdd_port 3] - [lindex $vdd_port 1]}]]
 
     # Bring the bank, S1 and the vss port together on Metal4 right of C2b
     paint_box metal4 27 0 43.5 4
@@ -884,7 +925,7 @@ proc draw_novalna_core {} {
     # Its upper end meets the base drop under C1 on Metal3, and its lower end
     # runs on Metal3 to the gap beside the input row and up to the corner of the
     # rep track, so that the long route carries rep rather than base.
-    set x 34.0
+    set x 38.0
     set y [expr {24.0 - $feed_l / 2.0 - 0.24}]
     device novalna_core $x $y rppd w $feed_w l $feed_l bar 0 guard 0
     set top [expr {$y + $feed_l / 2.0 + 0.24}]
@@ -970,9 +1011,30 @@ proc draw_novalna_core {} {
     pin rf_out metal6 134.8 0 136.44 1
     pin high_gain metal2 68.4 0 68.6 0.2
     pin iref metal4 0 91.79 1 92.19
-    pin vdd metal7 0 84 4 94
+    pin vdd metal7 {*}$vdd_port
     pin vss metal5 36 0 40 1
     save novalna_core
+}
+
+# Write the tank current's path for the loop calculation
+# Each straight run of the tank's RF current is one segment along the middle of
+# the strap that carries it, from Lt's tank port along the tank lead and the
+# bank's bar, down the bank to its vss strap, up the TopMetal1 return and
+# through the bypass to the vdd port. The bank's eight columns and rails carry
+# the current side by side, so the run down the bank is one segment as wide as
+# the array, at its centre. Heights are the middle of each metal above the
+# substrate in the kit's layer stack.
+proc write_tank_path {path segments} {
+    set height {metal1 1.29 metal5 5.335 metal6 7.43 metal7 12.73 stack 9.0}
+    set thickness {metal1 0.42 metal5 0.49 metal6 2.0 metal7 3.0 stack 5.49}
+    set file [open $path w]
+    puts $file "# novalna_core tank path, written by layout/novalna_core.tcl"
+    puts $file "# segment NAME x1 y1 x2 y2 z width thickness, in um"
+    foreach {name layer x1 y1 x2 y2 width} $segments {
+        puts $file [format "segment %s %.3f %.3f %.3f %.3f %.3f %.3f %.3f" $name $x1 $y1 $x2 $y2 \
+            [dict get $height $layer] $width [dict get $thickness $layer]]
+    }
+    close $file
 }
 
 # Add EXTBlock (111/0) and pSD (14/0) over every rppd in a written GDS
@@ -1019,4 +1081,6 @@ foreach cell {novalna_core lna_bank} {
     add_extblock [file join $out $cell.gds]
     puts "layout: wrote [file join $out $cell.gds]"
 }
+write_tank_path [file join $out novalna_core.loop] $::tank_path
+puts "layout: wrote [file join $out novalna_core.loop]"
 quit -noprompt
