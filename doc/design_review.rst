@@ -4,7 +4,8 @@ Design review
 The plan was read against the specification before the design work, and the
 faults R1 to R12 were found by hand calculation from the kit's model cards. A
 second reading added S1 to S4. R13 to R19 came from a reading of the first
-whole circuit, its benches and scripts, and of the layout plan. Each row gives the failing case, its
+whole circuit, its benches and scripts, and of the layout plan. R20 to R26 came
+from a reading of the drawn core and of the low-gain plan. Each row gives the failing case, its
 severity, the fix, and the test or run that covers it.
 
 .. list-table::
@@ -119,7 +120,7 @@ severity, the fix, and the test or run that covers it.
    * - R17
      - Capacitance-only extraction hides the tank loop and any shared return of C2.
      - Serious
-     - The drawn loop's inductance is estimated by hand and written beside Lt in circuits/novalna.spice. C2 and the input devices' ties reach the vss port on a strap of their own.
+     - The drawn loop's inductance was estimated by hand and written beside Lt in circuits/novalna.spice (replaced by the computed figure of R20). C2 and the input devices' ties reach the vss port on a strap of their own.
      - A trim run at slow_hot with twice the estimate, recorded in the datasheet. Rows core_range_top and gain on the extraction.
    * - R18
      - An interleaved bank bends C(code) between codes 0 and 63.
@@ -131,3 +132,38 @@ severity, the fix, and the test or run that covers it.
      - Minor
      - A test for each slip, and the runner's count mended.
      - Tests judge-at-limit, judge-above-limit, procedure-window-centre, fit-window-order, procedure-code-63, procedure-code-64, band-s11-rising, band-s11-falling, parabola-off-grid, fine-peak-sub-step, rollup-order and the overflow cases (tests/trim.test, tests/bench.test).
+   * - R20
+     - The drawn loop's inductance beside Lt was a factor of about pi low, and with 0.12 nH in series code 0 at slow_hot falls to the 6.00 GHz row.
+     - Serious
+     - measure/loop.tcl sums the partial self and mutual inductances of the tank current's path, which the layout script writes from its own coordinates (make loop). It gives 0.1095 nH over 272 um of path. That figure stands beside Lt, and Lt is recentred to 1.96 nH.
+     - Tests of tests/loop.test (a bar, two parallel bars both ways, an offset pair in both orders, a rectangle against the rectangle formula, a 100 um loop, and missing or garbled paths). Row core_range_top at every corner. The trim at slow_hot with twice the figure, recorded in the datasheet.
+   * - R21
+     - The range holds only about 2.6% at each end, and a die 5% low misses the top band.
+     - Serious
+     - Covered by later work, the compact core, which cuts the tank's fixed capacitance and adds the rows range_code0_ghz and range_code63_ghz. Nothing in this release covers it.
+     - Not covered yet. The trim bench prints range_code0_ghz and range_code63_ghz at every corner.
+   * - R22
+     - Off bank drains leave the supply range at strong inputs, in both modes.
+     - Minor
+     - Covered by later work: the low-gain linearity record, with the off drains printed up to +5 dBm. The high-gain record is in doc/linearity.rst.
+     - Not covered in low gain yet (pending row low_gain_model).
+   * - R23
+     - A 3 ohm S1 leaves too much off capacitance for a 10 dB step at slow_hot.
+     - Serious
+     - S1 is sized from its off capacitance (w 100 um, about 64 fF, Ron 6.2 ohm), C2a is left out, and S1's drain is contacted in the middle of each strip so that c2b carries 7.9 fF to vss. The base wiring is 19.1 fF against its 10 fF budget, about 8.6 fF of it the input devices' own base metal.
+     - Rows mode_step_min and mode_step_max at every corner (mode bench), and the high-gain row noise_figure.
+   * - R24
+     - The base node's noise takes the low-gain NF past 6 dB.
+     - Serious
+     - Main base feed 10 kohm and replica feed 100 kohm, S1's gate through its own 20 kohm rppd, a 40 kohm hold. The low-gain NF is still 6.29 dB at slow_hot. A 20 kohm feed met it on the schematic but took the mirror out of saturation at slow_hot (doc/attempts).
+     - Row low_gain_noise_figure at every corner, met at three and recorded out of reach at slow_hot. The tran bench prints mirror_headroom_v at every corner.
+   * - R25
+     - S1's channel charge steps the base at a mode change.
+     - Minor
+     - The gate rppd slows the edge, and the 40 kohm hold returns the drain.
+     - Row mode_settling at every corner (tran bench, both directions).
+   * - R26
+     - A low-gain transistor run inside the model bench would run eight times under the planted model fault.
+     - Minor
+     - The low-gain figures are on a short bench of their own, benches/mode.sp, which the planted fault s1_gate_inverted reruns at every corner. The model's part of the mode is covered by later work.
+     - The clean-clone CI time, stated in the README.

@@ -232,3 +232,61 @@ repeat on a loaded machine was stopped at its last level. The single-tone
 sweeps now have 12 levels, 5 ns of settling and an 8 ns window of whole
 periods, and the record takes about 22 minutes. Its gains agree with the
 longer runs within 0.02 dB.
+
+The drawn loop was a factor of pi low
+-------------------------------------
+
+The loop term beside Lt came from the rectangle formula with a leading factor
+of 4e-7/pi instead of mu0/pi = 4e-7 H/m, so it read 0.04 nH. The loop is now
+computed by measure/loop.tcl from the tank current's path that the layout
+script writes (make loop), which gives 0.1095 nH. With that figure Lt at
+2.05 nH put code 0 at 5.88 GHz at slow_hot, below the 6.00 GHz row, so Lt is
+now 1.96 nH.
+
+The mode sized on the schematic lost its step on the drawn core
+-----------------------------------------------------------------
+
+S1 (w 100 um), C2a of 19 fF and Rsh of 110 ohm gave a step of at least 10.6
+dB at slow_hot on the schematic. On the first drawing of lna_mode the base
+carried 20.9 fF and S1's drain (c2b) 23.9 fF to vss, about 15 fF of it S1's
+finger metal, and the step fell to 8.49 dB at slow_hot (signoff sim mode on
+the extraction). C2a is gone, and S1's drain is contacted in the middle of
+each strip only, which brings c2b to 7.9 fF to vss and the step to 10.36 dB
+at slow_hot.
+
+A larger base feed took the mirror out of saturation
+----------------------------------------------------
+
+The low-gain NF at slow_hot was 6.2 to 6.4 dB with a 10 kohm base feed, and
+0.65 of F came from the feed. A 20 kohm feed cut that to 0.26, but the base
+current of about 14 uA at slow_hot drops 0.28 V across it. The replica's
+collector rose to 1.05 V, the PMOS mirror was left 0.09 V, each input device
+fell from 1.77 to 1.35 mA and the gain after trim fell to 10.98 dB on the
+schematic. The feed stays at 10 kohm, which leaves the mirror 0.18 V at
+slow_hot (doc/attempts/low_gain_nf_2.txt).
+
+A smaller S1 moved the trimmed peaks with temperature
+-----------------------------------------------------
+
+S1's Ron in series with C2b pulls the high-gain peak down, and Ron rises from
+27 C to 85 C. With S1 halved to 50 um for more step, each trimmed peak at
+slow_hot sat 17 to 47 MHz below its band centre, and the band error missed
+its row at 46.6 MHz (trim bench at slow_hot). S1 is back at 100 um, where the
+drift from 27 C is 29 MHz and the band error 32.8 MHz at slow_hot.
+
+Resistor lengths changed in the schematic alone passed LVS
+----------------------------------------------------------
+
+The kit's LVS does not compare resistor bodies, so when the feed units went
+from 38.5 um to 19 um and Rsh from 3.6 um to 4.5 um in the schematic, LVS
+still matched while the extraction simulated the old lengths. The extracted
+netlist's rppd lines are now read after each such change. Setting the
+layout's feed length to 19 um then broke LVS, because Tcl's `$feed_l / 2`
+divides integers, and the drawing now divides by 2.0.
+
+A 20-finger S1 ran into C2b
+---------------------------
+
+S1 was placed by its centre, so doubling its fingers moved its first strip
+over C2b's plate and shorted c2b to vss. S1 is now placed from its left edge,
+and the main base feed moved 4 um to the right of it.
