@@ -12,8 +12,11 @@ crossings`, which calls, for each corner and bench::
     signoff sim crossings/novalna_crossings.toml trim --corner fast_hot_low --samples 0
 
 The input device and the divider have no bench of their own, so the
-transient and stability benches of the whole circuit stand for them. Every
-figure below is from the run of this release (Lt 2.05 nH, the redrawn bank).
+transient and stability benches of the whole circuit stand for them. The
+figures of the bias, tran, stability, bank and trim benches below are from
+the release before the gain mode (Lt 2.05 nH, no lna_mode), and were not run
+again on this core. The mode bench's figures, under Gain modes, are from this
+release.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -129,3 +132,49 @@ row. That row is set at 1.2 V and 27 C on typical transistors, and the
 current is PTAT, so the reading at 85 C lies outside the row's conditions
 and is recorded here, not counted as a miss. No block stopped working, so no
 case was added as a row.
+
+Gain modes
+----------
+
+The mode bench ran once at each crossing on the extracted core of this
+release, with `signoff sim crossings/novalna_crossings.toml mode --corner
+CORNER`. The step rows and the low-gain S11 hold at every crossing. The
+low-gain noise figure misses its 6 dB at ff_wcs_hot, as it does at slow_hot,
+because at 85 C the base node's noise and the shunt's grow and a fast HBT
+corner does not offset them. That row is recorded out of reach in
+signoff/pending. The tran and stability benches were not run at the
+crossings on this core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step, least (dB)
+     - Step, greatest (dB)
+     - Low-gain S11 (dB)
+     - Low-gain NF (dB)
+   * - fast_hot_low
+     - 10.59
+     - 12.00
+     - -15.20
+     - 5.75
+   * - ff_wcs_cold
+     - 11.03
+     - 12.40
+     - -13.16
+     - 4.46
+   * - ff_wcs_hot
+     - 10.67
+     - 12.21
+     - -12.83
+     - 6.39
+   * - ss_bcs_cold
+     - 10.80
+     - 12.08
+     - -15.91
+     - 4.21
+   * - ss_bcs_hot
+     - 10.47
+     - 11.89
+     - -15.35
+     - 5.70

@@ -6,11 +6,13 @@ a mixer input of 2 kohm in parallel with 100 fF. The input device is a
 common-base stage of three npn13G2 (Nx 10) at 4.5 mA. A cap_cmim divider
 feeds a fraction k of the collector voltage back to the base, so the input
 impedance is 1/gm + k*Zload and the gain from the source EMF is
-Zload/(Rs + Zin). The tank inductor (2.05 nH, with 0.04 nH of drawn loop in
+Zload/(Rs + Zin). The tank inductor (1.96 nH, with 0.1095 nH of drawn loop in
 series) resonates with the divider, the device's collector capacitance, the
 mixer load through a 2 pF coupling capacitor and a 6-bit bank of 63
 identical switched units. Trimming the bank moves the peak gain, the match
-and the noise together.
+and the noise together. A low-gain mode, selected by the high_gain pin,
+lowers the gain by 10.4 to 12.3 dB for strong signals and keeps the input
+matched (see Gain modes).
 
 The core, which holds every device but the two inductors, is drawn (see
 Layout). Every figure in this document is from its extraction
@@ -38,6 +40,9 @@ Ports
    * - code5 .. code0
      - input
      - bank code, 1.2 V CMOS, static. Code 0 turns every bit off and gives the highest frequency.
+   * - high_gain
+     - input
+     - gain mode, 1.2 V CMOS. High selects high gain, low the low-gain mode. It may change between packets, and the gain settles within 4 ns. The same band codes serve both modes.
    * - iref
      - input
      - PTAT reference, 50 uA at 27 C, sunk by the chip's bias generator. The pin sits one PMOS Vsg below vdd.
@@ -107,131 +112,155 @@ its parameters from block runs on the extracted core at the same corner.
      - Source
    * - gain, least at a band centre (dB)
      - at least 11
-     - 11.98
-     - 11.66
-     - 12.02
-     - 12.18
-     - 0.66
+     - 11.88
+     - 11.50
+     - 11.89
+     - 12.09
+     - 0.50
      - extracted, trim bench
    * - noise figure, greatest at a band centre (dB)
      - at most 4.5
-     - 1.57
-     - 2.02
-     - 1.35
-     - 1.16
-     - 2.48
+     - 1.96
+     - 2.58
+     - 1.69
+     - 1.42
+     - 1.92
      - extracted, trim bench
    * - S11, greatest across a band (dB)
      - at most -9
-     - -12.21
-     - -11.93
-     - -11.92
-     - -12.15
-     - 2.92
+     - -12.09
+     - -11.66
+     - -11.46
+     - -12.04
+     - 2.46
      - extracted, trim bench
    * - band error after trim, greatest (MHz)
      - at most 40
-     - 17.8
-     - 26.1
-     - 25.2
-     - 22.6
-     - 13.9
+     - 19.9
+     - 32.7
+     - 27.1
+     - 28.9
+     - 7.3
      - extracted, trim bench
    * - band error before trim, greatest (MHz)
      - printed
-     - 556
-     - 698
-     - 680
-     - 404
+     - 561
+     - 712
+     - 688
+     - 403
      -
      - extracted, trim bench
-   * - Rollett K, least from 0.1 to 20 GHz over every code
+   * - Rollett K, least from 0.1 to 20 GHz over every code in both modes
      - above 1
-     - 1.54
-     - 1.58
-     - 1.57
-     - 1.50
-     - 0.50
+     - 1.40
+     - 1.42
+     - 1.39
+     - 1.38
+     - 0.38
      - extracted, stability bench
-   * - abs(delta), greatest from 0.1 to 20 GHz over every code
+   * - abs(delta), greatest from 0.1 to 20 GHz over every code in both modes
      - below 1
-     - 0.81
-     - 0.79
-     - 0.81
+     - 0.80
+     - 0.78
+     - 0.80
      - 0.82
      - 0.18
      - extracted, stability bench
    * - transient gain after power-up, at the code 32 peak (dB)
      - at least 11
-     - 12.32
-     - 11.80
-     - 12.15
-     - 12.65
-     - 0.80
+     - 12.21
+     - 11.65
+     - 12.02
+     - 12.56
+     - 0.65
      - extracted, tran bench
    * - idle supply current (mA)
      - at most 6 at typ
-     - 5.04
-     - 5.91
-     - 3.92
-     - 3.91
-     - 0.96
-     - extracted, tran bench
-   * - idle supply current at code 63 (mA)
-     - at most 6 at typ
-     - 5.05
+     - 5.01
+     - 5.66
      -
      -
-     -
-     - 0.95
+     - 0.99
      - extracted, tran bench
    * - start-up (ns)
      - at most 1000
-     - 268
-     - 263
-     - 296
-     - 278
-     - 704
+     - 271
+     - 269
+     - 299
+     - 281
+     - 701
      - extracted, tran bench
    * - model peak against the transistors, greatest over 64 codes (MHz)
      - at most 25
-     - 7.8
-     - 7.1
      - 6.7
-     - 8.6
-     - 16.4
+     - 6.2
+     - 6.0
+     - 7.1
+     - 17.9
      - model against extracted, model bench
    * - IIP3, least over the trimmed band centres (dBm)
      - at least -10
-     - 9.90
-     - 8.51
-     - 7.97
-     - 10.16
-     - 18.0
+     - 8.63
+     - 8.31
+     - 8.07
+     - 8.57
+     - 18.1
      - model, cubic term from the extracted core, model bench
    * - production fit against the sweep maximum (MHz)
      - at most 7
-     - 3.3
+     - 3.2
      - 3.6
      - 3.6
      - 2.9
      - 3.4
      - extracted, trim bench
+   * - gain step, least over codes 0, 16, 32, 48 and 63 (dB)
+     - at least 10
+     - 10.80
+     - 10.36
+     - 10.72
+     - 11.05
+     - 0.36
+     - extracted, mode bench
+   * - gain step, greatest over the same codes (dB)
+     - at most 14
+     - 12.19
+     - 12.05
+     - 12.25
+     - 12.22
+     - 1.75
+     - extracted, mode bench
+   * - low-gain S11, greatest across 125 MHz at each peak (dB)
+     - at most -10
+     - -14.19
+     - -12.70
+     - -13.01
+     - -16.08
+     - 2.70
+     - extracted, mode bench
+   * - low-gain noise figure, greatest at the peaks (dB)
+     - at most 6
+     - 5.24
+     - 6.29
+     - 4.42
+     - 4.26
+     - -0.29, out of reach
+     - extracted, mode bench
+   * - mode settling, longer of the two edges (ns)
+     - at most 100
+     - 3.2
+     - 3.1
+     - 2.9
+     - 3.3
+     - 96.7
+     - extracted, tran bench
    * - core peak at code 0, corner's own supply and temperature (GHz)
      - at least 6.00
-     - 6.23
-     - 6.11
      -
-     - 6.35
-     - 0.11
-     - extracted, core_range bench of signoff/novalna_core.toml
-   * - core peak at code 63, corner's own supply and temperature (GHz)
-     - printed
-     - 4.70
-     - 4.55
+     - 6.07
      -
-     - 4.86
      -
+     - 0.07
      - extracted, core_range bench of signoff/novalna_core.toml
    * - bank C(0) at 5 GHz (fF)
      - at most 123
@@ -250,10 +279,10 @@ its parameters from block runs on the extracted core at the same corner.
      - -1.6, out of reach
      - extracted bank, bank bench of signoff/lna_bank.toml
 
-The stretch rows at typ are met: the noise figure is 1.57 dB against 3.3 dB
-and S11 is -12.21 dB against -12 dB. The core's and the bank's own
+The stretch rows at typ are met: the noise figure is 1.96 dB against 3.3 dB
+and S11 is -12.09 dB against -12 dB. The core's and the bank's own
 configurations run at typ, slow_hot and fast_cold only. The supply current
-follows iref, which is PTAT, so it is 5.9 mA at 85 C, and the row of 6 mA
+follows iref, which is PTAT, so it is 5.7 mA at 85 C, and the row of 6 mA
 holds at 1.2 V and 27 C.
 
 The band error before trim is taken against the band table that `make trim`
@@ -273,21 +302,24 @@ Eight fixed-seed mismatch samples of the trim bench at typ give:
      - Spread over eight samples
    * - band error after trim (MHz)
      - at most 40
-     - 13.1 to 21.2
+     - 9.5 to 22.2
    * - gain (dB)
      - at least 11
-     - 11.80 to 12.07
+     - 11.77 to 12.12
    * - S11 (dB)
      - at most -9
-     - -13.02 to -11.80
+     - -12.47 to -11.22
    * - noise figure (dB)
      - at most 4.5
-     - 1.53 to 1.60
+     - 1.94 to 2.02
 
 Curves
 ~~~~~~
 
-The curves are from the extracted core at typ with the codes that its trim
+The curves are from the release before the gain mode, whose core had no
+lna_mode and a 2.05 nH Lt. They were not drawn again for this release, and
+its gain at typ is 0.1 dB lower and its noise figure 0.4 dB higher than they
+show. They are from the extracted core at typ with the codes that its trim
 chose (43, 37, 31, 26, 21, 16, 12 and 8 for bands 0 to 7). The thick part of
 each curve is its own band. `make plots` draws them after `make signoff`.
 
@@ -302,7 +334,7 @@ Linearity
 
 IIP3 is judged on the model, at each band centre with its trimmed code,
 with the model's cubic term taken from a transistor two-tone run of the
-extracted core at the same corner. The least is 7.97 dBm at slow_cold,
+extracted core at the same corner. The least is 8.07 dBm at slow_cold,
 where the input device has only about 0.25 V of Vcb. The plot shows the
 model's two-tone sweep at typ in the band with the least IIP3.
 
@@ -321,6 +353,90 @@ from drain to gate. The model does not hold the clamp, so use the
 transistor records for drives above -20 dBm. Over every code and corner the
 model's IIP3 lies between 7.7 and 10.8 dBm (`make linearity-model`, on the
 model bench's parameter files, doc/linearity.rst).
+
+Gain modes
+----------
+
+In high gain (high_gain at 1.2 V) S1, an sg13_lv_nmos of 100 um, grounds
+C2b (0.77 pF) and the divider sets k near 0.07. In low gain S1 is off, and
+only its off capacitance (about 64 fF) and the base wiring (19 fF) stay
+between the base and ground, so k rises to about 0.4. The device's own input
+impedance 1/gm + k*Zload then rises to about 150 ohm, and a shunt of Rsh
+(100 ohm of rppd) and S2 (w 40 um, 15 ohm) at rf_in brings the match back.
+The gain from the EMF falls to Zload/(2 Zd), about 1 dB, nearly independent
+of the tank, so the same band codes serve both modes and the low-gain peak
+sits 100 to 170 MHz above the high-gain one. One inverter drives S2, and
+S1's gate is fed through its own 20 kohm rppd, so the pin's driver neither
+loads C2b nor adds its noise. A 40 kohm rppd holds S1's drain at 0 V when it
+is off. Neither mode draws DC current of its own.
+
+The main base feed is 10 kohm and the replica's 100 kohm. In low gain the
+base node carries only about 90 fF, so the feed's noise current and the
+base shot noise are a large part of the noise figure. A larger feed would
+help, but the base current then drops too much voltage for the PMOS mirror,
+which keeps 0.18 V at slow_hot and 0.22 V at slow_cold (mirror_headroom_v,
+tran bench).
+
+The mode bench (benches/mode.sp) finds the high-gain peak of codes 0, 16,
+32, 48 and 63 and takes the step, the low-gain S11 across the 125 MHz
+centred on each peak and the low-gain noise figure at each peak. The tran
+bench toggles high_gain to low gain 20 ns after the tone starts and back
+60 ns later, and times each edge until the amplitude of every tone period
+stays within 0.5 dB of its final value. Figures are from `signoff run
+signoff/novalna.toml`, on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - step, least (dB)
+     - at least 10
+     - 10.80
+     - 10.36
+     - 10.72
+     - 11.05
+   * - step, greatest (dB)
+     - at most 14
+     - 12.19
+     - 12.05
+     - 12.25
+     - 12.22
+   * - low-gain S11 (dB)
+     - at most -10
+     - -14.19
+     - -12.70
+     - -13.01
+     - -16.08
+   * - low-gain noise figure (dB)
+     - at most 6
+     - 5.24
+     - 6.29
+     - 4.42
+     - 4.26
+   * - settling after an edge of high_gain (ns)
+     - at most 100
+     - 3.2
+     - 3.1
+     - 2.9
+     - 3.3
+
+The low-gain noise figure misses its 6 dB at slow_hot by 0.29 dB. At 85 C
+every change that lowers it (a larger Rsh, more capacitance at the base, a
+larger hold resistor) lowers the step by about as much, and the step keeps
+0.36 dB over its 10 dB there. Three attempts are recorded in doc/attempts,
+and the row stands in signoff/pending. The high-gain noise figure pays for
+S1's 6.2 ohm with about 0.5 dB at slow_hot (2.58 dB against 2.02 dB before
+the mode was added). At the crossings the low-gain noise figure is 6.39 dB
+at ff_wcs_hot and at most 5.75 dB elsewhere (doc/crossings.rst).
+
+The model has no mode input yet, so its parameters and rows describe high
+gain, and the low-gain linearity is not recorded. Both stand in
+signoff/pending.
 
 Input device
 ------------
@@ -360,7 +476,7 @@ to the 6.00 GHz of the range row at slow_hot. Its Q falls to 10.4 at
 slow_hot, below the budget of 12. For this switch, Q*(Con/Coff - 1) of a
 unit is bounded by 1/(w Ron Cx), about 33 at slow_hot, so a Q of 12 and the
 range cannot both hold. The gain at slow_hot still clears its row by
-0.66 dB.
+0.50 dB.
 
 Each unit's drain carries 1.34 fF of extracted wiring on average (1.53 fF at
 most, `make wiring`) against the plan's 0.15 fF. Half of it couples to
@@ -381,7 +497,10 @@ A PMOS mirror multiplies iref by nine into a replica npn13G2 of Nx 3 at the
 same current density as the input device. The replica's base feed and
 emitter resistor are ten times the input device's base feed and the choke's
 DC resistance, so the input device runs at ten times the replica current.
-The bias block draws 0.504 mA with iref at typ. A 10 pF bypass (lna_bypass)
+The bias block draws 0.504 mA with iref at typ (`make characterize` on the
+release before the feeds were raised). The input device's base feed is
+10 kohm (see Gain modes), and it sits beside the input row, so that the long
+route to the bias block carries the replica's DC node rather than the base. A 10 pF bypass (lna_bypass)
 holds the tank's supply return at RF ground, and a 20 pF leg through 10 ohm
 damps the package resonance.
 
@@ -423,14 +542,16 @@ the typical schematic of the core with no wiring) holds the codes 63, 58,
      - plus 3.4 and minus 4.7 MHz over eight samples
    * - drift from the trim conditions
      - 5 MHz
-     - up to 19.2 MHz at slow_hot
+     - up to 29.4 MHz at slow_hot
    * - bias of the peak fit
      - 2 MHz
      - up to 3.6 MHz at slow_hot
 
-The drift to 85 C and 1.14 V, 19.2 MHz at slow_hot, is four times its
+The drift to 85 C and 1.14 V, 29.4 MHz at slow_hot, is six times its
 allowance, and the row holds only because the terms do not add at one band:
-the worst band error is 26.1 MHz at slow_hot. The drift is largest at the
+the worst band error is 32.7 MHz at slow_hot. S1's Ron, in series with C2b
+in high gain, rises from 27 C to 85 C and pulls each peak down, and it
+adds about 10 MHz to the drift of the release before the gain mode. The drift is largest at the
 low codes (22 MHz at code 0 against 6 MHz at code 63 at slow_hot), where the
 device's capacitance is the larger share of the tank.
 
@@ -492,7 +613,7 @@ it carries over between corners. A missing, garbled or truncated file stops
 the simulation with $fatal.
 
 The model solves, at the carrier, the tank made of Lt (with its Rdc, the Rp
-that sets Q = 10 at 5.5 GHz, its end capacitances and the 0.04 nH of drawn
+that sets Q = 10 at 5.5 GHz, its end capacitances and the 0.1095 nH of drawn
 loop in series) returned through the measured impedance of the core's
 supply decoupling, the fixed admittance of the core at code 0, and the
 complex admittance that each bit adds when it is on. With ye and gm the
@@ -517,15 +638,16 @@ are not in the model.
 The noise is a seeded Gaussian EMF added at the input, sized for the noise
 factor that the same network gives from the collector's shot noise and the
 thermal noise of the tank's loss and of the choke and the ESD pair. The
-base's shot noise and resistance are not counted, so the model's noise
-figure is an estimate: at code 32 the model bench reads 1.18 dB against
-the transistors' 1.54 dB at typ, and 1.52 against 2.01 dB at slow_hot. Use the transistors'
+base's shot noise and resistance and S1's channel noise are not counted, so
+the model's noise figure is an estimate: at code 32 the model bench reads
+1.22 dB against the transistors' 1.94 dB at typ, and 1.59 against 2.56 dB at
+slow_hot. Use the transistors'
 figure, not the model's, to judge a noise budget.
 
 In the model bench of `signoff run signoff/novalna.toml`, against the
 transistors of the extracted core, the model's peak-gain frequency agrees
-within 8.6 MHz at every code and corner, and its gain at code 32 within
-0.06 dB. About 7 MHz of the error is the supply's swing,
+within 7.1 MHz at every code and corner, and its gain at code 32 within
+0.05 dB. About 7 MHz of the error is the supply's swing,
 which the tank current makes on the core's vdd and which reaches the
 core's bias, and which a model of the emitter and the collector alone
 cannot hold. The residual of the transistors' peaks from the line through
@@ -550,7 +672,7 @@ Layout
 .. image:: plots/layout.png
 
 The core, novalna_core, is 300 by 206 um and holds lna_input, lna_divider,
-lna_bank, lna_bias and lna_bypass with the wires between them.
+lna_mode, lna_bank, lna_bias and lna_bypass with the wires between them.
 layout/novalna_core.tcl draws it in Magic from the kit's generators, with
 the npn13G2 devices taken from the kit's KLayout PCell, and `make layout`
 writes build/layout/novalna_core.gds and lna_bank.gds. DRC and LVS are clean
@@ -576,7 +698,10 @@ for both (`signoff run signoff/novalna_core.toml` and `signoff/lna_bank.toml`).
      - left edge, y 91.8 to 92.2
    * - vss
      - Metal5
-     - bottom edge, x 8 to 12
+     - bottom edge, x 36 to 40
+   * - high_gain
+     - Metal2
+     - bottom edge, x 68.4 to 68.6
    * - code0 .. code5
      - Metal2
      - bottom edge, x 69.2 to 72.2 in steps of 0.6
@@ -585,9 +710,13 @@ for both (`signoff run signoff/novalna_core.toml` and `signoff/lna_bank.toml`).
      - bottom edge, x 134.8 to 136.4
 
 The input devices, the bias replica and a dummy npn stand in one row on the
-left edge, which faces Lt and Le, with the divider below them. C2 and the
-devices' substrate ties reach the vss port through a Metal5 strap of their
-own, so the tank's return does not share it. The bank sits to the right of
+left edge, which faces Lt and Le, with the divider below them. C2b fills the
+lower left corner, and S1 stands against its plate with its drain contacted
+in the middle of each strip only, which keeps its drain at 7.9 fF to vss. S1's
+gate and hold resistors lie along the bottom edge, and Rsh, S2 and the
+inverter sit in the band between C2b and the input row, under the first
+emitter. The main base feed stands beside S1, so the base net is short and
+the long route to the bias block carries the replica's node. The bank sits to the right of
 the input row, each bit's units in one contiguous block mirrored about the
 array's centre with at least 2 um between plates, and the bypass above the
 input row. The bank returns to the bypass on a TopMetal1 strap, and the bias
@@ -596,17 +725,22 @@ dummies at the ends), its rppd feeds and its damped decap fills the upper
 right. The replica and base nets run from the input row to the bias on
 Metal4.
 
-The drawn tank loop, from the tank port through the bank and the bypass to
-the vdd port, is about 240 um long. Magic extracts no inductance, so the
-loop is estimated by hand at 0.04 nH (two rectangles of opposite sense, the
-calculation is beside Lt in circuits/novalna.spice) and simulated in series
-with Lt. A trim at slow_hot with twice the estimate (`signoff sim
-signoff/novalna.toml trim --corner slow_hot`, loop 0.08 nH, with the first
-drawing of the bank) still put code 0 at 6.12 GHz, with a gain of 11.82 dB.
-The plan's figure of 0.12 nH for 100 um of isolated strap would give
-0.29 nH for the same path, as an upper bound. The loop misses the plan's
-50 um. It would take the bypass placed between the tank and vdd ports with
-the bank's vss strap on its edge.
+Magic extracts no inductance, so the drawn tank loop is computed. The
+layout script writes the path of the tank current, from the tank port along
+the TopMetal2 lead and the bank's bar, down the bank to its vss strap, back on
+the TopMetal1 strap and through the bypass to the vdd port, as straight
+segments with their widths, thicknesses and heights
+(build/layout/novalna_core.loop). `make loop` sums the segments' partial
+self and mutual inductances and prints loop_nh = 0.1095 over 272 um of path.
+The path crosses itself at the tank lead, so its two lobes partly cancel
+(mutuals of -29 pH against 138 pH of self inductance). That figure is
+simulated in series with Lt, which is 1.96 nH so that code 0 stays above
+6.00 GHz at slow_hot. A trim at slow_hot with twice the figure (0.219 nH, on
+a copy of this release, `signoff sim signoff/novalna.toml trim --corner
+slow_hot --samples 0`) put code 0 at 5.96 GHz at the tester's conditions and
+still trimmed every band, with a gain of 12.04 dB, a band error of 32.7 MHz
+and an S11 of -12.09 dB. The loop misses the plan's 100 um of perimeter,
+which the compact floorplan is meant to reach.
 
 .. list-table:: Extracted wiring against the plan's budgets (`make wiring`)
    :header-rows: 1
@@ -616,23 +750,21 @@ the bank's vss strap on its edge.
      - Extracted
    * - tank, beyond the devices
      - about 70 fF
-     - 86 fF
+     - 85.8 fF
    * - one bank unit's drain
      - 0.15 fF
      - 1.34 fF on average, 1.53 fF at most
    * - base
      - 10 fF
-     - 36 fF
+     - 19.1 fF
    * - rf_in
      - 20 fF
-     - 19 fF
+     - 19.8 fF
 
-The base misses its budget by 26 fF. About 13 fF lies in the input cell
-(the PCells' own metal and C2's top plate), and the rest is the Metal4 route
-from the main base feed in the bias block to the input row. It adds about
-4% to C2, and k falls by about as much. Putting the main feed resistor beside
-the input row would move the long route to the replica's node, which is
-DC only. Resistance is not extracted. The tank lead is 10 um wide on
+The base misses its budget by 9 fF. About 8.6 fF is the input devices' own
+base metal, 4.4 fF of it to rf_in, and the rest is C2b's plate edge, the base
+bus and C1's plate. In low gain it adds to S1's off capacitance, and S1 and
+C2a were sized with it (C2a is left out). Resistance is not extracted. The tank lead is 10 um wide on
 TopMetal2 (0.011 ohm per square) over 47 um, about 0.05 ohm, and the rf_in
 lead 10 um on TopMetal1 (0.018 ohm per square) over 23 um, about 0.04 ohm,
 against a tank resistance near 400 ohm and a 50 ohm source, so their cost
@@ -642,7 +774,7 @@ spread along it, against the bank's roughly 7 ohm of series resistance.
 
 The project's own rule script (measure/layout_rules.py, `make layout-rules`) measures
 LU.b and the wide-metal spacing rules on the core's GDS. Every N+ area outside
-a well lies within 2.3 um of a substrate tie, and no wide-metal space is
+a well lies within 11 um of a substrate tie, and no wide-metal space is
 short.
 
 Known limits
@@ -651,8 +783,11 @@ Known limits
 The bank's Q is 10.4 at slow_hot against its budget of 12, as described
 under Bank. It is recorded out of reach after three attempts
 (doc/attempts), and the gain row that the budget serves is met. The
-low-gain mode for strong-signal linearity is not built. Both stand in
-signoff/pending. Above about -20 dBm per tone the off bank switches' drains
-leave their rails (down to -0.46 V and up to 2.5 V at slow_cold), which
-bends the third-order products and stresses the switches. No row judges
-that stress, and the low-gain mode is the part meant for such inputs.
+low-gain noise figure is 6.29 dB at slow_hot against 6 dB, also recorded out
+of reach after three attempts. The model has no mode input, and the
+low-gain linearity is not recorded. Each of these stands in signoff/pending.
+Above about -20 dBm per tone the off bank switches' drains leave their rails
+in high gain (down to -0.46 V and up to 2.5 V at slow_cold), which bends the
+third-order products and stresses the switches. No row judges that stress,
+and the low-gain mode is the part meant for such inputs, but its record is
+not made yet.

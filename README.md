@@ -10,7 +10,9 @@ the peak-gain frequency at codes 8 and 56, fits 1/f^2 against the code and
 writes the codes that put eight 125 MHz bands on the band plan (centres
 5.0625 to 5.9375 GHz). The core (input devices, divider, bank, bias and
 bypass) is drawn by one Magic script from the kit's generators, and every
-binding row is simulated on its extraction. A real-number SystemVerilog
+binding row is simulated on its extraction. A pin high_gain selects a
+low-gain mode for strong signals, which lowers the gain by 10.4 to 12.3 dB and
+keeps the match. A real-number SystemVerilog
 model (model/novalna_model.sv) carries gain, noise and cubic distortion at
 every code for chip simulations, with its parameters from block runs on the
 extracted core at each corner.
@@ -18,57 +20,60 @@ extracted core at each corner.
 ```
  chip pin --+-- ESD pair (board)                   vdd (package 1 nH, 0.5 ohm)
             |                                       |
-  rf_in ----+---------- e [lna_input] c ----+-------+-- Lt 2.05 nH (Q 10) + drawn loop 0.04 nH
-            |            3 x npn13G2   b    |
-            Le 9 nH (Q 10)  Nx 10      |    +-- [lna_divider] C1 c-b, C2 b-vss
-            |                          |    |
-           vss                         |    +-- [lna_bank] 63 unit cells, code[5:0]
-                                       |    |        +-- Cc 2 pF -- rf_out --> mixer
-                       iref --> [lna_bias] -- base (rppd feed), replica mirror, supply bypass
+  rf_in ----+---------- e [lna_input] c ----+-------+-- Lt 1.96 nH (Q 10) + drawn loop 0.1095 nH
+            |   |        3 x npn13G2   b    |
+            |  [lna_mode] Rsh + S2     |    +-- [lna_divider] C1 c-b, C2b b-S1
+            |   |   S1 grounds C2b ----+    |
+            Le 9 nH (Q 10)             |    +-- [lna_bank] 63 unit cells, code[5:0]
+            |                          |    |        +-- Cc 2 pF -- rf_out --> mixer
+           vss                         |    |
+                       iref --> [lna_bias] -- base (10 kohm rppd feed), replica mirror, supply bypass
+                  high_gain --> [lna_mode] inverter, S1 on in high gain, S2 on in low gain
             |<------------------- novalna_core (drawn, 300 x 206 um) ------------------->|
 ```
 
 ## Results
 
 Every figure below is from the extracted layout (capacitance only), from
-the run `signoff run signoff/novalna.toml` (rows over the four corners and
-eight mismatch samples at typ), except the core's range, from `signoff run
-signoff/novalna_core.toml`, and the bank's own rows, from `signoff run
-signoff/lna_bank.toml`. The three model rows come from the model bench in
-the same `signoff run signoff/novalna.toml`: the model, with its parameters
-from the extracted core at the corner, against the extracted transistors.
-The last four rows come from `make characterize` at typ on the schematic
-of each block.
+the run `signoff run signoff/novalna.toml` of this release (rows over the
+four corners and eight mismatch samples at typ), except the core's range,
+from `signoff run signoff/novalna_core.toml`, and the bank's own rows, from
+`signoff run signoff/lna_bank.toml`. The model rows compare the model, with
+its parameters from block runs on the extracted core at the corner, against
+the extracted transistors. The last four rows come from `make characterize`
+at typ on the schematic of each block, from an earlier release, and the
+blocks they describe have not changed since.
 
 | Row | Limit | typ | Worst | Where |
 |---|---|---|---|---|
-| gain after trim (dB) | at least 11 | 11.98 | 11.66 | slow_hot |
-| noise figure (dB) | at most 4.5 | 1.57 | 2.02 | slow_hot |
-| S11 across each band (dB) | at most -9 | -12.21 | -11.80 | typ, mismatch sample 2 |
-| band error after trim (MHz) | at most 40 | 17.8 | 26.1 | slow_hot |
-| band error before trim, against the schematic's band table (MHz) | printed | 556 | 698 | slow_hot |
-| Rollett K, 0.1 to 20 GHz, 64 codes | above 1 | 1.54 | 1.50 | fast_cold |
-| abs(delta), 0.1 to 20 GHz, 64 codes | below 1 | 0.81 | 0.82 | fast_cold |
-| transient gain at the code 32 peak (dB) | at least 11 | 12.32 | 11.80 | slow_hot |
-| supply current at 1.2 V, 27 C (mA) | at most 6 | 5.04 | | typ |
-| start-up (ns) | at most 1000 | 268 | 296 | slow_cold |
-| model peak against the transistors, 64 codes (MHz) | at most 25 | 7.8 | 8.6 | fast_cold |
-| IIP3 from the model, trimmed band centres (dBm) | at least -10 | 9.90 | 7.97 | slow_cold |
-| model gain against the transistors at code 32 (dB) | | -0.04 | -0.05 | fast_cold |
-| core peak at code 0 (GHz) | at least 6.00 | 6.23 | 6.11 | slow_hot |
-| bank C(0) at 5 GHz (fF) | at most 123 | 108.0 | 111.9 | slow_hot |
+| gain after trim (dB) | at least 11 | 11.88 | 11.50 | slow_hot |
+| noise figure (dB) | at most 4.5 | 1.96 | 2.58 | slow_hot |
+| S11 across each band (dB) | at most -9 | -12.09 | -11.22 | typ, mismatch sample 6 |
+| band error after trim (MHz) | at most 40 | 19.9 | 32.7 | slow_hot |
+| band error before trim, against the schematic's band table (MHz) | printed | 561 | 712 | slow_hot |
+| Rollett K, 0.1 to 20 GHz, 64 codes, both modes | above 1 | 1.40 | 1.38 | fast_cold |
+| abs(delta), 0.1 to 20 GHz, 64 codes, both modes | below 1 | 0.80 | 0.82 | fast_cold |
+| transient gain at the code 32 peak (dB) | at least 11 | 12.21 | 11.65 | slow_hot |
+| supply current at 1.2 V, 27 C (mA) | at most 6 | 5.01 | | typ |
+| start-up (ns) | at most 1000 | 271 | 299 | slow_cold |
+| model peak against the transistors, 64 codes (MHz) | at most 25 | 6.7 | 7.1 | fast_cold |
+| IIP3 from the model, trimmed band centres (dBm) | at least -10 | 8.63 | 8.07 | slow_cold |
+| gain step, high gain less low gain (dB) | 10 to 14 | 10.80 to 12.19 | 10.36 | slow_hot |
+| low-gain S11 (dB) | at most -10 | -14.19 | -12.70 | slow_hot |
+| low-gain noise figure (dB) | at most 6 | 5.24 | 6.29 | slow_hot, open |
+| mode settling (ns) | at most 100 | 3.2 | 3.3 | fast_cold |
+| core peak at code 0 (GHz) | at least 6.00 | | 6.07 | slow_hot |
 | bank Q at 5 GHz, every unit on | at least 12 (budget) | 14.5 | 10.4 | slow_hot, open |
 | Jc,opt of one npn13G2 Nx 10 (mA per emitter) | | 0.072 | | typ |
 | NFmin at Jc,opt (dB) | | 0.67 | | typ |
 | Rs,opt of the 30-emitter array at 0.15 mA per emitter (ohm) | | 149 | | typ |
 | bias block current with iref (mA) | 0.5 (budget) | 0.504 | | typ |
 
-The model rows compare the model, with its parameters from block runs on the
-extracted core at the corner, against the extracted transistors (peak
-agreement) or take its two-tone sweep with the cubic term from a transistor
-run (IIP3). The open items are listed in signoff/pending, which CI prints:
-the bank's Q, recorded out of reach, and the low-gain mode, which is not
-built.
+The gain row has 0.50 dB to spare at slow_hot, where the high-gain mode's S1
+and the recentred Lt each cost some of the 0.66 dB of the release before.
+The open items are listed in signoff/pending, which CI prints: the low-gain
+noise figure at slow_hot and the bank's Q, both recorded out of reach after
+three attempts, and the model's low-gain mode, which is not built.
 
 ## Use
 
@@ -82,8 +87,9 @@ signoff/pending are still open.
 make test        # the measurement tests, the layout and its own rule check, then
                  # signoff run on every configuration in signoff/ and the wiring report
 make layout      # build/layout/novalna_core.gds and lna_bank.gds from layout/novalna_core.tcl
+make loop        # the tank loop's inductance from the path that the layout script drew
 make trim        # the production procedure on the typical schematic: band table and results
-make crossings   # the shortest benches at the crossings of the ranges, outside CI
+make crossings   # the bias, mode, tran and stability benches at the crossings, outside CI
 make linearity   # transistor two-tone and compression records at slow_cold, outside CI
 make linearity-model  # the model's IIP3 at every code and corner, after make signoff
 make plots       # the datasheet curves, after make signoff
@@ -91,7 +97,7 @@ make plots       # the datasheet curves, after make signoff
 
 | Configuration | Kind | Judges |
 |---|---|---|
-| signoff/novalna.toml | models | every row of the specification on the extracted core with Lt and Le, and the planted fault loop_term_unconnected |
+| signoff/novalna.toml | models | every row of the specification on the extracted core with Lt and Le, the gain-mode rows, and the planted faults loop_term_unconnected and s1_gate_inverted |
 | signoff/novalna_core.toml | analog | the core's DRC, LVS and extraction, its range at code 0, and the planted faults |
 | signoff/lna_bank.toml | analog | the bank alone: DRC, LVS, its C(0) and its Q |
 
@@ -103,14 +109,16 @@ bias and bank benches at typ, and `make plots` redraws the datasheet curves
 from the extracted core and the last sign-off's model runs, and the picture
 of the core.
 
-Three faults are planted, each a patch in tests/faults that signoff applies
-to a copy. Two are circuit slips: Lt left at its value from before the core
-was drawn (lt_not_recentred, caught by the core's range row) and Lt wired
+Four faults are planted, each a patch in tests/faults that signoff applies
+to a copy. Three are circuit slips: Lt left at its value from before the core
+was drawn (lt_not_recentred, caught by the core's range row), Lt wired
 straight to the tank so that the series term of the drawn loop hangs free
-(loop_term_unconnected, which moves the model's peak error past its row).
+(loop_term_unconnected, which moves the model's peak error past its row), and
+S1's gate resistor fed from the inverted mode signal in both the schematic and
+the drawing (s1_gate_inverted, caught by the gain-step row of the mode bench).
 One is a layout slip: the bank's substrate ties left out (bank_ties_left_out,
 caught by DRC). The macro holds no logic, because the chip's digital drives
-the code pins, so no logic fault is planted.
+the code and mode pins, so no logic fault is planted.
 The design is described in doc/datasheet.rst, the review of the plan in
 doc/design_review.rst, the runs at the crossings in doc/crossings.rst, the
 linearity records in doc/linearity.rst and the failures met on the way in
