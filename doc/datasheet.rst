@@ -250,7 +250,7 @@ its parameters from block runs on the extracted core at the same corner.
      - at most 100
      - 3.2
      - 3.1
-     - 2.9
+     - 2.7
      - 3.3
      - 96.7
      - extracted, tran bench
@@ -382,8 +382,9 @@ The mode bench (benches/mode.sp) finds the high-gain peak of codes 0, 16,
 centred on each peak and the low-gain noise figure at each peak. The tran
 bench toggles high_gain to low gain 20 ns after the tone starts and back
 60 ns later, and times each edge until the amplitude of every tone period
-stays within 0.5 dB of its final value. Figures are from `signoff run
-signoff/novalna.toml`, on the extracted core.
+stays within 0.5 dB of its final value. The mean amplitude changes by less
+than 0.01 dB over the last 20 ns of each state (mode_tail_db). Figures are
+from `signoff run signoff/novalna.toml`, on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -422,7 +423,7 @@ signoff/novalna.toml`, on the extracted core.
      - at most 100
      - 3.2
      - 3.1
-     - 2.9
+     - 2.7
      - 3.3
 
 The low-gain noise figure misses its 6 dB at slow_hot by 0.29 dB. At 85 C

@@ -125,10 +125,12 @@ linearity records in doc/linearity.rst and the failures met on the way in
 doc/failures.rst.
 
 CI (.ci/run) installs what is missing, prints signoff/pending and calls
-`make test`. On a clean clone with 8 cores, `make test` took 629 s of wall
-time and the whole CI run about 42 CPU-minutes (10.5 minutes of wall time),
-most of it in `signoff run signoff/novalna.toml` on the extracted core: the
-trim at four corners and eight mismatch samples, the model bench at four
-corners and the planted fault, which reruns the model bench at every corner.
-In that run signoff/novalna.toml and signoff/novalna_core.toml end SIGNOFF
-PASS and signoff/lna_bank.toml ends SIGNOFF OPEN on the bank's Q.
+`make test`. On a clean clone with 8 cores and an empty HOME, `make test`
+took 795 s of wall time, most of it in `signoff run signoff/novalna.toml` on
+the extracted core: the trim at four corners and eight mismatch samples, the
+model bench at four corners, the tran bench with its mode toggles (about
+8 minutes at each corner) and the two planted faults, which rerun the model
+and mode benches at every corner. In that run signoff/novalna_core.toml ends
+SIGNOFF PASS, while signoff/novalna.toml ends SIGNOFF OPEN on the low-gain
+noise figure at slow_hot and signoff/lna_bank.toml SIGNOFF OPEN on the bank's
+Q, both listed in signoff/pending.
