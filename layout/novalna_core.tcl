@@ -285,4 +285,10 @@ foreach cell {novalna_core lna_bank} {
 }
 write_tank_path [file join $out novalna_core.loop] $::tank_path
 puts "layout: wrote [file join $out novalna_core.loop]"
+
+# Write the core's abstract, every metal that is not a pin under one obstruction a layer
+load novalna_core
+property LEFclass BLOCK
+lef write [file join $out novalna_core.lef] -hide
+puts "layout: wrote [file join $out novalna_core.lef]"
 quit -noprompt
