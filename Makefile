@@ -28,8 +28,8 @@ layout-rules:
 loop:
 	tclsh measure/loop.tcl build/layout/novalna_core.loop
 
-# Wiring of the budgeted nets, from the core's sign-off extraction
-wiring:
+# Wiring of the budgeted nets, from the core's sign-off extraction, and the loop
+wiring: loop
 	tclsh measure/wiring.tcl build/signoff/novalna_core/netlists/novalna_core.spice
 
 signoff:

@@ -179,6 +179,7 @@ proc loop::report {path} {
         [expr {[dict get $result self] * 1e12}] [expr {[dict get $result mutual] * 1e12}]]
     puts [format "loop_perimeter_um = %.2f" $perimeter]
     puts [format "loop_nh = %.4f" [expr {[dict get $result total] * 1e9}]]
+    puts "loop: budget 100 um of perimeter, about 0.04 nH"
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -52,6 +52,18 @@ proc wiring::net_ff {capacitors net} {
     return [expr {$total * 1e15}]
 }
 
+# Wiring capacitance between two nets in fF
+proc wiring::between_ff {capacitors net other} {
+    set total 0.0
+    foreach capacitor $capacitors {
+        lassign $capacitor a b value
+        if {($a eq $net && $b eq $other) || ($a eq $other && $b eq $net)} {
+            set total [expr {$total + $value}]
+        }
+    }
+    return [expr {$total * 1e15}]
+}
+
 proc wiring::report {path} {
     variable budgets
     set netlist [read_netlist $path]
@@ -62,20 +74,35 @@ proc wiring::report {path} {
         puts [format "wiring: %s budget %g fF" $net [dict get $budgets $net]]
     }
 
+    # Give the base's share that lies across C2b, in parallel with it
+    puts [format "wiring_base_c2b_ff = %.2f" [between_ff $capacitors base c2b]]
+
     # Take the worst bank drain
     set drains [dict get $netlist drains]
     if {[llength $drains] == 0} {
         error "$path holds no bank unit on the tank"
     }
     set worst -Inf
+    set worst_tank -Inf
+    set worst_other -Inf
     set sum 0.0
+    set sum_tank 0.0
     foreach drain $drains {
         set value [net_ff $capacitors $drain]
+        set tank [between_ff $capacitors $drain tank]
         set worst [expr {max($worst, $value)}]
+        set worst_tank [expr {max($worst_tank, $tank)}]
+        set worst_other [expr {max($worst_other, $value - $tank)}]
         set sum [expr {$sum + $value}]
+        set sum_tank [expr {$sum_tank + $tank}]
     }
+    set count [llength $drains]
     puts [format "wiring_drain_max_ff = %.3f" $worst]
-    puts [format "wiring_drain_mean_ff = %.3f" [expr {$sum / [llength $drains]}]]
+    puts [format "wiring_drain_mean_ff = %.3f" [expr {$sum / $count}]]
+    puts [format "wiring_drain_tank_max_ff = %.3f" $worst_tank]
+    puts [format "wiring_drain_tank_mean_ff = %.3f" [expr {$sum_tank / $count}]]
+    puts [format "wiring_drain_other_max_ff = %.3f" $worst_other]
+    puts [format "wiring_drain_other_mean_ff = %.3f" [expr {($sum - $sum_tank) / $count}]]
     puts [format "wiring: %d drains, budget %g fF each" [llength $drains] [dict get $budgets drain]]
 }
 

@@ -46,7 +46,27 @@ test drains {the drains are the top plates on the tank, without the dummy} -body
 
 test report {the report gives the worst and mean drain} -body {
     figures [exec [info nameofexecutable] [file join $root measure wiring.tcl] [file join $cases wiring_core.spice]]
-} -result {wiring_tank_ff 21.00 wiring_base_ff 4.00 wiring_rf_in_ff 15.00 wiring_drain_max_ff 0.320 wiring_drain_mean_ff 0.220}
+} -result {wiring_tank_ff 21.00 wiring_base_ff 4.00 wiring_rf_in_ff 15.00 wiring_base_c2b_ff 0.00 wiring_drain_max_ff 0.320 wiring_drain_mean_ff 0.220 wiring_drain_tank_max_ff 0.000 wiring_drain_tank_mean_ff 0.000 wiring_drain_other_max_ff 0.320 wiring_drain_other_mean_ff 0.220}
+
+test between {only the capacitors between the two nets count, in either order} -body {
+    set capacitors {{tank vss 2e-14} {base c2b 1e-15} {c2b base 5e-16} {base vss 3e-15}}
+    lmap value [list [wiring::between_ff $capacitors base c2b] [wiring::between_ff $capacitors c2b base] \
+        [wiring::between_ff $capacitors tank base]] {format %.3f $value}
+} -result {1.500 1.500 0.000}
+
+test drain-split {each drain's wiring splits into its tank share and the rest, worst picked in either order} -body {
+    set lines {"X1 d1 tank cap_cmim" "X2 d2 tank cap_cmim" "Cw0 base c2b 2e-15" "Cw1 base vss 6e-15"}
+    set one [write_netlist split_one.spice [concat $lines {"Cw2 d1 tank 3e-16" "Cw3 d1 vss 1e-16" "Cw4 d2 tank 1e-16" "Cw5 d2 code0 5e-16"}]]
+    set two [write_netlist split_two.spice [concat $lines {"Cw2 d1 tank 1e-16" "Cw3 d1 code0 5e-16" "Cw4 d2 tank 3e-16" "Cw5 d2 vss 1e-16"}]]
+    set result {}
+    foreach path [list $one $two] {
+        set values [figures [exec [info nameofexecutable] [file join $root measure wiring.tcl] $path]]
+        lappend result [dict get $values wiring_base_ff] [dict get $values wiring_base_c2b_ff] \
+            [dict get $values wiring_drain_tank_max_ff] [dict get $values wiring_drain_other_max_ff] \
+            [dict get $values wiring_drain_tank_mean_ff] [dict get $values wiring_drain_other_mean_ff]
+    }
+    set result
+} -result {8.00 2.00 0.300 0.500 0.200 0.300 8.00 2.00 0.300 0.500 0.200 0.300}
 
 test drain-order {the worst drain is found in either order} -body {
     set one [write_netlist order_one.spice {"X1 d1 tank cap_cmim" "X2 d2 tank cap_cmim" "Cw0 d1 vss 1e-16" "Cw1 d2 vss 4e-16"}]
