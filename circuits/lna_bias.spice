@@ -17,12 +17,24 @@ xmout7 rep iref vdd vdd sg13_lv_pmos w=160u l=2u ng=16 ad=30.4p as=33.4p pd=166.
 xmout8 rep iref vdd vdd sg13_lv_pmos w=160u l=2u ng=16 ad=30.4p as=33.4p pd=166.08u ps=186.68u
 xmout9 rep iref vdd vdd sg13_lv_pmos w=160u l=2u ng=16 ad=30.4p as=33.4p pd=166.08u ps=186.68u
 
-* mirror dummies, one finger at each end of both layout rows
+* mirror dummies, one finger at each end of the eight layout rows
 * every terminal on vdd, so LVS drops them as shorted dummies
 xmdum1 vdd vdd vdd vdd sg13_lv_pmos w=10u l=2u ng=1
 xmdum2 vdd vdd vdd vdd sg13_lv_pmos w=10u l=2u ng=1
 xmdum3 vdd vdd vdd vdd sg13_lv_pmos w=10u l=2u ng=1
 xmdum4 vdd vdd vdd vdd sg13_lv_pmos w=10u l=2u ng=1
+xmdum5 vdd vdd vdd vdd sg13_lv_pmos w=10u l=2u ng=1
+xmdum6 vdd vdd vdd vdd sg13_lv_pmos w=10u l=2u ng=1
+xmdum7 vdd vdd vdd vdd sg13_lv_pmos w=10u l=2u ng=1
+xmdum8 vdd vdd vdd vdd sg13_lv_pmos w=10u l=2u ng=1
+xmdum9 vdd vdd vdd vdd sg13_lv_pmos w=10u l=2u ng=1
+xmdum10 vdd vdd vdd vdd sg13_lv_pmos w=10u l=2u ng=1
+xmdum11 vdd vdd vdd vdd sg13_lv_pmos w=10u l=2u ng=1
+xmdum12 vdd vdd vdd vdd sg13_lv_pmos w=10u l=2u ng=1
+xmdum13 vdd vdd vdd vdd sg13_lv_pmos w=10u l=2u ng=1
+xmdum14 vdd vdd vdd vdd sg13_lv_pmos w=10u l=2u ng=1
+xmdum15 vdd vdd vdd vdd sg13_lv_pmos w=10u l=2u ng=1
+xmdum16 vdd vdd vdd vdd sg13_lv_pmos w=10u l=2u ng=1
 
 * replica, Nx=3 is 1/10 of the 30 emitters of lna_input at the same current density
 xqrep rep repbase repemit vss npn13G2 Nx=3
@@ -56,18 +68,17 @@ xrbdum2 vss vss vss rppd w=0.5u l=19u
 
 * supply bypass
 * undamped 10 pF keeps the tank return at RF ground, 1.6 ohm at 5 GHz
-* The layout draws the two 58 um squares as nine 27.34 um squares of the same
-* area, because the generator stops at 30 um. LVS merges them within 0.01 %.
-xcbyp1 vdd vss cap_cmim w=58u l=58u
-xcbyp2 vdd vss cap_cmim w=58u l=58u
+* Each cap is one 28 um by 120.14 um strip, the area of a 58 um square, so
+* that its plates stay under the 30 um slit width.
+xcbyp1 vdd vss cap_cmim w=28u l=120.14u
+xcbyp2 vdd vss cap_cmim w=28u l=120.14u
 
 * supply damping
 * 20 pF through 10 ohm, near sqrt(L/C) of the bypass against the 1 nH package
-* drawn as eighteen 27.34 um squares, as for the bypass
-xcdec1 vdd decmid cap_cmim w=58u l=58u
-xcdec2 vdd decmid cap_cmim w=58u l=58u
-xcdec3 vdd decmid cap_cmim w=58u l=58u
-xcdec4 vdd decmid cap_cmim w=58u l=58u
+xcdec1 vdd decmid cap_cmim w=28u l=120.14u
+xcdec2 vdd decmid cap_cmim w=28u l=120.14u
+xcdec3 vdd decmid cap_cmim w=28u l=120.14u
+xcdec4 vdd decmid cap_cmim w=28u l=120.14u
 xrdec1 decmid vss vss rppd w=10u l=0.5u
 xrdec2 decmid vss vss rppd w=10u l=0.5u
 

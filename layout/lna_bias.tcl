@@ -1,77 +1,54 @@
 # lna_bias and bypass layout
 
-# stack vias from a Metal3 track up to TopMetal2
-proc lna_bias_stack {x y} {
-    paint_box m4 [expr {$x - 1.5}] [expr {$y - 1.6}] [expr {$x + 1.5}] [expr {$y + 1.6}]
-    paint_box m5 [expr {$x - 1.5}] [expr {$y - 1.6}] [expr {$x + 1.5}] [expr {$y + 1.6}]
-    paint_box m6 [expr {$x - 1.9}] [expr {$y - 1.9}] [expr {$x + 1.9}] [expr {$y + 1.9}]
-    foreach via {via3 via4} {
-        paint_box $via [expr {$x - 1.3}] [expr {$y - 1.4}] [expr {$x + 1.3}] [expr {$y + 1.4}]
-    }
-    foreach via {via5 via6} {
-        paint_box $via [expr {$x - 1.2}] [expr {$y - 1.2}] [expr {$x + 1.2}] [expr {$y + 1.2}]
-    }
-}
-
-# tile cmim squares at a 29.2 um pitch under TopMetal2 columns
-# Metal5 and TopMetal2 wider than 30 um need slits, so the bottom plates are
-# joined by 10 um links and the top plates by one column each.
-proc lna_bias_caps {parent x0 y0 columns rows bottom} {
-    set pitch 29.2
-    set top [expr {$y0 + ($rows - 1) * $pitch + 28.54}]
-    for {set i 0} {$i < $columns} {incr i} {
-        set x [expr {$x0 + 14.27 + $pitch * $i}]
-        paint_box m7 [expr {$x - 11.0}] $bottom [expr {$x + 11.0}] $top
-        for {set j 0} {$j < $rows} {incr j} {
-            set y [expr {$y0 + 14.27 + $pitch * $j}]
-            device $parent $x $y cap_cmim w 27.34 l 27.34
-            paint_box via6 [expr {$x - 10.5}] [expr {$y - 12.5}] [expr {$x + 10.5}] [expr {$y + 12.5}]
-            if {$i < $columns - 1} {
-                paint_box m5 [expr {$x + 14.0}] [expr {$y - 5.0}] [expr {$x + $pitch - 14.0}] [expr {$y + 5.0}]
-            }
-            if {$j < $rows - 1} {
-                paint_box m5 [expr {$x - 5.0}] [expr {$y + 14.0}] [expr {$x + 5.0}] [expr {$y + $pitch - 14.0}]
-            }
+# stack vias over one box from a bottom metal to a top metal
+proc lna_bias_lift {x1 y1 x2 y2 bottom top} {
+    set layers {metal1 via1 metal2 via2 metal3 via3 metal4 via4 metal5 via5 metal6 via6 metal7}
+    foreach layer [lrange $layers [lsearch $layers $bottom] [lsearch $layers $top]] {
+        if {[string match via* $layer]} {
+            paint_box $layer [expr {$x1 + 0.5}] [expr {$y1 + 0.5}] [expr {$x2 - 0.5}] [expr {$y2 - 0.5}]
+        } else {
+            paint_box $layer $x1 $y1 $x2 $y2
         }
     }
-    return $top
 }
 
-# draw one mirror row of 82 fingers with its Metal3 tracks
-proc lna_bias_row {parent xc yc} {
+# draw one mirror row of 22 fingers with its Metal3 tracks
+# The diode's two fingers share one drain strip, which cannot sit on the row's
+# centre, so the rows alternate it one pitch left and right of the centre.
+proc lna_bias_row {parent xc yc diode} {
     set pitch 2.38
-    set half 98.55
-    device $parent $xc $yc sg13_lv_pmos w 10 l 2 nf 82 guard 1 viagl 100 viagr 100
+    set half 27.15
+    device $parent $xc $yc sg13_lv_pmos w 10 l 2 nf 22 guard 1 viagl 100 viagr 100
 
     # run vdd on top, rep in the middle and iref under the diode
     paint_box m3 [expr {$xc - $half + 0.3}] [expr {$yc + 1.6}] [expr {$xc + $half - 0.3}] [expr {$yc + 4.97}]
-    paint_box m3 [expr {$xc - $half + 0.3}] [expr {$yc - 1.6}] [expr {$xc + 39 * $pitch + 0.3}] [expr {$yc + 1.0}]
-    paint_box m3 [expr {$xc - 7.6}] [expr {$yc - 5.45}] [expr {$xc + 7.6}] [expr {$yc - 2.2}]
+    paint_box m3 [expr {$xc - $half + 0.3}] [expr {$yc - 1.6}] [expr {$xc + 9 * $pitch + 0.55}] [expr {$yc + 1.0}]
+    paint_box m3 [expr {$xc - 5.0}] [expr {$yc - 5.45}] [expr {$xc + 5.0}] [expr {$yc - 2.2}]
 
-    # tie sources and dummies to vdd, diode drains to iref, other drains to rep
-    for {set s 0} {$s <= 82} {incr s} {
-        set x [expr {$xc + ($s - 41) * $pitch}]
-        if {$s == 0 || $s == 82 || $s % 2 == 1} {
+    # tie sources and dummies to vdd, the diode drain to iref, other drains to rep
+    for {set s 0} {$s <= 22} {incr s} {
+        set x [expr {$xc + ($s - 11) * $pitch}]
+        if {$s == 0 || $s == 22 || $s % 2 == 1} {
             paint_box via2 [expr {$x - 0.1}] [expr {$yc + 1.7}] [expr {$x + 0.1}] [expr {$yc + 4.87}]
-        } elseif {$s >= 38 && $s <= 44} {
+        } elseif {$s == $diode} {
             paint_box via2 [expr {$x - 0.1}] [expr {$yc - 4.87}] [expr {$x + 0.1}] [expr {$yc - 2.3}]
         } else {
             paint_box via2 [expr {$x - 0.1}] [expr {$yc - 1.5}] [expr {$x + 0.1}] [expr {$yc + 0.9}]
         }
     }
 
-    # join the active gates under the row
-    set first [expr {$xc + (2 - 41.5) * $pitch}]
-    set last [expr {$xc + (81 - 41.5) * $pitch}]
+    # join the active gates under the row and take the diode's to iref
+    set first [expr {$xc + (2 - 11.5) * $pitch}]
+    set last [expr {$xc + (21 - 11.5) * $pitch}]
     paint_box m1 [expr {$first - 0.94}] [expr {$yc - 5.325}] [expr {$last + 0.94}] [expr {$yc - 5.115}]
-    foreach finger {40 41 42 43} {
-        set x [expr {$xc + ($finger - 41.5) * $pitch}]
+    foreach finger [list $diode [expr {$diode + 1}]] {
+        set x [expr {$xc + ($finger - 11.5) * $pitch}]
         paint_box via2 [expr {$x - 0.89}] [expr {$yc - 5.365}] [expr {$x + 0.89}] [expr {$yc - 5.075}]
     }
 
     # tie the dummy gates and the well ring to vdd
-    foreach finger {1 82} {
-        set x [expr {$xc + ($finger - 41.5) * $pitch}]
+    foreach finger {1 22} {
+        set x [expr {$xc + ($finger - 11.5) * $pitch}]
         paint_box m3 [expr {$x - 1.0}] [expr {$yc + 4.5}] [expr {$x + 1.0}] [expr {$yc + 5.45}]
         paint_box via2 [expr {$x - 0.89}] [expr {$yc + 5.075}] [expr {$x + 0.89}] [expr {$yc + 5.365}]
     }
@@ -79,51 +56,96 @@ proc lna_bias_row {parent xc yc} {
         set x [expr {$xc + $side * ($half - 0.46)}]
         paint_box via2 [expr {$x - 0.1}] [expr {$yc + 1.7}] [expr {$x + 0.1}] [expr {$yc + 4.87}]
     }
-
-    # lift vdd to TopMetal2 under the cap columns
-    for {set i 0} {$i < 6} {incr i} {
-        lna_bias_stack [expr {14.27 + 29.2 * $i}] [expr {$yc + 3.285}]
-    }
 }
 
 proc draw_lna_bias {} {
     open_cell lna_bias
-    set width 209.0
-    set mx 98.55
-    set yb 30.05
-    set ya 42.15
+    set width 179.0
+    set height 128.0
+    set strip_w 28
+    set strip_l 120.14
+    set plate_y 1.0
+    set plate_top [expr {$plate_y + $strip_l + 1.2}]
+    set strips {14.8 44.6 74.6 104.4 134.4 164.2}
+    set mx 29.75
+    set my 27.0
+    set row_pitch 12.1
     set feed_w 0.5
     set feed_l 19
-    set fx 22.0
-    set fy 14.9
-    set ex 50.0
-    set ey 11.175
-    set rx 196.74
-    set ry 10.7
+    set fx 36.0
+    set fy 10.5
+    set ex 18.5
+    set ey 6.0
+    set rx 89.5
+    set ry 70.0
+    set rep_x 51.17
+    set vdd_columns {4.25 17.85}
 
-    # lay the vss strap over a ptap row
-    foreach layer {m1 m2 m3 m4 m5} {
-        paint_box $layer 0.3 0.3 [expr {$width - 0.3}] 7.7
-    }
-    paint_box m6 0 0 $width 8.0
-    paint_box m7 0 0 $width 8.0
-    box values 1.0um 0.8um [expr {$width - 1.0}]um 1.3um
-    sg13g2::subconn_draw
-    paint_box via1 0.6 2.0 [expr {$width - 0.6}] 7.4
-    foreach via {via2 via3 via4} {
-        paint_box $via 0.6 0.6 [expr {$width - 0.6}] 7.4
-    }
-    foreach via {via5 via6} {
-        paint_box $via 0.5 0.5 [expr {$width - 0.5}] 7.5
+    # place the six cmim strips, two damped, two bypass, two damped
+    # Each strip keeps its Metal5 and TopMetal1 under the 30 um slit width and
+    # its MIM under the 5625 um2 device limit, and has the area of a 58 um square.
+    set cy [expr {$plate_y + 0.6 + $strip_l / 2.0}]
+    foreach x $strips {
+        device lna_bias $x $cy cap_cmim w $strip_w l $strip_l wmax $strip_w lmax $strip_l
     }
 
-    # place the mirror as two identical rows
-    lna_bias_row lna_bias $mx $yb
-    lna_bias_row lna_bias $mx $ya
+    # join each side's damped bottom plates below and above the MIM
+    foreach x {29.4 149.0} {
+        paint_box m5 $x $plate_y [expr {$x + 0.6}] [expr {$plate_y + 0.6}]
+        paint_box m5 $x [expr {$plate_top - 0.6}] [expr {$x + 0.6}] $plate_top
+    }
 
-    # place the feed units along the bottom: dummy, ten replica units, dummy
+    # bring the bypass bottom plates down to the bank's vss strap
+    paint_box m5 60.0 0 119.0 $plate_y
+
+    # tie every top plate to a TopMetal2 column from the vdd band on top
+    # The bottom band stops after the bypass, and the right columns stop short
+    # of it, to leave the edge over Cc free.
+    foreach x $strips {
+        set bottom [expr {$x < 120.0 ? 0 : 13.0}]
+        paint_box m7 [expr {$x - 11.0}] $bottom [expr {$x + 11.0}] $height
+        paint_box via6 [expr {$x - 10.5}] [expr {max($bottom, $plate_y) + 1.3}] [expr {$x + 10.5}] [expr {$plate_top - 1.3}]
+    }
+    paint_box m7 0 0 119.5 8.0
+    paint_box m7 0 [expr {$height - 5.5}] $width $height
+
+    # place the mirror as eight rows under the left damped strips
+    set rows {}
+    for {set k 0} {$k < 8} {incr k} {
+        set y [expr {$my + $k * $row_pitch}]
+        lappend rows $y
+        lna_bias_row lna_bias $mx $y [expr {$k % 2 ? 12 : 10}]
+    }
+    set low [lindex $rows 0]
+    set high [lindex $rows end]
+
+    # strap vdd up to TopMetal2 above the MIM
+    foreach x $vdd_columns {
+        paint_box m4 [expr {$x - 0.6}] [expr {$low + 1.6}] [expr {$x + 0.6}] [expr {$height - 2.0}]
+        foreach y $rows {
+            paint_box via3 [expr {$x - 0.5}] [expr {$y + 2.0}] [expr {$x + 0.5}] [expr {$y + 4.5}]
+        }
+        lna_bias_lift [expr {$x - 1.7}] [expr {$height - 4.7}] [expr {$x + 1.7}] [expr {$height - 1.3}] metal4 metal7
+    }
+
+    # strap iref down the middle and out to the left edge on the fourth row
+    paint_box m4 [expr {$mx - 0.75}] [expr {$low - 4.8}] [expr {$mx + 0.75}] [expr {$high - 2.4}]
+    foreach y $rows {
+        paint_box via3 [expr {$mx - 0.65}] [expr {$y - 4.6}] [expr {$mx + 0.65}] [expr {$y - 2.6}]
+    }
+    set iref_y [expr {[lindex $rows 3] - 3.8}]
+    paint_box m3 0.3 [expr {$iref_y - 0.4}] [expr {$mx - 4.5}] [expr {$iref_y + 0.4}]
+    paint_box via3 0.4 [expr {$iref_y - 0.3}] 1.3 [expr {$iref_y + 0.3}]
+
+    # strap rep down the rows to the bottom edge
+    paint_box m4 [expr {$rep_x - 0.4}] 0 [expr {$rep_x + 0.4}] [expr {$high + 0.9}]
+    foreach y $rows {
+        paint_box via3 [expr {$rep_x - 0.3}] [expr {$y - 1.4}] [expr {$rep_x + 0.3}] [expr {$y + 0.8}]
+    }
+
+    # place the feed units below the mirror: dummy, ten replica units, dummy
     # The units lie along x at the generator's pitch in y, and the chain
-    # starts and ends on the left, where the pin lines leave.
+    # starts and ends on the right, where the pin lines leave.
     set feed [magic::gencell_makecell sg13g2::rppd w $feed_w l $feed_l nx 12 bar 0]
     load lna_bias
     place $feed $fx $fy 90
@@ -150,71 +172,92 @@ proc draw_lna_bias {} {
     }
 
     # chain the replica units from rep on unit 1 to repbase on unit 10
-    foreach {u x} [list 1 $east 2 $west 3 $east 4 $west 5 $east 6 $west 7 $east 8 $west 9 $east] {
+    foreach {u x} [list 1 $west 2 $east 3 $west 4 $east 5 $west 6 $east 7 $west 8 $east 9 $west] {
         paint_box m1 [expr {$x - 0.145}] [expr {[lindex $unit $u] - 0.23}] \
             [expr {$x + 0.145}] [expr {[lindex $unit [expr {$u + 1}]] + 0.23}]
     }
 
-    # place the emitter resistor and the damping pair
+    # run rep over to its strap and repbase down to the bottom edge
+    set rep [lindex $unit 1]
+    set repbase [lindex $unit 10]
+    paint_box m3 [expr {$east - 0.3}] [expr {$rep - 0.25}] [expr {$rep_x + 0.4}] [expr {$rep + 0.25}]
+    paint_box via2 [expr {$east - 0.1}] [expr {$rep - 0.1}] [expr {$east + 0.1}] [expr {$rep + 0.1}]
+    paint_box via3 [expr {$rep_x - 0.3}] [expr {$rep - 0.2}] [expr {$rep_x + 0.3}] [expr {$rep + 0.2}]
+    paint_box m3 [expr {$east - 0.3}] [expr {$repbase - 0.25}] 53.5 [expr {$repbase + 0.25}]
+    paint_box m3 53.0 0 53.5 [expr {$repbase + 0.25}]
+    paint_box via2 [expr {$east - 0.1}] [expr {$repbase - 0.1}] [expr {$east + 0.1}] [expr {$repbase + 0.1}]
+
+    # place the emitter resistor left of the feed, its lower end on the ring
     device lna_bias $ex $ey rppd w 10 l 1.45 bar 0
+    paint_box m1 [expr {$ex - 4.98}] [expr {$ey - 1.7}] [expr {$ex + 4.98}] [expr {$ey - 0.82}]
+    paint_box m3 21.0 0 21.5 [expr {$ey + 1.25}]
+    paint_box via2 21.05 [expr {$ey + 0.78}] 21.45 [expr {$ey + 1.15}]
+
+    # join the two rings and lift them to a vss bar into the bypass plate
+    paint_box m1 [expr {$ex + 5.4}] [expr {$ey - 1.0}] [expr {$fx - 10.3}] [expr {$ey + 1.0}]
+    lna_bias_lift 29.0 [expr {$fy + 6.0}] 33.0 19.8 metal1 metal3
+    paint_box m3 29.0 18.2 66.0 19.8
+    lna_bias_lift 61.0 17.7 66.0 20.3 metal3 metal5
+
+    # place the damping pair under the bypass, vss below and decmid above
     device lna_bias $rx $ry rppd w 10 l 0.5 nx 2 bar 0
     paint_box m2 [expr {$rx - 10.17}] [expr {$ry + 0.305}] [expr {$rx + 10.17}] [expr {$ry + 0.675}]
     paint_box m2 [expr {$rx - 10.17}] [expr {$ry - 0.675}] [expr {$rx + 10.17}] [expr {$ry - 0.305}]
-
-    # drop the rings and lower terminals to the strap
-    paint_box m1 [expr {$fx - 15.0}] 7.5 [expr {$fx + 15.0}] [expr {$fy - 6.1}]
-    paint_box m1 [expr {$ex - 5.0}] 7.5 [expr {$ex + 5.0}] [expr {$ey - 1.635}]
-    paint_box m1 [expr {$rx - 10.0}] 7.5 [expr {$rx + 10.0}] [expr {$ry - 1.16}]
-    paint_box m2 [expr {$ex - 4.93}] 7.5 [expr {$ex + 4.93}] [expr {$ey - 0.78}]
-    paint_box m2 [expr {$rx - 10.17}] 7.5 [expr {$rx + 10.17}] [expr {$ry - 0.305}]
-
-    # run the pin lines on Metal3 to the left edge, the last two above the feed
-    set rep [lindex $unit 1]
-    set repbase [lindex $unit 10]
-    set line [expr {$fy + 6.7}]
-    foreach y [list $rep $repbase] {
-        paint_box m3 0 [expr {$y - 0.25}] [expr {$west + 0.3}] [expr {$y + 0.25}]
-        paint_box via2 [expr {$west - 0.1}] [expr {$y - 0.1}] [expr {$west + 0.1}] [expr {$y + 0.1}]
+    paint_box m1 [expr {$rx - 10.2}] [expr {$ry - 1.2}] [expr {$rx + 10.2}] [expr {$ry - 0.4}]
+    foreach side {1 -1} {
+        set y1 [expr {$ry + $side * 0.305}]
+        set y2 [expr {$ry + $side * 0.675}]
+        foreach via {via2 via3} {
+            paint_box $via [expr {$rx - 9.6}] [expr {min($y1, $y2)}] [expr {$rx + 9.6}] [expr {max($y1, $y2)}]
+        }
+        paint_box m3 [expr {$rx - 9.7}] [expr {min($y1, $y2) - 0.1}] [expr {$rx + 9.7}] [expr {max($y1, $y2) + 0.1}]
     }
-    paint_box m3 [expr {$ex - 4.9}] [expr {$ey + 0.7}] [expr {$ex - 3.5}] [expr {$line + 0.5}]
-    paint_box m3 0 $line [expr {$ex - 3.5}] [expr {$line + 0.5}]
-    paint_box m3 0 [expr {$line + 1.1}] [expr {$mx + 0.75}] [expr {$line + 1.7}]
-    paint_box via2 [expr {$ex - 4.85}] [expr {$ey + 0.78}] [expr {$ex - 3.55}] [expr {$ey + 1.15}]
-
-    # strap rep and iref on Metal4 from the rows to the pin lines
-    paint_box m4 0.6 [expr {$rep - 0.25}] 1.9 [expr {$ya + 1.0}]
-    foreach y [list $rep $yb $ya] {
-        paint_box via3 0.7 [expr {$y - 0.2}] 1.8 [expr {$y + 0.2}]
+    paint_box m4 [expr {$rx - 9.7}] [expr {$ry - 4.5}] [expr {$rx + 9.7}] [expr {$ry - 0.2}]
+    foreach {x1 x2} {80.0 88.7 90.3 99.0} {
+        paint_box via4 $x1 [expr {$ry - 4.2}] $x2 [expr {$ry - 0.8}]
     }
-    paint_box m4 [expr {$mx - 0.75}] [expr {$line + 1.1}] [expr {$mx + 0.75}] [expr {$ya - 2.2}]
-    paint_box via3 [expr {$mx - 0.65}] [expr {$line + 1.2}] [expr {$mx + 0.65}] [expr {$line + 1.6}]
-    foreach y [list $yb $ya] {
-        paint_box via3 [expr {$mx - 0.65}] [expr {$y - 4.6}] [expr {$mx + 0.65}] [expr {$y - 2.6}]
+    paint_box m4 [expr {$rx - 9.7}] [expr {$ry + 0.2}] [expr {$rx + 9.7}] [expr {$ry + 4.5}]
+
+    # carry decmid on Metal4 to the damped plates on both sides
+    paint_box m4 53.0 [expr {$ry + 3.0}] 126.0 [expr {$ry + 4.5}]
+    foreach x {53.3 120.5} {
+        paint_box via4 $x [expr {$ry + 3.1}] [expr {$x + 5.0}] [expr {$ry + 4.4}]
     }
-
-    # tile the damping caps, their vdd columns reaching down over the mirror
-    set top [lna_bias_caps lna_bias 0 50.2 6 3 [expr {$yb + 0.5}]]
-    paint_box m7 0 [expr {$top - 10.0}] $width $top
-
-    # carry the bottom plates over to the damping pair
-    set y [expr {50.2 + 14.27 + 29.2}]
-    paint_box m5 [expr {14.27 + 5 * 29.2 + 14.0}] [expr {$y - 5.0}] 207.5 [expr {$y + 5.0}]
-    paint_box m5 199.5 [expr {$ry + 0.1}] 207.5 [expr {$y + 5.0}]
-    paint_box m3 199.9 [expr {$ry + 0.2}] 206.6 [expr {$ry + 0.78}]
-    paint_box m4 199.9 [expr {$ry + 0.2}] 206.6 [expr {$ry + 0.78}]
-    paint_box via2 200.0 [expr {$ry + 0.305}] 206.5 [expr {$ry + 0.675}]
-    paint_box via3 200.0 [expr {$ry + 0.3}] 206.5 [expr {$ry + 0.68}]
-    paint_box via4 200.0 [expr {$ry + 0.3}] 206.5 [expr {$ry + 0.68}]
 
     # label the ports
-    pin vdd m7 100 [expr {$top - 8.0}] 110 [expr {$top - 2.0}]
-    pin vss m7 100 1 110 7
-    pin rep m3 0 [expr {$rep - 0.25}] 1.0 [expr {$rep + 0.25}]
-    pin repbase m3 0 [expr {$repbase - 0.25}] 1.0 [expr {$repbase + 0.25}]
-    pin repemit m3 0 $line 1.0 [expr {$line + 0.5}]
-    pin iref m3 0 [expr {$line + 1.1}] 1.0 [expr {$line + 1.7}]
+    pin vdd m7 0 0 2.0 8.0
+    pin vss m5 85.0 0 95.0 0.5
+    pin rep m4 [expr {$rep_x - 0.4}] 0 [expr {$rep_x + 0.4}] 0.5
+    pin repbase m3 53.0 0 53.5 0.5
+    pin repemit m3 21.0 0 21.5 0.5
+    pin iref m4 0 [expr {$iref_y - 0.4}] 1.4 [expr {$iref_y + 0.4}]
 }
 
+# tile cmim squares at a 29.2 um pitch under TopMetal2 columns
+# Metal5 and TopMetal2 wider than 30 um need slits, so the bottom plates are
+# joined by 10 um links and the top plates by one column each.
+proc lna_bias_caps {parent x0 y0 columns rows bottom} {
+    set pitch 29.2
+    set top [expr {$y0 + ($rows - 1) * $pitch + 28.54}]
+    for {set i 0} {$i < $columns} {incr i} {
+        set x [expr {$x0 + 14.27 + $pitch * $i}]
+        paint_box m7 [expr {$x - 11.0}] $bottom [expr {$x + 11.0}] $top
+        for {set j 0} {$j < $rows} {incr j} {
+            set y [expr {$y0 + 14.27 + $pitch * $j}]
+            device $parent $x $y cap_cmim w 27.34 l 27.34
+            paint_box via6 [expr {$x - 10.5}] [expr {$y - 12.5}] [expr {$x + 10.5}] [expr {$y + 12.5}]
+            if {$i < $columns - 1} {
+                paint_box m5 [expr {$x + 14.0}] [expr {$y - 5.0}] [expr {$x + $pitch - 14.0}] [expr {$y + 5.0}]
+            }
+            if {$j < $rows - 1} {
+                paint_box m5 [expr {$x - 5.0}] [expr {$y + 14.0}] [expr {$x + 5.0}] [expr {$y + $pitch - 14.0}]
+            }
+        }
+    }
+    return $top
+}
+
+# draw the bypass tiles that the top script still places beside the bias
 proc draw_lna_bypass {} {
     open_cell lna_bypass
     set width 86.94
