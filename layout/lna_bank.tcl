@@ -1,6 +1,9 @@
 # lna_bank layout
 
-# Draw lna_bank: 63 unit cells, the dummy and Cc
+# Draw lna_bank: 63 unit cells, the dummies and Cc
+# The cell is drawn in its own frame with the origin at its lower left. The
+# tank bar runs along the top over a row of dummies, the vss strap lies above
+# it, and the code and rf_out ports are on the bottom edge.
 proc draw_lna_bank {} {
     # Generate the kit's devices. The cap generator's 2 um minimum is only a default,
     # and 1.75 um passes the kit's DRC. Short S/D contacts (diffcov 30) keep the
@@ -32,29 +35,43 @@ proc draw_lna_bank {} {
     paint_box m5 1.40 -0.31 1.85 0.31
     save lna_bank_dummy
 
-    # Lay out the array, with a wider centre gap for the two facing drain stacks
-    # Drain-to-drain coupling across a bit boundary bends C(code), so the gaps
-    # where b4 meets its neighbours are 0.75 um wider than the 5.2 um minimum
-    # and the b4 columns sit half a row lower, which keeps their TopMetal1 pads
-    # from facing those of b5 and the outer columns.
+    # Draw the landing: a dummy whose TopMetal1 rises under the bar for a TopVia2
+    # The bar reaches the column straps through these, because a TopMetal1 pad
+    # anywhere else in the array would sit within 1.64 um of a unit's top plate.
+    open_cell lna_bank_landing
+    place $cap 0 0 0
+    paint_box m6 0 -0.82 2.74 1.2
+    paint_box via5 1.80 -0.31 2.42 0.31
+    paint_box m5 1.40 -0.31 1.85 0.31
+    paint_box via6 0.74 -0.8 2.74 1.2
+    save lna_bank_landing
+
+    # Set the array's frame: columns as before, eight unit rows and the landing row
+    # The gaps where b4 meets its neighbours are 0.75 um wider than the 5.2 um
+    # minimum and carry the vss rails. The landing row lies under the bar, which
+    # keeps the bar's fringe on the tank rather than on the substrate.
     open_cell lna_bank
     set pitch_y 3.8
-    set columns {0 5.95 11.9 17.1 24.3 29.5 35.45 41.4}
-    set shift {0 -1.9 0 0 0 0 -1.9 0}
-    set top [expr {7 * $pitch_y}]
+    set columns {}
+    foreach x {0 5.95 11.9 17.1 24.3 29.5 35.45 41.4} {
+        lappend columns [expr {$x + 5.4}]
+    }
+    set first [lindex $columns 0]
     set last [lindex $columns end]
+    set bar_low 55.0
+    set bar_high 59.0
+    set landing_y 56.6
+    set vss_low 61.5
+    set vss_high 65.0
+    set row0 [expr {$landing_y - 8 * $pitch_y}]
 
     # Put b5 in the middle columns, b4 beside them and the small bits outside
-    # The outer columns have two more slots below the array and leave one empty
-    # at each bit boundary, so those units do not face across a bit boundary.
-    set outer(0) {0 1 {} 2 2 {} 3 3 3 3}
-    set outer(7) {dummy 1 {} 2 2 {} 3 3 3 3}
+    set outer(0) {0 1 2 2 3 3 3 3}
+    set outer(7) {dummy 1 2 2 3 3 3 3}
     for {set column 0} {$column < 8} {incr column} {
-        for {set slot 0} {$slot < 10} {incr slot} {
+        for {set slot 0} {$slot < 8} {incr slot} {
             if {$column == 0 || $column == 7} {
                 set bit($column,$slot) [lindex $outer($column) $slot]
-            } elseif {$slot < 2} {
-                set bit($column,$slot) {}
             } elseif {$column >= 2 && $column <= 5} {
                 set bit($column,$slot) 5
             } else {
@@ -73,7 +90,7 @@ proc draw_lna_bank {} {
                 set line($column,$b) [expr {$x + $sign * $offset}]
             }
         } else {
-            set line($column,$bit($column,2)) [expr {$x - $sign * 2.1}]
+            set line($column,$bit($column,0)) [expr {$x - $sign * 2.1}]
         }
     }
 
@@ -82,15 +99,10 @@ proc draw_lna_bank {} {
         set x [lindex $columns $column]
         set sign [expr {$column < 4 ? 1 : -1}]
         set orient [expr {$column < 4 ? 0 : "h"}]
-        for {set slot 0} {$slot < 10} {incr slot} {
-            set y [expr {($slot - 2) * $pitch_y + [lindex $shift $column]}]
+        place lna_bank_landing $x $landing_y $orient
+        for {set slot 0} {$slot < 8} {incr slot} {
+            set y [expr {$row0 + $slot * $pitch_y}]
             set b $bit($column,$slot)
-            if {$b eq ""} {
-                continue
-            }
-            if {![info exists low($column)]} {
-                set low($column) $y
-            }
             if {$b eq "dummy"} {
                 place lna_bank_dummy $x $y $orient
                 continue
@@ -103,16 +115,13 @@ proc draw_lna_bank {} {
             paint_box via1 [expr {$xl - 0.1}] [expr {$y + 0.775}] \
                 [expr {$xl + 0.1}] [expr {$y + 0.975}]
             set reach($column,$b) $y
-            set highest($column) $y
         }
     }
 
     # Run each code line down to its bus, and the bus to its port stub
-    # Keep the code ports where the first array had them
-    set centre 19.2
-    set bottom -17.3
+    set centre 24.6
     for {set b 5} {$b >= 0} {incr b -1} {
-        set ybus [expr {-11.6 - (5 - $b) * 0.6}]
+        set ybus [expr {5.7 - (5 - $b) * 0.6}]
         set xport [expr {$centre + ($b - 2.5) * 0.6}]
         set xmin $xport
         set xmax $xport
@@ -129,79 +138,73 @@ proc draw_lna_bank {} {
             [expr {$xmax + 0.15}] [expr {$ybus + 0.15}]
         paint_box via2 [expr {$xport - 0.1}] [expr {$ybus - 0.1}] \
             [expr {$xport + 0.1}] [expr {$ybus + 0.1}]
-        paint_box m2 [expr {$xport - 0.1}] $bottom [expr {$xport + 0.1}] [expr {$ybus + 0.15}]
-        pin code$b metal2 [expr {$xport - 0.1}] $bottom \
-            [expr {$xport + 0.1}] [expr {$bottom + 0.2}]
+        paint_box m2 [expr {$xport - 0.1}] 0 [expr {$xport + 0.1}] [expr {$ybus + 0.15}]
+        pin code$b metal2 [expr {$xport - 0.1}] 0 [expr {$xport + 0.1}] 0.2
     }
 
-    # Tie the substrate by a ptap strip under every unit row of each bit's columns
-    # The strips end at M1 rails in the four channels where the bits meet, and
-    # the rails carry them to the vss strap below.
-    set west -4.8
+    # Tie the substrate by a ptap strip under every unit row
+    # The strips end at M1 rails in the four channels where b4 meets its
+    # neighbours and at the array's edges.
+    set west [expr {$first - 4.8}]
     set east [expr {$last + 4.8}]
     # Keep each rail 0.3 um wide and against the code side of its channel, away
     # from the drain stack that faces it.
     set rails [list [expr {[lindex $columns 1] - 2.65}] [expr {[lindex $columns 2] - 2.65}] \
         [expr {[lindex $columns 5] + 2.65}] [expr {[lindex $columns 6] + 2.65}]]
     lassign $rails rail0 rail1 rail2 rail3
-    set spans [list $west [expr {$rail0 + 0.15}] 0 0 \
-        [expr {$rail0 - 0.15}] [expr {$rail1 + 0.15}] -1.9 2 \
-        [expr {$rail1 - 0.15}] [expr {$rail2 + 0.15}] 0 2 \
-        [expr {$rail2 - 0.15}] [expr {$rail3 + 0.15}] -1.9 2 \
-        [expr {$rail3 - 0.15}] $east 0 0]
-    foreach {x1 x2 offset first} $spans {
-        for {set slot $first} {$slot < 10} {incr slot} {
-            set y [expr {($slot - 2) * $pitch_y + $offset}]
+    set spans [list $west [expr {$rail0 + 0.15}] \
+        [expr {$rail0 - 0.15}] [expr {$rail1 + 0.15}] \
+        [expr {$rail1 - 0.15}] [expr {$rail2 + 0.15}] \
+        [expr {$rail2 - 0.15}] [expr {$rail3 + 0.15}] \
+        [expr {$rail3 - 0.15}] $east]
+    set strip_low [expr {$row0 - 1.95}]
+    foreach {x1 x2} $spans {
+        for {set slot 0} {$slot < 8} {incr slot} {
+            set y [expr {$row0 + $slot * $pitch_y}]
             paint_box psd $x1 [expr {$y - 1.90}] $x2 [expr {$y - 1.60}]
             paint_box psc [expr {$x1 + 0.1}] [expr {$y - 1.83}] [expr {$x2 - 0.1}] [expr {$y - 1.67}]
             paint_box m1 $x1 [expr {$y - 1.95}] $x2 [expr {$y - 1.55}]
         }
     }
-    foreach rail $rails {
-        paint_box m1 [expr {$rail - 0.15}] $bottom [expr {$rail + 0.15}] [expr {$top - 1.55}]
-    }
-    paint_box m1 $west $bottom [expr {$west + 0.6}] [expr {$top - 1.55}]
-    paint_box m1 [expr {$east - 0.6}] $bottom $east [expr {$top - 1.55}]
-    paint_box m1 $west $bottom $east [expr {$bottom + 2}]
-    paint_box m1 $west $bottom [expr {$west + 1}] [expr {$bottom + 10}]
-    pin vss metal1 $west $bottom [expr {$west + 1}] [expr {$bottom + 10}]
 
-    # Join the bottom plates down each column and up through TV1 to the tank bar
-    # A TopMetal2 plane over the array would add about 5 fF to C(code 0). The
-    # Metal5 between plates is 1 um wide, which keeps it off the ptap strips.
-    set bar_low [expr {$top + 2.5}]
-    set bar_high [expr {$bar_low + 2}]
-    set left -5.5
-    foreach x $columns column {0 1 2 3 4 5 6 7} {
-        paint_box m5 [expr {$x - 0.5}] $low($column) [expr {$x + 0.5}] $highest($column)
-        paint_box m5 [expr {$x - 1.475}] $highest($column) [expr {$x + 1.475}] [expr {$bar_low + 1.0}]
-        paint_box via5 [expr {$x - 1.15}] [expr {$bar_low + 0.35}] \
-            [expr {$x + 1.15}] [expr {$bar_low + 0.97}]
+    # Run the rails up past the bar and drop them from the vss strap
+    # The sources return at the top, so that the tank current runs down the
+    # columns and back up the rails to leave beside the tank lead.
+    set pad_low [expr {$vss_low + 0.5}]
+    foreach rail $rails {
+        paint_box m1 [expr {$rail - 0.15}] $strip_low [expr {$rail + 0.15}] $pad_low
+        via_stack [expr {$rail - 1.0}] $pad_low [expr {$rail + 1.0}] $vss_high metal5
     }
-    paint_box m6 $left $bar_low [expr {$last + 1.475}] $bar_high
-    paint_box via6 $left $bar_low [expr {$last + 1.475}] $bar_high
+    foreach edge [list $west [expr {$east - 0.6}]] {
+        paint_box m1 $edge $strip_low [expr {$edge + 0.6}] $pad_low
+        via_stack $edge $pad_low [expr {$edge + 2.0}] $vss_high metal5
+    }
+    paint_box m5 $west $vss_low 58.5 $vss_high
+    pin vss metal5 [expr {$west + 2.0}] $vss_low [expr {$west + 4.0}] $vss_high
+
+    # Join the bottom plates down each column from its landing
+    foreach x $columns {
+        paint_box m5 [expr {$x - 0.5}] $row0 [expr {$x + 0.5}] $landing_y
+    }
 
     # Place Cc right of the array with its top plate under the TopMetal2 bar
-    set cx 65.1
+    set cx 71.0
     set cy [expr {$bar_high - 17.8}]
     place $cc $cx $cy 0
-    paint_box via6 [expr {$cx - 18.5}] $bar_low [expr {$cx + 16.0}] $bar_high
-    paint_box m7 $left $bar_low [expr {$cx + 16.0}] $bar_high
-    pin tank metal7 $left $bar_low [expr {$left + 1}] $bar_high
-    pin rf_out metal6 [expr {$cx + 18.2}] [expr {$cy - 1}] [expr {$cx + 19.84}] [expr {$cy + 1}]
-
-    # Keep the tank current's runs for the loop path, in the moved cell's frame
-    set ::tank_run(bar_y) [expr {($bar_low + $bar_high) / 2.0 - $bottom}]
-    set ::tank_run(bar_width) [expr {$bar_high - $bar_low}]
-    set ::tank_run(array_x) [expr {($last + [lindex $columns 0]) / 2.0 - $left}]
-    set ::tank_run(array_width) [expr {$last - [lindex $columns 0] + 1.0}]
-    set ::tank_run(bank_vss_y) 1.0
-
-    # Move the lower left corner to the origin
-    box values -1000um -1000um 1000um 1000um
-    select area
-    move e [expr {-$left}]um
-    move n [expr {-$bottom}]um
+    paint_box via6 [expr {$cx - 18.5}] [expr {$bar_high - 2.0}] [expr {$cx + 16.0}] $bar_high
+    paint_box m7 0 $bar_low [expr {$cx + 16.0}] $bar_high
+    pin tank metal7 0 $bar_low 1 $bar_high
+    paint_box m6 [expr {$cx + 18.2}] 0 [expr {$cx + 19.84}] $cy
+    pin rf_out metal6 [expr {$cx + 18.2}] 0 [expr {$cx + 19.84}] 1
     save lna_bank
-}
 
+    # Keep the tank current's runs for the loop path
+    set ::tank_run(bar_y) [expr {($bar_low + $bar_high) / 2.0}]
+    set ::tank_run(bar_width) [expr {$bar_high - $bar_low}]
+    set ::tank_run(array_x) [expr {($first + $last) / 2.0}]
+    set ::tank_run(array_width) [expr {$last - $first + 2.95}]
+    set ::tank_run(unit_y) $row0
+    set ::tank_run(vss_y) [expr {($vss_low + $vss_high) / 2.0}]
+    set ::tank_run(vss_width) [expr {$vss_high - $vss_low}]
+    set ::tank_run(bank_vss_y) $::tank_run(vss_y)
+}
