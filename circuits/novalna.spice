@@ -15,9 +15,9 @@ xlt vdd tank_loop vss inductor l=1.96n
 * drawn tank loop, which Magic does not extract
 * make loop sums the partial self and mutual inductances of the tank current's path that
 * layout/novalna_core.tcl draws, from the tank port along the tank lead and the bank's bar,
-* down the bank, back on the TopMetal1 strap and through the bypass to the vdd port:
-* loop_nh = 0.1095 over 272 um of path. The path crosses itself at the tank lead, so its
-* two lobes partly cancel.
-lloop tank_loop tank 0.1095n
+* down the bank's units, up its vss rails, through the bypass over the bank and back on
+* the bias band's TopMetal2 vdd strip to the vdd port beside the tank port:
+* loop_nh = 0.0915 over 266 um of path (make loop on the compact core)
+lloop tank_loop tank 0.0915n
 
 .ends novalna

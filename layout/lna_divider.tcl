@@ -24,17 +24,18 @@ proc draw_lna_divider {} {
     paint_box via6 26.5 -2.2 28.7 0
     paint_box metal7 26.5 -2.2 28.7 0.5
 
-    # Join the C1 bottom plate to the C2b top plate and to the base bus
-    paint_box metal5 26.2 -9.5 30.0 -3.2
-    paint_box via5 26.4 -9.0 28.0 -7.6
-    paint_box metal6 23.0 -9.5 28.5 -7.1
-    paint_box via4 29.0 -5.0 29.8 -4.2
-    paint_box via3 29.0 -5.0 29.8 -4.2
-    paint_box metal3 29.0 -5.0 29.8 3.0
+    # Join the C1 bottom plate to the C2b top plate and rise to the base bus
+    # Every pad is the least that its cuts allow, because the base budget is
+    # mostly taken by the devices' own metal.
+    paint_box metal5 26.4 -9.1 27.6 -5.0
+    paint_box via5 26.6 -8.6 27.4 -7.8
+    paint_box metal6 23.0 -9.1 27.9 -7.35
+    paint_box via4 26.4 -5.4 26.9 -4.9
+    paint_box metal4 26.4 -5.4 26.9 5.6
 
     # Label the ports
     pin c metal7 26.5 -1.0 28.7 0.5
-    pin b metal3 29.0 -1.0 29.8 0.5
+    pin b metal4 26.4 -1.0 26.9 0.5
     pin c2b metal5 23.4 -18.0 24.4 -17.0
     save lna_divider
 }

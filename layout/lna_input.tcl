@@ -73,10 +73,10 @@ proc draw_lna_input {} {
             paint_box $via [expr {$x - 1.64}] 27.6 [expr {$x - 0.84}] 28.4
         }
 
-        # Drop the base to the base bus
-        paint_box metal1 [expr {$x + 1.02}] 2.5 [expr {$x + 1.52}] 5.6
-        foreach via {via1 via2} {
-            paint_box $via [expr {$x + 1.02}] 2.5 [expr {$x + 1.52}] 3.0
+        # Lift the base to the base bus at the foot of its bar
+        paint_box metal1 [expr {$x + 1.02}] 5.1 [expr {$x + 1.52}] 5.6
+        foreach via {via1 via2 via3} {
+            paint_box $via [expr {$x + 1.02}] 5.1 [expr {$x + 1.52}] 5.6
         }
     }
 
@@ -104,21 +104,23 @@ proc draw_lna_input {} {
     paint_box metal2 [expr {$x - 0.4}] 0.2 [expr {$x + 0.4}] 6.0
     paint_box via1 [expr {$x - 0.4}] 0.2 [expr {$x + 0.4}] 1.3
 
-    # Paint the leads, base bus and vss rail
+    # Paint the leads and vss rail
     paint_box metal6 0 9.8 2.0 19.8
     paint_box metal6 0 12.8 23.2 16.8
-    paint_box metal7 0 27.0 28.7 37.0
+    paint_box metal7 0 27.0 28.7 32.0
     paint_box metal7 26.5 0 28.7 27.0
-    paint_box metal3 6.8 2.5 29.8 3.0
+    # The base bus runs on Metal4 over the bars' feet rather than past the
+    # rings' ties, which takes about 1 fF off the base.
+    paint_box metal4 6.8 5.1 26.9 5.6
     paint_box metal1 0 0 42.0 1.5
     foreach via {via1 via2 via3 via4} {
         paint_box $via 8.0 0 12.0 1.5
     }
 
     # Label the ports
-    pin tank metal7 0 27.0 2.0 37.0
+    pin tank metal7 0 27.0 2.0 32.0
     pin rf_in metal6 0 9.8 2.0 19.8
-    pin base metal3 6.8 2.5 8.8 3.0
+    pin base metal4 6.8 5.1 8.8 5.6
     pin vss metal1 0 0 2.0 1.5
     save lna_input
 }

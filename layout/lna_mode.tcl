@@ -42,8 +42,9 @@ proc draw_lna_mode {} {
 
     # Lay the gate and hold units along the bottom edge
     # From the top they are the S1 gate feed, the hold unit on c2b and the hold
-    # unit on vss. Their left ends line up under S1's first finger.
-    set left 25.81
+    # unit on vss. Their left ends reach under C2b, so that their right ends stop
+    # short of the bank.
+    set left 17.81
     set right [expr {$left + $unit_l + 0.48}]
     place $units [expr {($left + $right) / 2}] 1.9 90
 
@@ -113,7 +114,7 @@ proc draw_lna_mode {} {
 
     # Tie the hold units: c2b on the middle unit into the C2b plate, vss on the
     # lower one to the strap, and the two joined at their right ends
-    paint_box metal2 23.9 1.72 [expr {$left + 0.185}] 2.08
+    paint_box metal2 [expr {$left - 0.185}] 1.72 24.7 2.08
     foreach via {via2 via3 via4} {
         paint_box $via 24.0 1.6 24.7 2.2
     }

@@ -26,6 +26,16 @@ proc device {parent x y device args} {
     place $cell $x $y
 }
 
+# Label a child's pin again as a port of the parent, with the child placed at x y
+proc port_from {parent child name layer x y} {
+    load $child
+    select top cell
+    findlabel $name
+    lassign [box values] x1 y1 x2 y2
+    load $parent
+    pin $name $layer [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]
+}
+
 # Open a new empty cell
 proc open_cell {cell} {
     cellname create $cell
@@ -46,178 +56,142 @@ proc via_stack {x1 y1 x2 y2 top} {
 }
 
 # Draw the core: blocks, the wires between them and the ports
-# The input devices and the divider sit on the left edge, which faces Lt and
-# Le, with the bank to their right and the bypass above them, so that the
-# tank's RF loop runs from the tank port through the bank and the vss strap
-# into the bypass and out at the vdd port beside the tank port.
+# The input row sits at the left edge, which faces Lt and Le, with the bank to
+# its right and the bias band with every decap across the top. The bypass
+# strips lie right over the bank, so the tank's RF current runs from the tank
+# port along the lead to the bank's bar, down to the units and back up the vss
+# rails into the bypass, and returns on the band's TopMetal2 vdd strip to the
+# vdd port beside the tank port.
 proc draw_novalna_core {} {
     set feed_w 0.5
     set feed_l 19
-    set bank_x 46
-    set bank_y 9.6
-    set bypass_y 69
-    set lead {0 55 47 65}
-    set strap {40.5 0 43.5 79}
-    set foot {43.5 9.6 49 11.6}
-    set vdd_port {0 84 4 94}
+    set bank_x 59
+    set band_y 65
     open_cell novalna_core
     place lna_divider 0 28
     place lna_input 0 28
     place lna_mode 0 0
-    place lna_bank $bank_x $bank_y
-    place lna_bypass 0 $bypass_y
-    place lna_bias 91 69
+    place lna_bank $bank_x 0
+    place lna_bias 0 $band_y
 
     # Join the input's tank lead to the bank's tank bar
-    lassign $lead lead_x1 lead_y1 lead_x2 lead_y2
-    paint_box metal7 28.7 $lead_y1 $lead_x2 $lead_y2
+    set bar_low [expr {$::tank_run(bar_y) - $::tank_run(bar_width) / 2.0}]
+    set bar_high [expr {$::tank_run(bar_y) + $::tank_run(bar_width) / 2.0}]
+    paint_box metal7 28.7 55.0 [expr {$bank_x + 1.0}] 60.0
+    paint_box metal7 [expr {$bank_x - 2.0}] [expr {min(55.0, $bar_low)}] [expr {$bank_x + 1.0}] [expr {max(60.0, $bar_high)}]
 
-    # Return the bank to the bypass on a TopMetal1 strap
-    lassign $strap strap_x1 strap_y1 strap_x2 strap_y2
-    lassign $foot foot_x1 foot_y1 foot_x2 foot_y2
-    paint_box metal6 $strap_x1 $strap_y1 $strap_x2 $strap_y2
-    paint_box metal6 $foot_x1 $foot_y1 $foot_x2 $foot_y2
-    via_stack 46.8 $foot_y1 $foot_x2 $foot_y2 metal6
-
-    # List the tank current's runs for make loop
-    set lead_y [expr {($lead_y1 + $lead_y2) / 2.0}]
-    set bar_y [expr {$bank_y + $::tank_run(bar_y)}]
-    set array_x [expr {$bank_x + $::tank_run(array_x)}]
-    set vss_y [expr {$bank_y + $::tank_run(bank_vss_y)}]
-    set strap_x [expr {($strap_x1 + $strap_x2) / 2.0}]
-    set via_x [expr {(46.8 + $foot_x2) / 2.0}]
-    set bypass_vss_y [expr {$bypass_y + $::tank_run(bypass_vss_y)}]
-    set column_x $::tank_run(bypass_column_x)
-    set vdd_y [expr {([lindex $vdd_port 1] + [lindex $vdd_port 3]) / 2.0}]
-    set ::tank_path [list \
-        lead metal7 $lead_x1 $lead_y $lead_x2 $lead_y [expr {$lead_y2 - $lead_y1}] \
-        lead_drop metal7 $lead_x2 $lead_y $lead_x2 $bar_y $::tank_run(bar_width) \
-        bank_bar metal7 $lead_x2 $bar_y $array_x $bar_y $::tank_run(bar_width) \
-        bank metal5 $array_x $bar_y $array_x $vss_y $::tank_run(array_width) \
-        bank_vss metal1 $array_x $vss_y $via_x $vss_y [expr {$foot_y2 - $foot_y1}] \
-        foot metal6 $via_x $vss_y $strap_x $vss_y [expr {$foot_y2 - $foot_y1}] \
-        return metal6 $strap_x $vss_y $strap_x $bypass_vss_y [expr {$strap_x2 - $strap_x1}] \
-        bypass_vss stack $strap_x $bypass_vss_y $column_x $bypass_vss_y 10.0 \
-        bypass stack $column_x $bypass_vss_y $column_x $vdd_y 10.0 \
-        vdd_lead metal7 $column_x $vdd_y [lindex $vdd_port 0] $vdd_y [expr {[lindex $vdd_port 3] - [lindex $vdd_port 1]}]]
-
-    # Bring the bank, S1 and the vss port together on Metal4 right of C2b
+    # Bring S1's tie, the hold unit and the vss port together on Metal4 right of C2b
     paint_box metal4 27 0 43.5 4
-    foreach via {via4 via5} {
-        paint_box $via 41.0 0.5 43.0 3.5
-    }
-    paint_box metal5 40.5 0 43.5 4
     paint_box metal5 36 0 40 1.5
     paint_box via4 36.5 0.3 39.5 1.2
 
-    # Tie the input row's vss rail to the strap
-    via_stack 40.0 28.0 42.0 29.7 metal6
+    # Tie the input row's vss rail down to the strap
+    via_stack 40.0 28.0 42.0 29.7 metal4
+    paint_box metal4 40.0 0 42.0 29.7
 
-    # Join the supplies of the bypass and the bias
-    foreach layer {metal5 metal6 metal7} {
-        paint_box $layer 86.9 69 91.3 77
+    # Lay the main base feed along x between S1 and the input row
+    # Its left end meets the base riser under C1, so the base carries no long
+    # lead, and its right end rises to the rep pin of the bias band.
+    set feed [magic::gencell_makecell sg13g2::rppd w $feed_w l $feed_l bar 0 guard 0]
+    load novalna_core
+    set y 26.3
+    set x [expr {30.2 + $feed_l / 2.0 + 0.24}]
+    place $feed $x $y 90
+    set west [expr {$x - $feed_l / 2.0 - 0.24}]
+    set east [expr {$x + $feed_l / 2.0 + 0.24}]
+    foreach end [list $west $east] {
+        paint_box metal2 [expr {$end - 0.21}] [expr {$y - 0.185}] [expr {$end + 0.21}] [expr {$y + 0.185}]
+        paint_box via2 [expr {$end - 0.1}] [expr {$y - 0.1}] [expr {$end + 0.1}] [expr {$y + 0.1}]
     }
-    paint_box metal7 86.9 159.94 95 169.94
+    paint_box metal3 26.4 [expr {$y - 0.2}] [expr {$west + 0.2}] [expr {$y + 0.2}]
+    paint_box via3 26.5 [expr {$y - 0.1}] 26.8 [expr {$y + 0.1}]
+    set ::feed_east $east
 
-    # Place the main base feed upright right of S1
-    # Its upper end meets the base drop under C1 on Metal3, and its lower end
-    # runs on Metal3 to the gap beside the input row and up to the corner of the
-    # rep track, so that the long route carries rep rather than base.
-    set x 38.0
-    set y [expr {24.0 - $feed_l / 2.0 - 0.24}]
-    device novalna_core $x $y rppd w $feed_w l $feed_l bar 0 guard 0
-    set top [expr {$y + $feed_l / 2.0 + 0.24}]
-    set bottom [expr {$y - $feed_l / 2.0 - 0.24}]
-    foreach end [list $top $bottom] {
-        paint_box metal2 [expr {$x - 0.185}] [expr {$end - 0.21}] [expr {$x + 0.185}] [expr {$end + 0.21}]
-        paint_box via2 [expr {$x - 0.1}] [expr {$end - 0.1}] [expr {$x + 0.1}] [expr {$end + 0.1}]
-    }
-    paint_box metal3 29.4 [expr {$top - 0.2}] [expr {$x + 0.2}] [expr {$top + 0.2}]
-    paint_box metal3 [expr {$x - 0.2}] [expr {$bottom - 0.2}] 43.0 [expr {$bottom + 0.2}]
-    paint_box metal3 42.6 [expr {$bottom - 0.2}] 43.0 46.6
-    paint_box via3 42.6 46.2 43.0 46.6
+    # Bring vdd down to the inverter from the band's TopMetal2 strip
+    # Only TopMetal2 enters the band, where the damped plates lie on Metal5.
+    via_stack 23.5 61.6 27.5 65.1 metal6
+    paint_box via6 24.0 62.5 27.0 64.6
+    paint_box metal7 23.5 62.0 27.5 [expr {$band_y + 1.0}]
+    paint_box metal2 25.3 26.35 25.6 62.5
 
-    # Route the replica nets from the input row to the bias
-    # Each net runs up a track of the gap beside the bank, across above the
-    # bank and up the gap beside the bypass, on Metal4, and lands on the bias
-    # pin on Metal3. A net that leaves the input lower turns further right.
-    set nets {
-        repbase 31.13 32.0 metal2 44.2 61.0 88.9 88.11
-        repemit 29.71 44.6 metal3 43.4 62.0 88.1 90.65
-        rep     28.41 46.2 metal2 42.6 63.0 87.3 79.29
-    }
-    foreach {net x0 y0 layer xa yb xc ypin} $nets {
-        if {$layer eq "metal2"} {
-            paint_box metal2 $x0 [expr {$y0 - 1.0}] [expr {$x0 + 0.5}] [expr {$y0 + 0.4}]
-            paint_box via2 $x0 $y0 [expr {$x0 + 0.5}] [expr {$y0 + 0.4}]
-        }
-        paint_box metal3 $x0 $y0 [expr {$x0 + 0.5}] [expr {$y0 + 0.4}]
-        paint_box via3 $x0 $y0 [expr {$x0 + 0.5}] [expr {$y0 + 0.4}]
-        paint_box metal4 $x0 $y0 [expr {$xa + 0.4}] [expr {$y0 + 0.4}]
-        paint_box metal4 $xa $y0 [expr {$xa + 0.4}] [expr {$yb + 0.4}]
-        paint_box metal4 $xa $yb [expr {$xc + 0.4}] [expr {$yb + 0.4}]
-        paint_box metal4 $xc $yb [expr {$xc + 0.4}] [expr {$ypin + 0.4}]
-        paint_box via3 $xc $ypin [expr {$xc + 0.4}] [expr {$ypin + 0.4}]
-        paint_box metal3 $xc $ypin 92 [expr {$ypin + 0.4}]
-    }
+    # Route the replica nets up to the band's pins
+    # rep leaves the collector on Metal2 and crosses on Metal3 above the input
+    # row to the Metal4 line that also takes the main feed's far end; repbase
+    # rises on Metal4 and crosses higher; repemit turns left below both.
+    paint_box metal2 28.5 45.0 29.2 62.0
+    paint_box via2 28.6 61.65 29.1 61.95
+    paint_box metal3 28.5 61.6 51.57 62.0
+    paint_box via3 50.9 61.65 51.4 61.95
+    paint_box metal3 49.5 26.1 51.57 26.5
+    paint_box via3 50.9 26.2 51.4 26.4
+    paint_box metal4 50.77 26.1 51.57 [expr {$band_y + 0.5}]
+    paint_box via2 31.23 30.6 31.53 31.4
+    paint_box metal3 31.13 30.5 31.63 31.5
+    paint_box via3 31.23 30.6 31.53 31.4
+    paint_box metal4 31.13 30.5 31.63 63.0
+    paint_box via3 31.2 62.65 31.55 62.95
+    paint_box metal3 31.13 62.6 53.5 63.0
+    paint_box metal3 53.0 62.6 53.5 [expr {$band_y + 0.5}]
+    paint_box metal3 29.71 45.0 30.51 61.0
+    paint_box metal3 21.0 60.6 30.51 61.0
+    paint_box metal3 21.0 60.6 21.5 [expr {$band_y + 0.5}]
 
-    # Run iref under the bypass to the left edge
-    paint_box metal3 85.5 91.79 92 92.19
-    paint_box via3 85.5 91.79 86.1 92.19
-    paint_box metal4 0 91.79 86.1 92.19
+    # Join the input row's vss to the bypass plates over the bank
+    paint_box metal4 43.5 0 58.5 4
+    paint_box metal4 57.0 0 58.5 64.5
+    paint_box via4 57.2 64.0 58.3 64.4
+    paint_box metal5 57.0 63.9 61.0 [expr {$band_y + 0.5}]
 
-    # Bring vdd to the inverter from the bypass's first cap
-    # TopMetal1 leaves the cap's top plate into the gap above the bypass's vss
-    # strip and drops to Metal3, which runs down the left edge and along the top
-    # of the tank lead. Metal2 takes it down the gap beside the bank, across
-    # above S1 and up between C2b and C1, so that it crosses no base wiring.
-    foreach layer {metal3 metal4 metal5} {
-        paint_box $layer 1.0 80.7 3.0 82.7
-    }
-    foreach via {via3 via4 via5} {
-        paint_box $via 1.5 81.2 2.5 82.2
-    }
-    paint_box metal6 1.0 80.7 3.0 84.2
-    paint_box metal3 1.0 66.0 1.4 82.7
-    paint_box metal3 1.0 66.0 45.95 66.4
-    paint_box via2 45.75 66.1 45.95 66.3
-    paint_box metal2 45.7 11.9 45.95 66.4
-    paint_box metal2 25.3 11.9 45.95 12.2
-    paint_box metal2 25.3 11.9 25.6 26.85
-
-    # Run high_gain from its pin beside the code pins to the gate unit, then
-    # across above S1 and up beside C2b to the inverter
-    paint_box metal2 68.4 0 68.6 4.8
-    paint_box metal2 46.1 4.5 68.6 4.8
+    # Run high_gain from its pin to the gate unit, then across above S1 and up
+    # beside C2b to the inverter
+    paint_box metal2 54.0 0 54.2 4.8
+    paint_box metal2 46.1 4.5 57.0 4.8
     paint_box via2 46.15 4.55 46.35 4.75
     paint_box metal3 46.1 4.5 46.4 11.6
     paint_box via2 46.15 11.35 46.35 11.55
     paint_box metal2 24.7 11.3 46.4 11.6
     paint_box metal2 24.7 11.3 25.0 23.925
 
-    # Run the code lines and rf_out to the bottom edge
-    for {set bit 5} {$bit >= 0} {incr bit -1} {
-        set x [expr {69.2 + $bit * 0.6}]
-        paint_box metal2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 9.8
-        pin code$bit metal2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 0.2
-    }
-    paint_box metal6 134.8 0 136.44 22.5
+    # List the tank current's runs for make loop
+    # The bank's units sit between their tank straps and vss rails across the
+    # whole array, so the run down to the units and back up is drawn as two
+    # legs side by side, each half the array wide. The rails rise into the
+    # bypass plates across the array's width.
+    set lead_y 57.5
+    set bar_y $::tank_run(bar_y)
+    set half [expr {$::tank_run(array_width) / 2.0}]
+    set down_x [expr {$bank_x + $::tank_run(array_x) - $half / 2.0}]
+    set up_x [expr {$bank_x + $::tank_run(array_x) + $half / 2.0}]
+    set unit_y $::tank_run(unit_y)
+    set vss_y $::tank_run(vss_y)
+    set vdd_y [expr {$band_y + 4.0}]
+    set ::tank_path [list \
+        lead metal7 0 $lead_y $bank_x $lead_y 5.0 \
+        bank_bar metal7 $bank_x $bar_y $down_x $bar_y $::tank_run(bar_width) \
+        bank_down metal5 $down_x $bar_y $down_x $unit_y $half \
+        bank_units metal1 $down_x $unit_y $up_x $unit_y 1.0 \
+        bank_up metal1 $up_x $unit_y $up_x $vss_y $half \
+        bypass stack $up_x $vss_y $up_x $vdd_y $::tank_run(array_width) \
+        vdd_return metal7 $up_x $vdd_y 0 $vdd_y 8.0]
 
     # Label the ports
     pin rf_in metal6 0 37.8 2 47.8
-    pin tank metal7 0 55 2 65
-    pin rf_out metal6 134.8 0 136.44 1
-    pin high_gain metal2 68.4 0 68.6 0.2
-    pin iref metal4 0 91.79 1 92.19
-    pin vdd metal7 {*}$vdd_port
+    pin tank metal7 0 55 2 60
+    pin high_gain metal2 54.0 0 54.2 0.2
     pin vss metal5 36 0 40 1
+    foreach bit {5 4 3 2 1 0} {
+        port_from novalna_core lna_bank code$bit metal2 $bank_x 0
+    }
+    port_from novalna_core lna_bank rf_out metal6 $bank_x 0
+    port_from novalna_core lna_bias vdd metal7 0 $band_y
+    port_from novalna_core lna_bias iref metal4 0 $band_y
     save novalna_core
 }
 
 # Write the tank current's path for the loop calculation
 # Each straight run of the tank's RF current is one segment along the middle of
 # the strap that carries it, from Lt's tank port along the tank lead and the
-# bank's bar, down the bank to its vss strap, up the TopMetal1 return and
+# bank's bar, down the bank to its units, up the vss rails and
 # through the bypass to the vdd port. The bank's eight columns and rails carry
 # the current side by side, so the run down the bank is one segment as wide as
 # the array, at its centre. Heights are the middle of each metal above the
@@ -271,7 +245,7 @@ drc off
 crashbackups stop
 units microns
 snap internal
-foreach block {lna_input lna_divider lna_mode lna_bank lna_bypass lna_bias novalna_core} {
+foreach block {lna_input lna_divider lna_mode lna_bank lna_bias novalna_core} {
     puts "layout: drawing $block"
     draw_$block
 }
