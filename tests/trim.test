@@ -300,7 +300,7 @@ puts "procedure on the synthetic tester"
 
 test procedure-known {shifted tank returns the known codes} -body {
     set result [trim::procedure $synthetic]
-    list [dict get $result status] [dict get $result codes] [peaks_near $result {8 56} 0.1e6] \
+    list [dict get $result status] [dict get $result codes] [peaks_near $result {10 42} 0.1e6] \
         [near [dict get $result b] $exact_b [expr {1e-6 * $exact_b}]]
 } -result [list pass $known_codes {} 1]
 
@@ -319,7 +319,7 @@ test procedure-noise {0.05 dB of tester noise still returns the known codes} -bo
     expr {srand(1234)}
     set result [trim::procedure [list noisy_tester 0.05 $synthetic]]
     puts "  noisy peaks [dict get $result f_code] Hz, worst [format %.1f [dict get $result worst_mhz]] MHz"
-    list [dict get $result codes] [peaks_near $result {8 56} 15e6]
+    list [dict get $result codes] [peaks_near $result {10 42} 15e6]
 } -result [list $known_codes {}]
 
 test procedure-noise-seeds {0.05 dB of noise on four more seeds} -body {
@@ -339,8 +339,8 @@ test procedure-peak-100mhz-off {a peak read 100 MHz high gives other codes} -bod
     expr {[dict get $result codes] ne $known_codes}
 } -result 1
 
-test procedure-other-codes {measuring at codes 16 and 47 gives the same codes} -body {
-    dict get [trim::procedure $synthetic -codes {16 47}] codes
+test procedure-other-codes {measuring at codes 8 and 56 gives the same codes} -body {
+    dict get [trim::procedure $synthetic -codes {8 56}] codes
 } -result $known_codes
 
 test production-pass {production returns the codes} -body {
@@ -417,11 +417,11 @@ proc spy_tester {inner verb code f_start f_stop points} {
     return [{*}$inner $verb $code $f_start $f_stop $points]
 }
 
-# Fixed capacitance that moves the code 8 peak by a given frequency
+# Fixed capacitance that moves the code 10 peak by a given frequency
 proc shifted_fixed {shift_hz} {
     global c_fixed c_unit
-    set target [expr {[tank_peak [expr {$c_fixed + 8 * $c_unit}]] + $shift_hz}]
-    return [expr {[tank_capacitance $target] - 8 * $c_unit}]
+    set target [expr {[tank_peak [expr {$c_fixed + 10 * $c_unit}]] + $shift_hz}]
+    return [expr {[tank_capacitance $target] - 10 * $c_unit}]
 }
 
 test procedure-shift-up {a tank 0.7 GHz above the nominal peak returns its codes} -body {
@@ -429,40 +429,40 @@ test procedure-shift-up {a tank 0.7 GHz above the nominal peak returns its codes
     set unit [expr {$c_unit * 1.15}]
     set result [trim::procedure [list synthetic_tester $fixed $unit]]
     set expected [tank_codes $fixed $unit]
-    puts "  code 8 at [format %.3f [expr {[lindex [dict get $result f_code] 0] / 1e9}]] GHz, codes $expected"
+    puts "  code 10 at [format %.3f [expr {[lindex [dict get $result f_code] 0] / 1e9}]] GHz, codes $expected"
     list [dict get $result status] [expr {[dict get $result codes] eq $expected}] [expr {$expected ne $known_codes}]
 } -result {pass 1 1}
 
-test procedure-shift-down {a tank with code 56 0.7 GHz below its nominal peak returns its codes} -body {
+test procedure-shift-down {a tank with code 42 0.7 GHz below its nominal peak returns its codes} -body {
     set fixed [tank_capacitance 6.0e9]
-    set nominal [tank_peak [expr {$c_fixed + 56 * $c_unit}]]
-    set unit [expr {([tank_capacitance [expr {$nominal - 0.7e9}]] - $fixed) / 56}]
+    set nominal [tank_peak [expr {$c_fixed + 42 * $c_unit}]]
+    set unit [expr {([tank_capacitance [expr {$nominal - 0.7e9}]] - $fixed) / 42}]
     set result [trim::procedure [list synthetic_tester $fixed $unit]]
     set expected [tank_codes $fixed $unit]
     set shift [expr {([lindex [dict get $result f_code] 1] - $nominal) / 1e9}]
-    puts "  code 56 moved by [format %.3f $shift] GHz, codes $expected"
+    puts "  code 42 moved by [format %.3f $shift] GHz, codes $expected"
     list [dict get $result status] [expr {[dict get $result codes] eq $expected}] [expr {abs($shift + 0.7) < 0.001}]
 } -result {pass 1 1}
 
 test procedure-no-peak-above {a peak above the tester range rejects with a reason} -body {
     set result [trim::procedure [list synthetic_tester 40e-15 $c_unit]]
     list [dict get $result status] [dict get $result reason] [dict get $result codes]
-} -result {reject {code 8 has no gain peak between 3.500 and 8.000 GHz} {}}
+} -result {reject {code 10 has no gain peak between 3.500 and 8.000 GHz} {}}
 
 test procedure-no-peak-below {a peak below the tester range rejects with a reason} -body {
     set result [trim::procedure [list synthetic_tester 1.2e-12 $c_unit]]
     list [dict get $result status] [dict get $result reason]
-} -result {reject {code 8 has no gain peak between 3.500 and 8.000 GHz}}
+} -result {reject {code 10 has no gain peak between 3.500 and 8.000 GHz}}
 
 test production-no-peak {production raises on a part with no peak} -body {
     trim::production [list synthetic_tester 40e-15 $c_unit]
-} -returnCodes error -result {trim rejected: code 8 has no gain peak between 3.500 and 8.000 GHz}
+} -returnCodes error -result {trim rejected: code 10 has no gain peak between 3.500 and 8.000 GHz}
 
 test procedure-window-centre {each fit window is centred on the coarse maximum} -body {
     set ::requests {}
     trim::procedure [list spy_tester $synthetic]
     set errors {}
-    foreach {coarse fine} $::requests code {8 56} {
+    foreach {coarse fine} $::requests code {10 42} {
         lassign $coarse coarse_code f_low f_high coarse_points
         lassign $fine fine_code f_start f_stop
         set centre [expr {($f_start + $f_stop) / 2.0}]
@@ -531,13 +531,13 @@ test judge-worst-order {the worst band is found in either order} -body {
 puts "bad tester data"
 
 foreach {how pattern} {
-    garbled {*code 8*not a finite number*}
-    nan {*code 8*not a finite number*}
-    overflow {*code 8*not a finite number*}
-    empty {*returned 0 points at code 8*}
-    short {*returned 6 points at code 8*}
-    truncated {*returned 45 points at code 8*}
-    failing {*code 8 failed: tester lost contact*}
+    garbled {*code 10*not a finite number*}
+    nan {*code 10*not a finite number*}
+    overflow {*code 10*not a finite number*}
+    empty {*returned 0 points at code 10*}
+    short {*returned 6 points at code 10*}
+    truncated {*returned 45 points at code 10*}
+    failing {*code 10 failed: tester lost contact*}
 } {
     test procedure-$how "$how tester data fail" -body {
         trim::procedure [list spoiled_tester $how $synthetic]
@@ -587,7 +587,7 @@ test ngspice-procedure {ngspice tester returns the known codes} -body {
     set result [trim::procedure [tester::bind $handle]]
     tester::close $handle
     puts "  ngspice peaks [dict get $result f_code] Hz, worst [format %.1f [dict get $result worst_mhz]] MHz"
-    list [dict get $result status] [dict get $result codes] [peaks_near $result {8 56} 0.1e6]
+    list [dict get $result status] [dict get $result codes] [peaks_near $result {10 42} 0.1e6]
 } -result [list pass $known_codes {}]
 
 test ngspice-procedure-noise {ngspice tester with 0.05 dB of noise returns the known codes} -body {
@@ -595,7 +595,7 @@ test ngspice-procedure-noise {ngspice tester with 0.05 dB of noise returns the k
     set handle [tester::open $tank_deck -dir $run_dir]
     set result [trim::procedure [list noisy_tester 0.05 [tester::bind $handle]]]
     tester::close $handle
-    list [dict get $result codes] [peaks_near $result {8 56} 15e6]
+    list [dict get $result codes] [peaks_near $result {10 42} 15e6]
 } -result [list $known_codes {}]
 
 test ngspice-production {production on the ngspice tester} -body {
@@ -634,7 +634,7 @@ test ngspice-unknown-vector-procedure {deck without rf_out fails the procedure} 
     set handle [tester::open [file join $cases trim_no_output.sp] -dir $run_dir]
     set failed [catch {trim::production [tester::bind $handle]} message]
     tester::close $handle
-    list $failed [string match {*code 8 failed*no such vector*} $message]
+    list $failed [string match {*code 10 failed*no such vector*} $message]
 } -result {1 1}
 
 test ngspice-command-error {unknown vector in a command fails} -body {
