@@ -6,12 +6,12 @@ a mixer input of 2 kohm in parallel with 100 fF. The input device is a
 common-base stage of three npn13G2 (Nx 10) at 4.5 mA. A cap_cmim divider
 feeds a fraction k of the collector voltage back to the base, so the input
 impedance is 1/gm + k*Zload and the gain from the source EMF is
-Zload/(Rs + Zin). The tank inductor (1.96 nH, with 0.1095 nH of drawn loop in
+Zload/(Rs + Zin). The tank inductor (1.96 nH, with 0.0915 nH of drawn loop in
 series) resonates with the divider, the device's collector capacitance, the
 mixer load through a 2 pF coupling capacitor and a 6-bit bank of 63
 identical switched units. Trimming the bank moves the peak gain, the match
 and the noise together. A low-gain mode, selected by the high_gain pin,
-lowers the gain by 10.4 to 12.3 dB for strong signals and keeps the input
+lowers the gain by 10.3 to 12.2 dB for strong signals and keeps the input
 matched (see Gain modes).
 
 The core, which holds every device but the two inductors, is drawn (see
@@ -112,49 +112,65 @@ its parameters from block runs on the extracted core at the same corner.
      - Source
    * - gain, least at a band centre (dB)
      - at least 11
-     - 11.88
-     - 11.50
-     - 11.89
-     - 12.09
-     - 0.50
+     - 11.76
+     - 11.37
+     - 11.76
+     - 11.99
+     - 0.37
      - extracted, trim bench
    * - noise figure, greatest at a band centre (dB)
      - at most 4.5
-     - 1.96
-     - 2.58
-     - 1.69
-     - 1.42
-     - 1.92
+     - 1.97
+     - 2.59
+     - 1.70
+     - 1.43
+     - 1.91
      - extracted, trim bench
    * - S11, greatest across a band (dB)
      - at most -9
-     - -12.09
-     - -11.66
-     - -11.46
-     - -12.04
-     - 2.46
+     - -11.71
+     - -11.35
+     - -11.24
+     - -11.68
+     - 2.24
      - extracted, trim bench
    * - band error after trim, greatest (MHz)
      - at most 40
-     - 19.9
-     - 32.7
-     - 27.1
-     - 28.9
-     - 7.3
+     - 8.5
+     - 30.8
+     - 26.0
+     - 29.2
+     - 9.2
      - extracted, trim bench
    * - band error before trim, greatest (MHz)
      - printed
-     - 561
-     - 712
-     - 688
-     - 403
+     - 530
+     - 682
+     - 657
+     - 370
      -
+     - extracted, trim bench
+   * - code 0 at the tester's 1.2 V and 27 C (GHz)
+     - at least 6.18 at slow_hot (own row)
+     - 6.28
+     - 6.17
+     - 6.17
+     - 6.38
+     - -0.01, out of reach
+     - extracted, trim bench
+   * - code 63 at the tester's 1.2 V and 27 C (GHz)
+     - at most 4.85 at fast_cold (own row)
+     - 4.73
+     - 4.59
+     - 4.59
+     - 4.89
+     - -0.04, out of reach
      - extracted, trim bench
    * - Rollett K, least from 0.1 to 20 GHz over every code in both modes
      - above 1
      - 1.40
      - 1.42
-     - 1.39
+     - 1.40
      - 1.38
      - 0.38
      - extracted, stability bench
@@ -168,11 +184,11 @@ its parameters from block runs on the extracted core at the same corner.
      - extracted, stability bench
    * - transient gain after power-up, at the code 32 peak (dB)
      - at least 11
-     - 12.21
-     - 11.65
-     - 12.02
-     - 12.56
-     - 0.65
+     - 12.12
+     - 11.55
+     - 11.93
+     - 12.48
+     - 0.55
      - extracted, tran bench
    * - idle supply current (mA)
      - at most 6 at typ
@@ -185,66 +201,66 @@ its parameters from block runs on the extracted core at the same corner.
    * - start-up (ns)
      - at most 1000
      - 271
-     - 269
-     - 299
-     - 281
-     - 701
+     - 270
+     - 300
+     - 282
+     - 700
      - extracted, tran bench
    * - model peak against the transistors, greatest over 64 codes (MHz)
      - at most 25
-     - 6.7
-     - 6.2
-     - 6.0
-     - 7.1
-     - 17.9
+     - 12.9
+     - 11.9
+     - 12.7
+     - 13.9
+     - 11.1
      - model against extracted, model bench
    * - IIP3, least over the trimmed band centres (dBm)
      - at least -10
-     - 8.63
-     - 8.31
-     - 8.07
-     - 8.57
-     - 18.1
+     - 8.78
+     - 8.37
+     - 8.05
+     - 8.66
+     - 18.0
      - model, cubic term from the extracted core, model bench
    * - production fit against the sweep maximum (MHz)
      - at most 7
-     - 3.2
-     - 3.6
-     - 3.6
-     - 2.9
-     - 3.4
+     - 2.8
+     - 3.0
+     - 3.0
+     - 2.4
+     - 4.0
      - extracted, trim bench
    * - gain step, least over codes 0, 16, 32, 48 and 63 (dB)
      - at least 10
-     - 10.80
-     - 10.36
-     - 10.72
+     - 10.79
+     - 10.35
+     - 10.71
      - 11.05
-     - 0.36
+     - 0.35
      - extracted, mode bench
    * - gain step, greatest over the same codes (dB)
      - at most 14
-     - 12.19
-     - 12.05
+     - 12.18
+     - 12.04
      - 12.25
-     - 12.22
+     - 12.23
      - 1.75
      - extracted, mode bench
    * - low-gain S11, greatest across 125 MHz at each peak (dB)
      - at most -10
-     - -14.19
-     - -12.70
-     - -13.01
-     - -16.08
-     - 2.70
+     - -14.24
+     - -12.75
+     - -13.06
+     - -16.13
+     - 2.75
      - extracted, mode bench
    * - low-gain noise figure, greatest at the peaks (dB)
      - at most 6
-     - 5.24
-     - 6.29
-     - 4.42
-     - 4.26
-     - -0.29, out of reach
+     - 5.25
+     - 6.30
+     - 4.43
+     - 4.27
+     - -0.30, out of reach
      - extracted, mode bench
    * - mode settling, longer of the two edges (ns)
      - at most 100
@@ -257,30 +273,31 @@ its parameters from block runs on the extracted core at the same corner.
    * - core peak at code 0, corner's own supply and temperature (GHz)
      - at least 6.00
      -
-     - 6.07
+     - 6.14
      -
      -
-     - 0.07
+     - 0.14
      - extracted, core_range bench of signoff/novalna_core.toml
    * - bank C(0) at 5 GHz (fF)
      - at most 123
-     - 108.0
-     - 111.9
+     - 104.0
+     - 107.8
      -
-     - 104.5
-     - 11.1
+     - 100.6
+     - 15.2
      - extracted bank, bank bench of signoff/lna_bank.toml
    * - bank Q at 5 GHz, every unit on
      - at least 12
-     - 14.5
-     - 10.4
+     - 14.40
+     - 10.35
      -
-     - 19.0
-     - -1.6, out of reach
+     - 18.95
+     - -1.65, out of reach
      - extracted bank, bank bench of signoff/lna_bank.toml
 
-The stretch rows at typ are met: the noise figure is 1.96 dB against 3.3 dB
-and S11 is -12.09 dB against -12 dB. The core's and the bank's own
+Of the stretch rows at typ, the noise figure is met (1.97 dB against 3.3 dB)
+and S11 is missed: -11.71 dB against -12 dB, where the first drawn core gave
+-12.09 dB. It stands in signoff/pending. The core's and the bank's own
 configurations run at typ, slow_hot and fast_cold only. The supply current
 follows iref, which is PTAT, so it is 5.7 mA at 85 C, and the row of 6 mA
 holds at 1.2 V and 27 C.
@@ -302,25 +319,24 @@ Eight fixed-seed mismatch samples of the trim bench at typ give:
      - Spread over eight samples
    * - band error after trim (MHz)
      - at most 40
-     - 9.5 to 22.2
+     - 9.2 to 15.0
    * - gain (dB)
      - at least 11
-     - 11.77 to 12.12
+     - 11.69 to 11.91
    * - S11 (dB)
      - at most -9
-     - -12.47 to -11.22
+     - -11.87 to -11.01
    * - noise figure (dB)
      - at most 4.5
-     - 1.94 to 2.02
+     - 1.94 to 2.00
 
 Curves
 ~~~~~~
 
-The curves are from the release before the gain mode, whose core had no
-lna_mode and a 2.05 nH Lt. They were not drawn again for this release, and
-its gain at typ is 0.1 dB lower and its noise figure 0.4 dB higher than they
-show. They are from the extracted core at typ with the codes that its trim
-chose (43, 37, 31, 26, 21, 16, 12 and 8 for bands 0 to 7). The thick part of
+The curves are from the extracted compact core at typ in high gain, with the
+codes that its trim chose (44, 38, 32, 27, 22, 17, 13 and 9 for bands 0 to
+7), drawn by `make plots` after a `signoff run signoff/novalna.toml` of this
+release. Low-gain curves are not drawn yet. The thick part of
 each curve is its own band. `make plots` draws them after `make signoff`.
 
 .. image:: plots/gain.png
@@ -397,28 +413,28 @@ from `signoff run signoff/novalna.toml`, on the extracted core.
      - fast_cold
    * - step, least (dB)
      - at least 10
-     - 10.80
-     - 10.36
-     - 10.72
+     - 10.79
+     - 10.35
+     - 10.71
      - 11.05
    * - step, greatest (dB)
      - at most 14
-     - 12.19
-     - 12.05
+     - 12.18
+     - 12.04
      - 12.25
-     - 12.22
+     - 12.23
    * - low-gain S11 (dB)
      - at most -10
-     - -14.19
-     - -12.70
-     - -13.01
-     - -16.08
+     - -14.24
+     - -12.75
+     - -13.06
+     - -16.13
    * - low-gain noise figure (dB)
      - at most 6
-     - 5.24
-     - 6.29
-     - 4.42
-     - 4.26
+     - 5.25
+     - 6.30
+     - 4.43
+     - 4.27
    * - settling after an edge of high_gain (ns)
      - at most 100
      - 3.2
@@ -426,14 +442,17 @@ from `signoff run signoff/novalna.toml`, on the extracted core.
      - 2.7
      - 3.3
 
-The low-gain noise figure misses its 6 dB at slow_hot by 0.29 dB. At 85 C
+The low-gain noise figure misses its 6 dB at slow_hot by 0.30 dB. At 85 C
 every change that lowers it (a larger Rsh, more capacitance at the base, a
 larger hold resistor) lowers the step by about as much, and the step keeps
-0.36 dB over its 10 dB there. Three attempts are recorded in doc/attempts,
-and the row stands in signoff/pending. The high-gain noise figure pays for
-S1's 6.2 ohm with about 0.5 dB at slow_hot (2.58 dB against 2.02 dB before
-the mode was added). At the crossings the low-gain noise figure is 6.39 dB
-at ff_wcs_hot and at most 5.75 dB elsewhere (doc/crossings.rst).
+0.35 dB over its 10 dB there: on the compact core a 4.4 um Rsh gave 6.02 dB
+with the step at 10.05 dB (mode bench at slow_hot). Four attempts are
+recorded in doc/attempts, and the row stands in signoff/pending. The
+high-gain noise figure pays for S1's 6.2 ohm with about 0.5 dB at slow_hot
+(2.59 dB against 2.02 dB before the mode was added). At the crossings, on
+the first drawn core, the low-gain noise figure was 6.39 dB at ff_wcs_hot
+and at most 5.75 dB elsewhere (doc/crossings.rst); the crossings were not
+run again on the compact core.
 
 The model has no mode input yet, so its parameters and rows describe high
 gain, and the low-gain linearity is not recorded. Both stand in
@@ -469,27 +488,25 @@ because the off switch starts to conduct when its drain swings below about
 
 On the extraction of the drawn bank, with rf_out at AC ground and the
 coupling capacitor's own transfer capacitance taken out, every unit on
-gives 361 fF at a Q of 14.5 at 5 GHz at typ, and every unit off gives
-108 fF. The schematic gives 305 and 72 fF, so the drawing adds about 36 fF
-at code 0, most of it the fringe of the Metal5 bottom plates. The bank's row
+gives 360 fF at a Q of 14.4 at 5 GHz at typ, and every unit off gives
+104 fF. The schematic gives 305 and 72 fF, so the drawing adds about 32 fF
+at code 0. The bank's row
 holds C(0) to 123 fF, the value at which code 0 of the drawn core would fall
-to the 6.00 GHz of the range row at slow_hot. Its Q falls to 10.4 at
+to the 6.00 GHz of the range row at slow_hot. Its Q falls to 10.35 at
 slow_hot, below the budget of 12. For this switch, Q*(Con/Coff - 1) of a
 unit is bounded by 1/(w Ron Cx), about 33 at slow_hot, so a Q of 12 and the
 range cannot both hold. The gain at slow_hot still clears its row by
-0.50 dB.
+0.37 dB.
 
-Each unit's drain carries 1.34 fF of extracted wiring on average (1.53 fF at
-most, `make wiring`) against the plan's 0.15 fF. Half of it couples to
-neighbouring drains and a third to the tank, through the TopMetal1 pad of
-the top plate and the drain's via stack. Only the part that differs between
-bits bends C(code). The bank bench prints that bend over all 64 codes: the
-greatest departure from the line through codes 0 and 63 is 0.44 of a code
-step at typ (bank_inl_codes), against 0.77 in the first drawing, whose
-facing plate pads coupled bit 4 to its neighbours. To meet the drain budget
-would take a top-plate connection no larger than the via and a switch
-whose drain contact sits under the plate, which the kit's generators do not
-draw.
+Each unit's drain carries 1.40 fF of extracted wiring on average (1.50 fF at
+most, `make wiring`) against the plan's 0.15 fF: 0.45 fF on average to the
+tank (0.75 fF at most) and 0.95 fF to everything else. Only the part that
+differs between bits bends C(code). The bank bench prints that bend over
+all 64 codes: the greatest departure from the line through codes 0 and 63 is
+0.68 of a code step at typ (bank_inl_codes) on the redrawn array, against
+0.44 on the first drawn core. To meet the drain budget would take a
+top-plate connection no larger than the via and a switch whose drain contact
+sits under the plate, which the kit's generators do not draw.
 
 Bias
 ----
@@ -508,7 +525,7 @@ damps the package resonance.
 Production trim
 ---------------
 
-The procedure first sweeps each of codes 8 and 56 over the tester's range
+The procedure first sweeps each of codes 10 and 42 over the tester's range
 (3.5 to 8 GHz, 46 points), because a die pulled by layout and process can
 sit 0.5 GHz or more from its nominal peak. It then asks for a 41-point gain
 sweep of plus or minus 0.5 GHz around the coarse maximum, fits
@@ -526,6 +543,47 @@ The nominal band table (trim/nominal_table.tcl, written by `make trim` from
 the typical schematic of the core with no wiring) holds the codes 63, 58,
 52, 47, 42, 37, 32 and 28 for bands 0 to 7.
 
+The two trim codes are 10 and 42. The specification fixes two codes and a
+1/f^2 line, not which two. On the compact core the peaks of codes 12 to 47
+lie up to 12 MHz below the line through codes 8 and 56, and code 0 about
+20 MHz above it, at every corner (the peak of each code against that line,
+from a scan of all 64 codes at the tester's conditions on the extraction,
+run with a copy of the trim bench). With codes 8 and 56 every band at
+slow_hot sat on the low side of its centre before any drift, and the band
+error reached 49.8 MHz there (trim bench at slow_hot). Code 10 is among the
+codes that band 7 takes at the four corners (6 to 13), and the line through
+10 and 42 follows the curve within -4 to +6 MHz over codes 12 to 46, where
+most bands land, and bends up to +10 MHz at code 6 and +13 MHz at code 52.
+At code 6, band 7's code at slow_hot, the bend sets the band high against
+the hot drift; at code 52, band 0's code at fast_cold, it adds to the cold
+drift, which is about 12 MHz at that end of the bank. Beyond the
+pair the tester's error grows: at code 52, the highest band code at
+fast_cold, up to 1.6 times its value at a measured code.
+
+.. list-table:: Band error after trim, Lt 1.96 nH, codes 10 and 42 (nominal die and drift: trim bench of `signoff run signoff/novalna.toml`; samples: at typ the same run, at the other corners `signoff sim signoff/novalna.toml trim --corner CORNER`)
+   :header-rows: 1
+
+   * - Corner
+     - Band error (MHz)
+     - Over eight mismatch samples (MHz)
+     - Drift from 27 C and 1.2 V, largest band (MHz)
+   * - typ
+     - 8.5
+     - 9.2 to 15.0
+     - 0
+   * - slow_hot
+     - 30.8
+     - 26.2 to 38.5
+     - 28.6
+   * - slow_cold
+     - 26.0
+     - 18.1 to 35.2
+     - 11.6
+   * - fast_cold
+     - 29.2
+     - 23.9 to 34.3
+     - 19.5
+
 .. list-table:: Error budget of the band error row at 40 MHz, on the extraction
    :header-rows: 1
 
@@ -534,27 +592,35 @@ the typical schematic of the core with no wiring) holds the codes 63, 58,
      - Seen
    * - half a code step at the top band
      - 17 MHz
-     - about 18 MHz at typ (steps of 35 to 44 MHz near codes 0 to 9)
+     - up to about 20 MHz (steps of 27 to 39 MHz over codes 4 to 14)
    * - bow of 1/f^2 against the code
      - 8 MHz
-     - up to 8.8 MHz at codes 16, 31 and 47 (slow_hot)
+     - against codes 10 and 42, -4 to +6 MHz over codes 12 to 46 and up to +10 MHz at code 6 and +13 MHz at code 52 (against 8 and 56: up to -12 MHz over codes 12 to 47)
    * - mismatch
      - 8 MHz
-     - plus 3.4 and minus 4.7 MHz over eight samples
+     - up to 7.7 MHz more than the nominal die over eight samples (slow_hot)
    * - drift from the trim conditions
      - 5 MHz
-     - up to 29.4 MHz at slow_hot
+     - up to 28.6 MHz at slow_hot
    * - bias of the peak fit
      - 2 MHz
-     - up to 3.6 MHz at slow_hot
+     - up to 3.0 MHz at slow_hot
 
-The drift to 85 C and 1.14 V, 29.4 MHz at slow_hot, is six times its
+The drift to 85 C and 1.14 V, 28.6 MHz at slow_hot, is nearly six times its
 allowance, and the row holds only because the terms do not add at one band:
-the worst band error is 32.7 MHz at slow_hot. S1's Ron, in series with C2b
-in high gain, rises from 27 C to 85 C and pulls each peak down, and it
-adds about 10 MHz to the drift of the release before the gain mode. The drift is largest at the
-low codes (22 MHz at code 0 against 6 MHz at code 63 at slow_hot), where the
-device's capacitance is the larger share of the tank.
+the worst band error is 30.8 MHz on the nominal die and 38.5 MHz over the
+mismatch samples, both at slow_hot. The margin depends on where the band
+centres fall between codes, so a small change of Lt moves it by several MHz
+(doc/attempts/range_2.txt: 30.8 to 38.6 MHz on the nominal die over Lt
+1.927 to 1.96 nH). The drift is largest at the low codes (34 MHz at code 0
+against 10 MHz at code 63 at slow_hot), where the device's capacitance is
+the larger share of the tank. On the slow schematic at code 32, a fixed
+resistor in place of S1 moves the peak by about -6 MHz per ohm, and holding
+that resistor at S1's 27 C value takes the drift to 85 C and 1.14 V from
+-22.0 to -13.4 MHz, so S1's Ron is about 40% of it; a constant iref in
+place of the PTAT one takes it to -19.0 MHz (scratch AC runs of the core's
+schematic with the fixture, outside the project's benches). Bringing the
+drift down is the next work on the core.
 
 Real-number model
 -----------------
@@ -614,7 +680,7 @@ it carries over between corners. A missing, garbled or truncated file stops
 the simulation with $fatal.
 
 The model solves, at the carrier, the tank made of Lt (with its Rdc, the Rp
-that sets Q = 10 at 5.5 GHz, its end capacitances and the 0.1095 nH of drawn
+that sets Q = 10 at 5.5 GHz, its end capacitances and the 0.0915 nH of drawn
 loop in series) returned through the measured impedance of the core's
 supply decoupling, the fixed admittance of the core at code 0, and the
 complex admittance that each bit adds when it is on. With ye and gm the
@@ -641,18 +707,21 @@ factor that the same network gives from the collector's shot noise and the
 thermal noise of the tank's loss and of the choke and the ESD pair. The
 base's shot noise and resistance and S1's channel noise are not counted, so
 the model's noise figure is an estimate: at code 32 the model bench reads
-1.22 dB against the transistors' 1.94 dB at typ, and 1.59 against 2.56 dB at
+1.23 dB against the transistors' 1.95 dB at typ, and 1.61 against 2.57 dB at
 slow_hot. Use the transistors'
 figure, not the model's, to judge a noise budget.
 
 In the model bench of `signoff run signoff/novalna.toml`, against the
 transistors of the extracted core, the model's peak-gain frequency agrees
-within 7.1 MHz at every code and corner, and its gain at code 32 within
-0.05 dB. About 7 MHz of the error is the supply's swing,
-which the tank current makes on the core's vdd and which reaches the
-core's bias, and which a model of the emitter and the collector alone
-cannot hold. The residual of the transistors' peaks from the line through
-codes 8 and 56 is at most 14.5 MHz over all 64 codes (slow_cold).
+within 13.9 MHz at every code and corner (fast_cold; 7.1 MHz on the first
+drawn core), and its gain at code 32 within 0.06 dB. On the first drawn core
+about 7 MHz of the error was the supply's swing, which the tank current
+makes on the core's vdd and which reaches the core's bias, and which a model
+of the emitter and the collector alone cannot hold; what the compact core
+adds to it has not been traced. The residual of the transistors' peaks from
+the line through the trim codes 10 and 42 is at most 23.1 MHz over all 64
+codes (slow_cold), the largest at the ends of the bank, outside the codes
+that the bands use.
 
 .. image:: plots/model_error.png
 
@@ -672,14 +741,19 @@ Layout
 
 .. image:: plots/layout.png
 
-The core, novalna_core, is 300 by 206 um and holds lna_input, lna_divider,
-lna_mode, lna_bank, lna_bias and lna_bypass with the wires between them.
-layout/novalna_core.tcl draws it in Magic from the kit's generators, with
-the npn13G2 devices taken from the kit's KLayout PCell, and `make layout`
-writes build/layout/novalna_core.gds and lna_bank.gds. DRC and LVS are clean
-for both (`signoff run signoff/novalna_core.toml` and `signoff/lna_bank.toml`).
+The core, novalna_core, is 179 by 193 um (34,547 um2, the area figure of
+`signoff run signoff/novalna_core.toml`, against the plan's 0.035 mm2). It
+is drawn in Magic from the kit's generators, with the npn13G2 devices taken
+from the kit's KLayout PCell, one script a block: layout/lna_input.tcl,
+lna_divider.tcl, lna_mode.tcl, lna_bank.tcl and lna_bias.tcl each draw their
+block's devices, its matching and its pins, and layout/novalna_core.tcl
+places them, wires them, labels the ports, and writes the tank loop's path
+and the LEF abstract. `make layout` writes build/layout/novalna_core.gds,
+lna_bank.gds and novalna_core.lef. DRC and LVS are clean for the core and
+the bank (`signoff run signoff/novalna_core.toml` and
+`signoff/lna_bank.toml`), and the core's lef check passes.
 
-.. list-table::
+.. list-table:: Pins of novalna_core, as in build/layout/novalna_core.lef (CLASS BLOCK, each pin on its own metal, the rest of each layer an obstruction)
    :header-rows: 1
 
    * - Port
@@ -690,60 +764,58 @@ for both (`signoff run signoff/novalna_core.toml` and `signoff/lna_bank.toml`).
      - left edge, y 37.8 to 47.8
    * - tank
      - TopMetal2
-     - left edge, y 55 to 65
+     - left edge, y 55 to 60
    * - vdd
      - TopMetal2
-     - left edge, y 84 to 94
+     - left edge, y 65 to 73
    * - iref
      - Metal4
-     - left edge, y 91.8 to 92.2
+     - left edge, y 124.1 to 124.9
    * - vss
      - Metal5
      - bottom edge, x 36 to 40
    * - high_gain
      - Metal2
-     - bottom edge, x 68.4 to 68.6
+     - bottom edge, x 54.0 to 54.2
    * - code0 .. code5
      - Metal2
-     - bottom edge, x 69.2 to 72.2 in steps of 0.6
+     - bottom edge, x 82.0 to 85.2 in steps of 0.6
    * - rf_out
      - TopMetal1
-     - bottom edge, x 134.8 to 136.4
+     - bottom edge, x 148.2 to 149.84
 
-The input devices, the bias replica and a dummy npn stand in one row on the
-left edge, which faces Lt and Le, with the divider below them. C2b fills the
-lower left corner, and S1 stands against its plate with its drain contacted
-in the middle of each strip only, which keeps its drain at 7.9 fF to vss. S1's
-gate and hold resistors lie along the bottom edge, and Rsh, S2 and the
-inverter sit in the band between C2b and the input row, under the first
-emitter. The main base feed stands beside S1, so the base net is short and
-the long route to the bias block carries the replica's node. The bank sits to the right of
-the input row, each bit's units in one contiguous block mirrored about the
-array's centre with at least 2 um between plates, and the bypass above the
-input row. The bank returns to the bypass on a TopMetal1 strap, and the bias
-with its mirror (two interdigitated rows with the diode at the centre and
-dummies at the ends), its rppd feeds and its damped decap fills the upper
-right. The replica and base nets run from the input row to the bias on
-Metal4.
+The left edge faces Lt and Le, with the tank, vdd and rf_in ports beside one
+another. The input row (the three input devices, the bias replica and a
+dummy npn) sits at that edge from y 28 up. Below it lie the divider, C1 under
+the row and C2b in the lower left corner, and the mode row: S1 against C2b's
+plate with its drain contacted in the middle of each strip only, S1's gate
+and hold resistors along the bottom edge, and Rsh, S2 and the inverter
+between C2b and the input row. The main base feed lies along the input row between S1
+and the devices, its base end at the base riser under C1, so that the long
+route to the bias band carries the replica's node, not the base. The bank
+stands to the right of both rows, each bit's units in one contiguous block
+mirrored about the array's centre with dummies around it, its tank bar along
+the top over a row of landing dummies, and its vss strap and rail returns
+above the bar. The bias band runs across the whole top: the supply bypass
+and the damped decap as six MIM strips, the two bypass strips over the bank,
+and the PMOS mirror in eight interdigitated rows under the damped strips,
+with its rppd feeds and 16 dummies.
 
 Magic extracts no inductance, so the drawn tank loop is computed. The
 layout script writes the path of the tank current, from the tank port along
-the TopMetal2 lead and the bank's bar, down the bank to its vss strap, back on
-the TopMetal1 strap and through the bypass to the vdd port, as straight
-segments with their widths, thicknesses and heights
-(build/layout/novalna_core.loop). `make loop` sums the segments' partial
-self and mutual inductances and prints loop_nh = 0.1095 over 272 um of path.
-The path crosses itself at the tank lead, so its two lobes partly cancel
-(mutuals of -29 pH against 138 pH of self inductance). That figure is
-simulated in series with Lt, which is 1.96 nH so that code 0 stays above
-6.00 GHz at slow_hot. A trim at slow_hot with twice the figure (0.219 nH, on
-a copy of this release, `signoff sim signoff/novalna.toml trim --corner
-slow_hot --samples 0`) put code 0 at 5.96 GHz at the tester's conditions and
-still trimmed every band, with a gain of 12.04 dB, a band error of 32.7 MHz
-and an S11 of -12.09 dB. The loop misses the plan's 100 um of perimeter,
-which the compact floorplan is meant to reach.
+the TopMetal2 lead and the bank's bar, down the bank's units and up its vss
+rails, through the bypass plates over the bank and back on the bias band's
+TopMetal2 vdd strip to the vdd port, as straight segments with their widths,
+thicknesses and heights (build/layout/novalna_core.loop). `make loop` sums
+the segments' partial self and mutual inductances and prints loop_nh =
+0.0915 over 266 um of path (152 pH of self inductance and -60 pH of
+mutuals). That figure is simulated in series with Lt, which stays at
+1.96 nH (see Production trim). The loop misses the plan's 100 um of
+perimeter: closing it there needs the bank at the RF edge beside Lt's port,
+with the bypass between the tank and vdd ports, and this floorplan puts the
+input row there instead. The item stands in signoff/pending.
 
-.. list-table:: Extracted wiring against the plan's budgets (`make wiring`)
+.. list-table:: Extracted wiring against the plan's budgets (`make wiring` on the extraction of `signoff run signoff/novalna_core.toml`)
    :header-rows: 1
 
    * - Net
@@ -751,27 +823,35 @@ which the compact floorplan is meant to reach.
      - Extracted
    * - tank, beyond the devices
      - about 70 fF
-     - 85.8 fF
-   * - one bank unit's drain
+     - 82.8 fF (32.6 to vss, 6.8 to rf_out, 4.8 to vdd, 4.8 to rf_in)
+   * - one bank unit's drain, in all
      - 0.15 fF
-     - 1.34 fF on average, 1.53 fF at most
+     - 1.40 fF on average, 1.50 fF at most
+   * - one bank unit's drain, to the tank
+     -
+     - 0.45 fF on average, 0.75 fF at most
+   * - one bank unit's drain, to everything else
+     -
+     - 0.95 fF on average, 1.06 fF at most
    * - base
      - 10 fF
-     - 19.1 fF
+     - 17.5 fF (1.9 fF of it across C2b)
    * - rf_in
      - 20 fF
-     - 19.8 fF
+     - 19.9 fF
+   * - tank loop perimeter
+     - 100 um
+     - 266 um (0.0915 nH)
 
-The base misses its budget by 9 fF. About 8.6 fF is the input devices' own
-base metal, 4.4 fF of it to rf_in, and the rest is C2b's plate edge, the base
-bus and C1's plate. In low gain it adds to S1's off capacitance, and S1 and
-C2a were sized with it (C2a is left out). Resistance is not extracted. The tank lead is 10 um wide on
-TopMetal2 (0.011 ohm per square) over 47 um, about 0.05 ohm, and the rf_in
-lead 10 um on TopMetal1 (0.018 ohm per square) over 23 um, about 0.04 ohm,
-against a tank resistance near 400 ohm and a 50 ohm source, so their cost
-in Q is below 0.1%. The bank's tank bar is 2 um wide on TopMetal1 and
-TopMetal2 together, about 0.3 ohm end to end and a third of that for current
-spread along it, against the bank's roughly 7 ohm of series resistance.
+The base misses its budget by 7.5 fF. About 8.6 fF is the input devices' own
+base metal, and the rest is C2b's plate edge, the base riser and C1's plate,
+which the divider and the feed's base end share. In low gain it adds to S1's
+off capacitance. The tank misses its budget by 12.8 fF and the drains theirs
+by a factor of ten; the drains' coupling to the tank is part of C(63) and
+widens the range, while the rest adds to the off units. Each of these stands
+in signoff/pending. Resistance is not extracted. The tank lead is 5 um wide
+on TopMetal2 (0.011 ohm per square) over about 59 um, about 0.13 ohm,
+against a tank resistance near 400 ohm, so its cost in Q is below 0.1%.
 
 The project's own rule script (measure/layout_rules.py, `make layout-rules`) measures
 LU.b and the wide-metal spacing rules on the core's GDS. Every N+ area outside
@@ -781,14 +861,23 @@ short.
 Known limits
 ------------
 
-The bank's Q is 10.4 at slow_hot against its budget of 12, as described
-under Bank. It is recorded out of reach after three attempts
-(doc/attempts), and the gain row that the budget serves is met. The
-low-gain noise figure is 6.29 dB at slow_hot against 6 dB, also recorded out
-of reach after three attempts. The model has no mode input, and the
-low-gain linearity is not recorded. Each of these stands in signoff/pending.
+The bank's Q is 10.35 at slow_hot against its budget of 12, as described
+under Bank, recorded out of reach after three attempts (doc/attempts); the
+gain row that the budget serves is met. The low-gain noise figure is 6.30 dB
+at slow_hot against 6 dB, recorded out of reach after four attempts. The
+range rows of the project's own miss at both ends (code 0 at 6.17 GHz at
+slow_hot against 6.18, code 63 at 4.89 GHz at fast_cold against 4.85),
+recorded out of reach after three attempts, and a die 5% low still misses
+the top band at slow_hot (doc/design_review.rst, R21). The tank loop, the
+tank, the base and the bank drains are over the plan's wiring budgets (see
+Layout). The gain row keeps 0.37 dB and the band error row 9.2 MHz at
+slow_hot, both thin, and the drift of the trimmed peaks is the reason for
+the second. S11 at typ misses its stretch row. The model has no mode input,
+and the low-gain linearity is not recorded. Each of these stands in
+signoff/pending.
 Above about -20 dBm per tone the off bank switches' drains leave their rails
-in high gain (down to -0.46 V and up to 2.5 V at slow_cold), which bends the
+in high gain (down to -0.46 V and up to 2.5 V at slow_cold on the first drawn
+core, doc/linearity.rst), which bends the
 third-order products and stresses the switches. No row judges that stress,
 and the low-gain mode is the part meant for such inputs, but its record is
 not made yet.

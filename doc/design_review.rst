@@ -5,7 +5,8 @@ The plan was read against the specification before the design work, and the
 faults R1 to R12 were found by hand calculation from the kit's model cards. A
 second reading added S1 to S4. R13 to R19 came from a reading of the first
 whole circuit, its benches and scripts, and of the layout plan. R20 to R26 came
-from a reading of the drawn core and of the low-gain plan. Each row gives the failing case, its
+from a reading of the drawn core and of the low-gain plan, and R27 to R31 from a reading of the
+low-gain mode as built and of the crossings and off-state plan. Each row gives the failing case, its
 severity, the fix, and the test or run that covers it.
 
 .. list-table::
@@ -135,13 +136,13 @@ severity, the fix, and the test or run that covers it.
    * - R20
      - The drawn loop's inductance beside Lt was a factor of about pi low, and with 0.12 nH in series code 0 at slow_hot falls to the 6.00 GHz row.
      - Serious
-     - measure/loop.tcl sums the partial self and mutual inductances of the tank current's path, which the layout script writes from its own coordinates (make loop). It gives 0.1095 nH over 272 um of path. That figure stands beside Lt, and Lt is recentred to 1.96 nH.
+     - measure/loop.tcl sums the partial self and mutual inductances of the tank current's path, which the layout script writes from its own coordinates (make loop). It gave 0.1095 nH over 272 um of path on the first drawn core and gives 0.0915 nH over 266 um on the compact core. That figure stands beside Lt, which is 1.96 nH.
      - Tests of tests/loop.test (a bar, two parallel bars both ways, an offset pair in both orders, a rectangle against the rectangle formula, a 100 um loop, and missing or garbled paths). Row core_range_top at every corner. The trim at slow_hot with twice the figure, recorded in the datasheet.
    * - R21
      - The range holds only about 2.6% at each end, and a die 5% low misses the top band.
      - Serious
-     - Covered by later work, the compact core, which cuts the tank's fixed capacitance and adds the rows range_code0_ghz and range_code63_ghz. Nothing in this release covers it.
-     - Not covered yet. The trim bench prints range_code0_ghz and range_code63_ghz at every corner.
+     - The compact core (tank wiring 82.8 fF against 85.8, loop 0.0915 nH) and rows of the project's own, range_code0 at least 6.18 GHz at slow_hot and range_code63 at most 4.85 GHz at fast_cold, at the tester's conditions with the computed loop beside Lt. The ratio of the two ends is 1.2625 against the 1.2742 that both rows need. Lt stays at 1.96 nH, where the gain row keeps 0.37 dB and the band error row holds over the mismatch samples at slow_hot; code 0 then sits at 6.1735 GHz and code 63 at 4.890 GHz. A larger bank unit widens the ratio but costs the gain row its margin (doc/attempts/range_1.txt to range_3.txt).
+     - Rows range_code0 and range_code63 of signoff/novalna.toml (trim bench at every corner), both missed and recorded out of reach after three attempts, listed in signoff/pending with their figures. Row core_range_top of signoff/novalna_core.toml. The shifted die of R14 (Lt 4.5% high, 2.048 nH, and 25 fF more from tank to vss, on a copy of this release, trim bench with no mismatch samples) now misses band 7 by 12.8 MHz at typ, within the row, and still by 133 MHz at slow_hot, where code 0 sits at 5.834 GHz at the tester's conditions; the R21 failure is reduced at typ and stands at slow_hot.
    * - R22
      - Off bank drains leave the supply range at strong inputs, in both modes.
      - Minor
@@ -150,12 +151,12 @@ severity, the fix, and the test or run that covers it.
    * - R23
      - A 3 ohm S1 leaves too much off capacitance for a 10 dB step at slow_hot.
      - Serious
-     - S1 is sized from its off capacitance (w 100 um, about 64 fF, Ron 6.2 ohm), C2a is left out, and S1's drain is contacted in the middle of each strip so that c2b carries 7.9 fF to vss. The base wiring is 19.1 fF against its 10 fF budget, about 8.6 fF of it the input devices' own base metal.
+     - S1 is sized from its off capacitance (w 100 um, about 64 fF, Ron 6.2 ohm), C2a is left out, and S1's drain is contacted in the middle of each strip so that c2b carries 7.9 fF to vss. The base wiring is 17.5 fF against its 10 fF budget on the compact core (19.1 fF on the first drawn core), about 8.6 fF of it the input devices' own base metal; the miss stands in signoff/pending.
      - Rows mode_step_min and mode_step_max at every corner (mode bench), and the high-gain row noise_figure.
    * - R24
      - The base node's noise takes the low-gain NF past 6 dB.
      - Serious
-     - Main base feed 10 kohm and replica feed 100 kohm, S1's gate through its own 20 kohm rppd, a 40 kohm hold. The low-gain NF is still 6.29 dB at slow_hot. A 20 kohm feed met it on the schematic but took the mirror out of saturation at slow_hot (doc/attempts).
+     - Main base feed 10 kohm and replica feed 100 kohm, S1's gate through its own 20 kohm rppd, a 40 kohm hold. The low-gain NF is still 6.30 dB at slow_hot on the compact core. A 20 kohm feed met it on the schematic but took the mirror out of saturation at slow_hot, and a 4.4 um Rsh gave 6.02 dB with the step at 10.05 dB (doc/attempts, four attempts).
      - Row low_gain_noise_figure at every corner, met at three and recorded out of reach at slow_hot. The tran bench prints mirror_headroom_v at every corner.
    * - R25
      - S1's channel charge steps the base at a mode change.
@@ -167,3 +168,28 @@ severity, the fix, and the test or run that covers it.
      - Minor
      - The low-gain figures are on a short bench of their own, benches/mode.sp, which the planted fault s1_gate_inverted reruns at every corner. The model's part of the mode is covered by later work.
      - The clean-clone CI time, stated in the README.
+   * - R27
+     - The band error passes its row at the diagonals of supply and temperature.
+     - Serious
+     - Covered by later work (the crossings issue): the trim bench at the diagonals, rows of the project's own there, and the drift worked down. In this release the trim codes moved to 10 and 42 (see R30); the drift at slow_hot is 28.6 MHz, S1's Ron about 40% of it at code 32 on the slow schematic (scratch AC runs, recorded in the datasheet's Production trim section).
+     - Not covered yet; listed in signoff/pending. Row band_error at the four corners (30.8 MHz at slow_hot).
+   * - R28
+     - The off state draws about 100 times the reference's leakage.
+     - Serious
+     - Covered by later work: the enable pin and its off state. Not built.
+     - Not covered yet; listed in signoff/pending.
+   * - R29
+     - A transmitter leak turns an unbiased input device on.
+     - Serious
+     - Covered by later work: the enable pin holds the base at vss. Not built.
+     - Not covered yet; listed in signoff/pending.
+   * - R30
+     - Choosing the two trim codes cannot meet a 3 MHz chord budget.
+     - Minor
+     - On the compact core the bow against codes 8 and 56 grew to -12 MHz over codes 12 to 47 and took the band error at slow_hot to 49.8 MHz. The trim codes are now 10 and 42: 10 is among band 7's codes at the four corners, and the line follows the curve within -4 to +6 MHz over codes 12 to 46. The tester's error grows up to 1.6 times at code 52 and 2.3 times at code 63. What the bank's bit weights add is not yet removed in the bank.
+     - Trim bench figures fit_residual_16_mhz, fit_residual_31_mhz and fit_residual_47_mhz and row band_error at the four corners; tests procedure-known, procedure-noise, procedure-shift-up, procedure-shift-down and procedure-other-codes (tests/trim.test) with the new pair. The single-bit steps are not yet printed.
+   * - R31
+     - A lighter base gives back only about 0.2 dB of low-gain NF.
+     - Minor
+     - The base was not brought within its budget (17.5 fF), so the trade was not available; a longer Rsh alone was tried.
+     - Attempt 4 of low_gain_noise_figure (doc/attempts/low_gain_nf_4.txt).

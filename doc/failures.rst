@@ -290,3 +290,47 @@ A 20-finger S1 ran into C2b
 S1 was placed by its centre, so doubling its fingers moved its first strip
 over C2b's plate and shorted c2b to vss. S1 is now placed from its left edge,
 and the main base feed moved 4 um to the right of it.
+
+The compact floorplan left the tank loop at 266 um
+--------------------------------------------------
+
+The plan's loop of about 100 um needs the bank at the RF edge beside Lt's
+port, with the undamped bypass between the tank and vdd ports. The compact
+core puts the input row at that edge instead, because rf_in and the base
+must stay short, and the bank beside it, so the tank current runs along a
+59 um lead to the bank's bar and returns on the bias band's 96 um vdd strip.
+`make loop` gives 0.0915 nH over 266 um, against 0.1095 nH over 272 um on the
+first drawn core. The figure stands beside Lt, and the miss stands in
+signoff/pending.
+
+The redrawn bank took little off the tank
+-----------------------------------------
+
+The tank reaches the bank's bottom plates by straps over a row of landing
+dummies instead of a TopMetal2 plane over the array, which the plan expected
+to cut most of the bank's fringe. The extraction gave about 1.6 fF less on
+the tank, and the compact core as a whole about 3 fF (82.8 against 85.8 fF,
+`make wiring`): the plates' own fringe to the substrate and the vss rails
+stays wherever the tank reaches them from. The range rows stay short of
+their limits (doc/attempts/range_1.txt).
+
+The base stayed above its budget
+--------------------------------
+
+The base carries 17.5 fF of wiring against 10 fF on the compact core. About
+8.6 fF is the input devices' own base metal, and C2b's plate edge, C1's
+plate and the base riser take most of the rest, so the divider and feed
+leads cannot share the remaining 1.4 fF as drawn. The low-gain NF's trade of
+R31 was therefore not available (doc/attempts/low_gain_nf_4.txt).
+
+The trim codes 8 and 56 put every band low at slow_hot
+------------------------------------------------------
+
+On the compact core the peaks of codes 12 to 47 lie up to 12 MHz below the
+line through codes 8 and 56 at every corner, so every trimmed band sat low
+before any drift, and the hot drift added to it: the band error at slow_hot
+was 49.8 MHz against 40 (trim bench at slow_hot, Lt 1.96 nH). Fitting on
+codes 10 and 42 brings the line within -4 to +6 MHz over codes 12 to 46, and
+the band error at slow_hot to 30.8 MHz (38.5 MHz over the mismatch samples).
+The drift itself, 28.6 MHz at slow_hot, is unchanged and is what leaves the
+row with little margin.

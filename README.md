@@ -6,12 +6,13 @@ capacitive voltage-voltage feedback divider from collector to base, so that
 Zin = 1/gm + k*Zload and the gain from the source follows the load. The load
 is an LC tank with a 6-bit binary-weighted cap_cmim bank switched by
 sg13_lv NMOS and set by six code pins. A Tcl production procedure measures
-the peak-gain frequency at codes 8 and 56, fits 1/f^2 against the code and
+the peak-gain frequency at codes 10 and 42, fits 1/f^2 against the code and
 writes the codes that put eight 125 MHz bands on the band plan (centres
 5.0625 to 5.9375 GHz). The core (input devices, divider, bank, bias and
-bypass) is drawn by one Magic script from the kit's generators, and every
+bypass) is drawn in Magic from the kit's generators, one script a block and a
+top script that places and wires them and writes the LEF abstract, and every
 binding row is simulated on its extraction. A pin high_gain selects a
-low-gain mode for strong signals, which lowers the gain by 10.4 to 12.3 dB and
+low-gain mode for strong signals, which lowers the gain by 10.3 to 12.2 dB and
 keeps the match. A real-number SystemVerilog
 model (model/novalna_model.sv) carries gain, noise and cubic distortion at
 every code for chip simulations, with its parameters from block runs on the
@@ -20,7 +21,7 @@ extracted core at each corner.
 ```
  chip pin --+-- ESD pair (board)                   vdd (package 1 nH, 0.5 ohm)
             |                                       |
-  rf_in ----+---------- e [lna_input] c ----+-------+-- Lt 1.96 nH (Q 10) + drawn loop 0.1095 nH
+  rf_in ----+---------- e [lna_input] c ----+-------+-- Lt 1.96 nH (Q 10) + drawn loop 0.0915 nH
             |   |        3 x npn13G2   b    |
             |  [lna_mode] Rsh + S2     |    +-- [lna_divider] C1 c-b, C2b b-S1
             |   |   S1 grounds C2b ----+    |
@@ -29,7 +30,7 @@ extracted core at each corner.
            vss                         |    |
                        iref --> [lna_bias] -- base (10 kohm rppd feed), replica mirror, supply bypass
                   high_gain --> [lna_mode] inverter, S1 on in high gain, S2 on in low gain
-            |<------------------- novalna_core (drawn, 300 x 206 um) ------------------->|
+            |<------------------- novalna_core (drawn, 179 x 193 um) ------------------->|
 ```
 
 ## Results
@@ -46,34 +47,44 @@ blocks they describe have not changed since.
 
 | Row | Limit | typ | Worst | Where |
 |---|---|---|---|---|
-| gain after trim (dB) | at least 11 | 11.88 | 11.50 | slow_hot |
-| noise figure (dB) | at most 4.5 | 1.96 | 2.58 | slow_hot |
-| S11 across each band (dB) | at most -9 | -12.09 | -11.22 | typ, mismatch sample 6 |
-| band error after trim (MHz) | at most 40 | 19.9 | 32.7 | slow_hot |
-| band error before trim, against the schematic's band table (MHz) | printed | 561 | 712 | slow_hot |
+| gain after trim (dB) | at least 11 | 11.76 | 11.37 | slow_hot |
+| noise figure (dB) | at most 4.5 | 1.97 | 2.59 | slow_hot |
+| S11 across each band (dB) | at most -9 | -11.71 | -11.01 | typ, mismatch sample 3 |
+| band error after trim (MHz) | at most 40 | 8.5 | 30.8 | slow_hot |
+| band error before trim, against the schematic's band table (MHz) | printed | 530 | 682 | slow_hot |
+| code 0 at the tester's conditions (GHz) | at least 6.18 (own row) | 6.28 | 6.17 | slow_hot, open |
+| code 63 at the tester's conditions (GHz) | at most 4.85 (own row) | 4.73 | 4.89 | fast_cold, open |
 | Rollett K, 0.1 to 20 GHz, 64 codes, both modes | above 1 | 1.40 | 1.38 | fast_cold |
 | abs(delta), 0.1 to 20 GHz, 64 codes, both modes | below 1 | 0.80 | 0.82 | fast_cold |
-| transient gain at the code 32 peak (dB) | at least 11 | 12.21 | 11.65 | slow_hot |
+| transient gain at the code 32 peak (dB) | at least 11 | 12.12 | 11.55 | slow_hot |
 | supply current at 1.2 V, 27 C (mA) | at most 6 | 5.01 | | typ |
-| start-up (ns) | at most 1000 | 271 | 299 | slow_cold |
-| model peak against the transistors, 64 codes (MHz) | at most 25 | 6.7 | 7.1 | fast_cold |
-| IIP3 from the model, trimmed band centres (dBm) | at least -10 | 8.63 | 8.07 | slow_cold |
-| gain step, high gain less low gain (dB) | 10 to 14 | 10.80 to 12.19 | 10.36 | slow_hot |
-| low-gain S11 (dB) | at most -10 | -14.19 | -12.70 | slow_hot |
-| low-gain noise figure (dB) | at most 6 | 5.24 | 6.29 | slow_hot, open |
+| start-up (ns) | at most 1000 | 271 | 300 | slow_cold |
+| model peak against the transistors, 64 codes (MHz) | at most 25 | 12.9 | 13.9 | fast_cold |
+| IIP3 from the model, trimmed band centres (dBm) | at least -10 | 8.78 | 8.05 | slow_cold |
+| gain step, high gain less low gain (dB) | 10 to 14 | 10.79 to 12.18 | 10.35 | slow_hot |
+| low-gain S11 (dB) | at most -10 | -14.24 | -12.75 | slow_hot |
+| low-gain noise figure (dB) | at most 6 | 5.25 | 6.30 | slow_hot, open |
 | mode settling (ns) | at most 100 | 3.2 | 3.3 | fast_cold |
-| core peak at code 0 (GHz) | at least 6.00 | | 6.07 | slow_hot |
-| bank Q at 5 GHz, every unit on | at least 12 (budget) | 14.5 | 10.4 | slow_hot, open |
+| core peak at code 0 (GHz) | at least 6.00 | | 6.14 | slow_hot |
+| bank Q at 5 GHz, every unit on | at least 12 (budget) | 14.40 | 10.35 | slow_hot, open |
 | Jc,opt of one npn13G2 Nx 10 (mA per emitter) | | 0.072 | | typ |
 | NFmin at Jc,opt (dB) | | 0.67 | | typ |
 | Rs,opt of the 30-emitter array at 0.15 mA per emitter (ohm) | | 149 | | typ |
 | bias block current with iref (mA) | 0.5 (budget) | 0.504 | | typ |
 
-The gain row has 0.50 dB to spare at slow_hot, where the high-gain mode's S1
-and the recentred Lt each cost some of the 0.66 dB of the release before.
-The open items are listed in signoff/pending, which CI prints: the low-gain
-noise figure at slow_hot and the bank's Q, both recorded out of reach after
-three attempts, and the model's low-gain mode, which is not built.
+The gain row has 0.37 dB to spare at slow_hot, against the 1 dB aimed at and
+0.50 dB on the first drawn core, and the band error row 9.2 MHz there (1.5 MHz
+on the worst of eight mismatch samples at slow_hot, from `signoff sim
+signoff/novalna.toml trim --corner slow_hot`; the sign-off run takes its
+mismatch samples at typ only). Both margins are thin: the drift of the
+trimmed peaks from the tester's 27 C and 1.2 V, 28.6 MHz at slow_hot, is the
+largest term of the band error, and the datasheet's Production trim section
+gives its parts as far as they are known. The open items are listed in
+signoff/pending, which CI prints: the range at both ends, the low-gain noise
+figure at slow_hot and the bank's Q, each recorded out of reach after three
+or more attempts; the wiring of the tank, base and bank drains and the tank
+loop, each over the plan's budget; and the model's low-gain mode, which is
+not built.
 
 ## Use
 
@@ -86,7 +97,7 @@ signoff/pending are still open.
 ```
 make test        # the measurement tests, the layout and its own rule check, then
                  # signoff run on every configuration in signoff/ and the wiring report
-make layout      # build/layout/novalna_core.gds and lna_bank.gds from layout/novalna_core.tcl
+make layout      # build/layout/novalna_core.gds, lna_bank.gds and novalna_core.lef from layout/*.tcl
 make loop        # the tank loop's inductance from the path that the layout script drew
 make trim        # the production procedure on the typical schematic: band table and results
 make crossings   # the bias, mode, tran and stability benches at the crossings, outside CI
@@ -98,7 +109,7 @@ make plots       # the datasheet curves, after make signoff
 | Configuration | Kind | Judges |
 |---|---|---|
 | signoff/novalna.toml | models | every row of the specification on the extracted core with Lt and Le, the gain-mode rows, and the planted faults loop_term_unconnected and s1_gate_inverted |
-| signoff/novalna_core.toml | analog | the core's DRC, LVS and extraction, its range at code 0, and the planted faults |
+| signoff/novalna_core.toml | analog | the core's DRC, LVS, extraction and LEF, its range at code 0, and the planted faults |
 | signoff/lna_bank.toml | analog | the bank alone: DRC, LVS, its C(0) and its Q |
 
 `make trim` rewrites trim/nominal_table.tcl, the untrimmed band codes that
