@@ -136,12 +136,14 @@ linearity records in doc/linearity.rst and the failures met on the way in
 doc/failures.rst.
 
 CI (.ci/run) installs what is missing, prints signoff/pending and calls
-`make test`. On a clean clone with 8 cores and an empty HOME, `make test`
-took 795 s of wall time, most of it in `signoff run signoff/novalna.toml` on
-the extracted core: the trim at four corners and eight mismatch samples, the
-model bench at four corners, the tran bench with its mode toggles (about
+`make test`. On a clean clone of this release (commit f6e5dcf) with 8 cores
+and an empty HOME, `make test` took 1332 s of wall time (22.2 minutes, about
+120 CPU-minutes), most of it in `signoff run signoff/novalna.toml` on the
+extracted core: the trim at four corners and eight mismatch samples at typ,
+the model bench at four corners, the tran bench with its mode toggles (about
 8 minutes at each corner) and the two planted faults, which rerun the model
 and mode benches at every corner. In that run signoff/novalna_core.toml ends
-SIGNOFF PASS, while signoff/novalna.toml ends SIGNOFF OPEN on the low-gain
-noise figure at slow_hot and signoff/lna_bank.toml SIGNOFF OPEN on the bank's
-Q, both listed in signoff/pending.
+SIGNOFF PASS with its lef check passed, signoff/novalna.toml ends SIGNOFF
+OPEN on the range at both ends and the low-gain noise figure at slow_hot,
+and signoff/lna_bank.toml SIGNOFF OPEN on the bank's Q, each recorded out of
+reach and listed in signoff/pending.
