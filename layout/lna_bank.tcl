@@ -205,6 +205,4 @@ proc draw_lna_bank {} {
     set ::tank_run(array_width) [expr {$last - $first + 2.95}]
     set ::tank_run(unit_y) $row0
     set ::tank_run(vss_y) [expr {($vss_low + $vss_high) / 2.0}]
-    set ::tank_run(vss_width) [expr {$vss_high - $vss_low}]
-    set ::tank_run(bank_vss_y) $::tank_run(vss_y)
 }

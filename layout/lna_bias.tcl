@@ -1,17 +1,5 @@
 # lna_bias and bypass layout
 
-# stack vias over one box from a bottom metal to a top metal
-proc lna_bias_lift {x1 y1 x2 y2 bottom top} {
-    set layers {metal1 via1 metal2 via2 metal3 via3 metal4 via4 metal5 via5 metal6 via6 metal7}
-    foreach layer [lrange $layers [lsearch $layers $bottom] [lsearch $layers $top]] {
-        if {[string match via* $layer]} {
-            paint_box $layer [expr {$x1 + 0.5}] [expr {$y1 + 0.5}] [expr {$x2 - 0.5}] [expr {$y2 - 0.5}]
-        } else {
-            paint_box $layer $x1 $y1 $x2 $y2
-        }
-    }
-}
-
 # draw one mirror row of 22 fingers with its Metal3 tracks
 # The diode's two fingers share one drain strip, which cannot sit on the row's
 # centre, so the rows alternate it one pitch left and right of the centre.
@@ -125,7 +113,7 @@ proc draw_lna_bias {} {
         foreach y $rows {
             paint_box via3 [expr {$x - 0.5}] [expr {$y + 2.0}] [expr {$x + 0.5}] [expr {$y + 4.5}]
         }
-        lna_bias_lift [expr {$x - 1.7}] [expr {$height - 4.7}] [expr {$x + 1.7}] [expr {$height - 1.3}] metal4 metal7
+        via_stack [expr {$x - 1.7}] [expr {$height - 4.7}] [expr {$x + 1.7}] [expr {$height - 1.3}] metal7 metal4
     }
 
     # strap iref down the middle and out to the left edge on the fourth row
@@ -195,9 +183,9 @@ proc draw_lna_bias {} {
 
     # join the two rings and lift them to a vss bar into the bypass plate
     paint_box m1 [expr {$ex + 5.4}] [expr {$ey - 1.0}] [expr {$fx - 10.3}] [expr {$ey + 1.0}]
-    lna_bias_lift 29.0 [expr {$fy + 6.0}] 33.0 19.8 metal1 metal3
+    via_stack 29.0 [expr {$fy + 6.0}] 33.0 19.8 metal3 metal1
     paint_box m3 29.0 18.2 66.0 19.8
-    lna_bias_lift 61.0 17.7 66.0 20.3 metal3 metal5
+    via_stack 61.0 17.7 66.0 20.3 metal5 metal3
 
     # place the damping pair under the bypass, vss below and decmid above
     device lna_bias $rx $ry rppd w 10 l 0.5 nx 2 bar 0

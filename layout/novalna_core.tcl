@@ -42,11 +42,11 @@ proc open_cell {cell} {
     load $cell
 }
 
-# Stack vias from Metal1 up to a top layer over one box
+# Stack vias from a bottom metal (Metal1 unless given) up to a top metal over one box
 # The cuts sit 0.5 um inside the box, which covers the TopVia1 enclosure.
-proc via_stack {x1 y1 x2 y2 top} {
+proc via_stack {x1 y1 x2 y2 top {bottom metal1}} {
     set layers {metal1 via1 metal2 via2 metal3 via3 metal4 via4 metal5 via5 metal6 via6 metal7}
-    foreach layer [lrange $layers 0 [lsearch $layers $top]] {
+    foreach layer [lrange $layers [lsearch $layers $bottom] [lsearch $layers $top]] {
         if {[string match via* $layer]} {
             paint_box $layer [expr {$x1 + 0.5}] [expr {$y1 + 0.5}] [expr {$x2 - 0.5}] [expr {$y2 - 0.5}]
         } else {
@@ -105,7 +105,6 @@ proc draw_novalna_core {} {
     }
     paint_box metal3 26.4 [expr {$y - 0.2}] [expr {$west + 0.2}] [expr {$y + 0.2}]
     paint_box via3 26.5 [expr {$y - 0.1}] 26.8 [expr {$y + 0.1}]
-    set ::feed_east $east
 
     # Bring vdd down to the inverter from the band's TopMetal2 strip
     # Only TopMetal2 enters the band, where the damped plates lie on Metal5.
