@@ -850,8 +850,11 @@ off capacitance. The tank misses its budget by 12.8 fF and the drains theirs
 by a factor of ten; the drains' coupling to the tank is part of C(63) and
 widens the range, while the rest adds to the off units. Each of these stands
 in signoff/pending. Resistance is not extracted. The tank lead is 5 um wide
-on TopMetal2 (0.011 ohm per square) over about 59 um, about 0.13 ohm,
-against a tank resistance near 400 ohm, so its cost in Q is below 0.1%.
+on TopMetal2 (0.011 ohm per square) over about 59 um, 11.8 squares or about
+0.13 ohm in series with Lt. Lt's own series loss at Q 10 is
+2 pi x 5.5 GHz x 1.96 nH / 10, about 6.8 ohm, so the lead lowers the tank's
+Q by about 2%, which no simulation here includes; the bank's bar, the vdd
+strip and the bypass add to it.
 
 The project's own rule script (measure/layout_rules.py, `make layout-rules`) measures
 LU.b and the wide-metal spacing rules on the core's GDS. Every N+ area outside

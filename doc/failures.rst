@@ -308,10 +308,11 @@ The redrawn bank took little off the tank
 
 The tank reaches the bank's bottom plates by straps over a row of landing
 dummies instead of a TopMetal2 plane over the array, which the plan expected
-to cut most of the bank's fringe. The extraction gave about 1.6 fF less on
-the tank, and the compact core as a whole about 3 fF (82.8 against 85.8 fF,
-`make wiring`): the plates' own fringe to the substrate and the vss rails
-stays wherever the tank reaches them from. The range rows stay short of
+to cut most of the bank's fringe. The compact core with the redrawn bank
+carries 82.8 fF on the tank (`make wiring` on this release's core
+extraction) against 85.8 fF on the first drawn core (the compact-core
+issue's clean-clone run), about 3 fF less. The plates' own fringe to the
+substrate and the vss rails stays wherever the tank reaches them from. The range rows stay short of
 their limits (doc/attempts/range_1.txt).
 
 The base stayed above its budget
