@@ -32,15 +32,26 @@ loop:
 wiring: loop
 	tclsh measure/wiring.tcl build/signoff/novalna_core/netlists/novalna_core.spice
 
+# Run the configurations side by side, then print each one's log in turn
 signoff:
-	@set -e; for config in $(CONFIGS); do \
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "signoff run $$config"; \
-		signoff run $$config; \
-	done
+		signoff run $$config > build/$$name.signoff.log 2>&1 & \
+		echo $$! > build/$$name.signoff.pid; \
+	done; \
+	status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		wait $$(cat build/$$name.signoff.pid) || status=1; \
+		echo "signoff run $$config:"; \
+		cat build/$$name.signoff.log; \
+	done; \
+	exit $$status
 
 # Production trim on the typical schematic, rewriting the nominal band table
 trim:
-	TRIM_TABLE=$(CURDIR)/trim/nominal_table.tcl signoff sim signoff/novalna.toml trim --corner typ --samples 0 --schematic
+	TRIM_TABLE=$(CURDIR)/benches/nominal_table.tcl signoff sim signoff/novalna.toml trim --corner typ --samples 0 --schematic
 	@grep -v '^$$' $(TRIM_LOG)
 
 # Device, bias and bank benches at typ
@@ -49,21 +60,30 @@ characterize:
 	signoff sim signoff/novalna.toml bias --corner typ
 	signoff sim signoff/lna_bank.toml bank --corner typ
 
-# Shortest benches at the crossings of the ranges, outside CI
+# Shortest benches at the crossings of the ranges, and the trim bench at the
+# diagonals of the supply-temperature box at each process, outside CI
 CROSSING_CONFIG := crossings/novalna_crossings.toml
 CROSSING_CORNERS := fast_hot_low ff_wcs_cold ff_wcs_hot ss_bcs_cold ss_bcs_hot
-CROSSING_BENCHES := bias mode tran stability
+CROSSING_BENCHES := bias mode mode_tran tran stability
+DIAGONAL_CORNERS := tt_cold_high tt_hot_low ss_cold_high slow_hot fast_cold fast_hot_low
 
 crossings:
 	@mkdir -p build/crossings
-	@set -e; for corner in $(CROSSING_CORNERS); do \
+	@status=0; for corner in $(CROSSING_CORNERS); do \
 		for bench in $(CROSSING_BENCHES); do \
 			echo "signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner"; \
-			signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner 2>&1 | tee build/crossings/$$bench.$$corner.log; \
+			signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+			cat build/crossings/$$bench.$$corner.log; \
 		done; \
-		signoff sim crossings/lna_bank_crossings.toml bank --corner $$corner 2>&1 | tee build/crossings/bank.$$corner.log; \
-	done
-	signoff sim $(CROSSING_CONFIG) trim --corner fast_hot_low --samples 0 2>&1 | tee build/crossings/trim.fast_hot_low.log
+		signoff sim crossings/lna_bank_crossings.toml bank --corner $$corner > build/crossings/bank.$$corner.log 2>&1 || status=1; \
+		cat build/crossings/bank.$$corner.log; \
+	done; \
+	for corner in $(DIAGONAL_CORNERS); do \
+		echo "signoff sim $(CROSSING_CONFIG) trim --corner $$corner --samples 0"; \
+		signoff sim $(CROSSING_CONFIG) trim --corner $$corner --samples 0 > build/crossings/trim.$$corner.log 2>&1 || status=1; \
+		cat build/crossings/trim.$$corner.log; \
+	done; \
+	exit $$status
 
 # Datasheet plots of the extracted core at typ with the codes that its trim
 # chose, of the model bench's results at every corner from the last make

@@ -1,7 +1,7 @@
 # Linearity testbench
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root trim bench.tcl]
+source [file join $root benches bench.tcl]
 source [file join $root measure linearity.tcl]
 
 namespace eval record {

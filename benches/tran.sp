@@ -24,8 +24,8 @@ vc2 code2_drv 0 dc {vdd*(floor(code/4)-2*floor(code/8))} pwl(0 0 10n 0 10.05n {v
 vc1 code1_drv 0 dc {vdd*(floor(code/2)-2*floor(code/4))} pwl(0 0 10n 0 10.05n {vdd*(floor(code/2)-2*floor(code/4))})
 vc0 code0_drv 0 dc {vdd*(floor(code/1)-2*floor(code/2))} pwl(0 0 10n 0 10.05n {vdd*(floor(code/1)-2*floor(code/2))})
 
-* step high_gain at 10 ns, then toggle it to low gain at 1.22 us and back at 1.28 us
-vhigh_gain high_gain_drv 0 dc {vdd} pwl(0 0 10n 0 10.05n {vdd} 1.22u {vdd} 1.22005u 0 1.28u 0 1.28005u {vdd})
+* step high_gain at 10 ns
+vhigh_gain high_gain_drv 0 dc {vdd} pwl(0 0 10n 0 10.05n {vdd})
 
 * read the simulator's temperature as a node voltage
 btemp temp_probe 0 v=temper
@@ -35,7 +35,7 @@ vrf src 0 dc 0 ac 1 sin(0 20m {tone} 1.2u)
 
 .save i(vsup) v(rf_out) v(xdut.tank) v(xdut.xcore.base) v(rf_pin) i(l.xdut.xlt.ls)
 .save v(xdut.xcore.xbias_rep) v(xdut.xcore.xbias_repbase) v(xdut.xcore.xbias_repemit)
-.save v(vsup) v(code5) v(code0) v(temp_probe) v(high_gain) v(vdd_chip)
+.save v(vsup) v(code5) v(code0) v(temp_probe) v(vdd_chip)
 
 .control
 
@@ -80,22 +80,14 @@ let idd_code32 = 0
 let idd_code63 = 0
 let max_step = 5p
 let tone_end = 1.22u
-let run_end = 1.34u
-let mode_max_step = 10p
-let settle_db = 0.5
-let lg_settle_ns = 0
-let hg_settle_ns = 0
-let mode_settle_ns = 0
-let tran_step_db = 0
-let mode_tail_db = 0
 let tone_index = 1200
 let mean_index = 1100
 let gain_db = 0
 let failures = 0
 
-tran 1n 1.34u 0 1n
+tran 1n 1.22u 0 1n
 let steps = length(time)
-if time[steps-1] < run_end-1p
+if time[steps-1] < tone_end-1p
   echo "transient stopped early"
   quit 1
 end
@@ -112,16 +104,6 @@ if longest_step > max_step
   let const.failures = failures+1
 end
 
-* check the step while the mode toggles
-* Half the peak-to-peak swing of a period sampled every 10 ps reads at most 0.13 dB low,
-* well inside the 0.5 dB that the settling is judged by.
-let in_modes = left ge tone_end
-let longest_mode_step = vecmax(step_sizes*in_modes)
-if longest_mode_step > mode_max_step
-  echo "step of $&longest_mode_step s while the mode toggles"
-  let const.failures = failures+1
-end
-
 * Fourier component over the last whole cycles
 * The trapezoid sums run over the raw time points, so the part of one step before the window
 * start is left out. At 3 ps in 9 ns this is below 0.01 dB.
@@ -133,67 +115,6 @@ let in_phase_integral = mean(in_phase_areas)*length(in_phase_areas)
 let quadrature_integral = mean(quadrature_areas)*length(quadrature_areas)
 let amplitude = 2*sqrt(in_phase_integral^2+quadrature_integral^2)/(cycles/tone)
 let const.gain_db = 20*log10(amplitude/emf)
-
-* time the gain step after each edge of high_gain
-* The amplitude of each tone period is half its peak-to-peak swing at rf_out, and the
-* final value is the mean of the last 20 periods before the next edge. Each state lasts
-* 60 ns, so the tail is shown flat by the change of the mean over its last 20 ns.
-let period = 1/tone
-compose edge_times values 1.22u 1.28u
-compose state_ends values 1.28u 1.34u
-let mode_settle = vector(2)
-let mode_final_db = vector(2)
-let edge = 0
-while edge < 2
-  let t_begin = edge_times[edge]
-  let t_end = state_ends[edge]
-  let segment_first = steps-mean(time ge t_begin)*steps
-  let segment_last = steps-mean(time ge t_end)*steps-1
-  let segment_time = time[segment_first,segment_last]
-  let segment_wave = v(rf_out)[segment_first,segment_last]
-  let segment_points = length(segment_time)
-  let count = floor((t_end-t_begin)/period)
-  let amplitude_db = vector(count)
-  let window = 0
-  while window < count
-    let start = t_begin+window*period
-    let first = segment_points-mean(segment_time ge start)*segment_points
-    let last = segment_points-mean(segment_time ge start+period)*segment_points-1
-    let slice = segment_wave[first,last]
-    let amplitude_db[window] = 20*log10((vecmax(slice)-vecmin(slice))/2/emf)
-    let window = window+1
-  end
-  let final_db = mean(amplitude_db[count-20,count-1])
-  let tail_start = count-1-floor(20n/period)
-  let tail_db = final_db-mean(amplitude_db[tail_start-20,tail_start-1])
-  if abs(tail_db) > abs(mode_tail_db)
-    let const.mode_tail_db = tail_db
-  end
-  let index = count-1
-  while index > -1
-    if abs(amplitude_db[index]-final_db) > settle_db
-      break
-    end
-    let index = index-1
-  end
-  let mode_settle[edge] = (index+1)*period*1e9
-  let mode_final_db[edge] = final_db
-  let edge = edge+1
-end
-let const.lg_settle_ns = mode_settle[0]
-let const.hg_settle_ns = mode_settle[1]
-let const.mode_settle_ns = vecmax(mode_settle)
-let const.tran_step_db = mode_final_db[1]-mode_final_db[0]
-let lg_final_db = mode_final_db[0]
-let hg_final_db = mode_final_db[1]
-
-* show the mode pin in each state
-let high_gain_in = time ge 1.27u
-let high_gain_low = mean(v(high_gain)*high_gain_in*(time le 1.28u))/mean(high_gain_in*(time le 1.28u))
-let high_gain_back = time ge 1.33u
-let high_gain_high = mean(v(high_gain)*high_gain_back)/mean(high_gain_back)
-echo "high_gain at $&high_gain_low V in low gain and $&high_gain_high V back in high gain"
-echo "low gain settles in $&lg_settle_ns ns to $&lg_final_db dB, high gain in $&hg_settle_ns ns to $&hg_final_db dB"
 
 * resample the start-up at 1 ns
 linearize i(vsup) v(vdd_chip) v(xdut.tank) v(xdut.xcore.base) v(rf_pin) i(l.xdut.xlt.ls) v(xdut.xcore.xbias_rep) v(xdut.xcore.xbias_repbase) v(xdut.xcore.xbias_repemit) v(vsup) v(code5) v(code0) v(temp_probe)
@@ -274,11 +195,6 @@ echo "idd_code63_ma = $&idd_code63"
 echo "idd_ma = $&idd_ma"
 if failures = 0
   echo "gain_db = $&gain_db"
-  echo "lg_settle_ns = $&lg_settle_ns"
-  echo "hg_settle_ns = $&hg_settle_ns"
-  echo "mode_settle_ns = $&mode_settle_ns"
-  echo "tran_step_db = $&tran_step_db"
-  echo "mode_tail_db = $&mode_tail_db"
 end
 .endc
 

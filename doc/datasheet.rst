@@ -539,7 +539,7 @@ missing, garbled or not finite. The tester stand-in never resets its ngspice
 session, because a reset restores the header's temperature, and it checks
 the temperature of every analysis against the one it set.
 
-The nominal band table (trim/nominal_table.tcl, written by `make trim` from
+The nominal band table (benches/nominal_table.tcl, written by `make trim` from
 the typical schematic of the core with no wiring) holds the codes 63, 58,
 52, 47, 42, 37, 32 and 28 for bands 0 to 7.
 

@@ -1,7 +1,7 @@
 # Model testbench
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root trim bench.tcl]
+source [file join $root benches bench.tcl]
 source [file join $root measure linearity.tcl]
 
 namespace eval model {
@@ -454,8 +454,8 @@ proc model::line_residual {peaks code1 code2} {
 
 # Two-tone transient on the transistors
 # The tones sit on a grid of the spacing, so that one window of 1/spacing
-# holds whole periods of both and of their third-order products. Returns the
-# peak phasors at f1, f2, 2 f1 - f2 and 2 f2 - f1 of v(rf_out).
+# holds whole periods of both and of their third-order products. The run
+# starts in the background and returns a run dict for two_tone_result.
 proc model::transistor_two_tone {dir header netlist vdd temp code centre} {
     variable tone_spacing
     variable tone_dbm
@@ -474,14 +474,24 @@ proc model::transistor_two_tone {dir header netlist vdd temp code centre} {
         "linearize v(rf_out)" "set numdgt=15" "wrdata two_tone_tran.txt v(rf_out)"]
     set deck [file join $dir two_tone.sp]
     bench::write_deck $deck $header $netlist $vdd $control $source
-    set path [file join $dir two_tone_tran.txt]
-    file delete $path
+    file delete [file join $dir two_tone_tran.txt]
     set here [pwd]
     cd $dir
-    set failed [catch {exec ngspice -b two_tone.sp 2>@1} output]
+    set channel [open "|ngspice -b two_tone.sp >& two_tone.log" w]
     cd $here
-    set log [open [file join $dir two_tone.log] w]
-    puts $log $output
+    return [dict create channel $channel dir $dir temp $temp code $code f1 $f1 f2 $f2 \
+        amplitude $amplitude stop $stop]
+}
+
+# Wait for the two-tone run
+# Returns the peak phasors at f1, f2, 2 f1 - f2 and 2 f2 - f1 of v(rf_out).
+proc model::two_tone_result {run} {
+    variable tone_dbm
+    variable settle
+    dict with run {}
+    set failed [catch {::close $channel}]
+    set log [open [file join $dir two_tone.log] r]
+    set output [read $log]
     close $log
     if {$failed} {
         error "ngspice failed on the two-tone run, see [file join $dir two_tone.log]"
@@ -500,8 +510,8 @@ proc model::transistor_two_tone {dir header netlist vdd temp code centre} {
     }
     puts [format "model: two tones at %.4f and %.4f GHz, %g dBm each, code %d, ngspice reports %s C" \
         [expr {$f1 / 1e9}] [expr {$f2 / 1e9}] $tone_dbm $code [lindex $temps 1]]
-    set phasors [linearity::tone_phasors $path [list $f1 $f2 [expr {2 * $f1 - $f2}] [expr {2 * $f2 - $f1}]] \
-        $settle $stop]
+    set phasors [linearity::tone_phasors [file join $dir two_tone_tran.txt] \
+        [list $f1 $f2 [expr {2 * $f1 - $f2}] [expr {2 * $f2 - $f1}]] $settle $stop]
     return [list $f1 $f2 $amplitude $phasors]
 }
 
@@ -624,21 +634,29 @@ proc model::run {} {
     set report [bench::conditions $handle $vdd $temp]
     set a [dict get $trim a]
     set b [dict get $trim b]
+    bench::check_code $handle $gain_code [dict get $report vdd]
+    set gain_peak [bench::fine_peak $handle $gain_code [expr {1.0 / sqrt($a + $b * $gain_code)}]]
+
+    # Start the transistors' two-tone run, which the peaks of the other codes overlap
+    set two_tone_run [transistor_two_tone $dir $header $netlist $vdd $temp $gain_code $gain_peak]
     set all_codes {}
     set transistor {}
     for {set code 0} {$code <= $trim::code_max} {incr code} {
         lappend all_codes $code
+        if {$code == $gain_code} {
+            lappend transistor $gain_peak
+            continue
+        }
         bench::check_code $handle $code [dict get $report vdd]
         lappend transistor [bench::fine_peak $handle $code [expr {1.0 / sqrt($a + $b * $code)}]]
     }
-    set gain_peak [lindex $transistor $gain_code]
     set transistor_gain [lindex [tester::sweep $handle $gain_code [expr {$gain_peak - 1e6}] \
         [expr {$gain_peak + 1e6}] 3] 1 1]
     set transistor_nf [bench::noise_figure $handle $gain_code $gain_peak]
     tester::close $handle
 
     # Cubic term from the transistors
-    set two_tone [transistor_two_tone $dir $header $netlist $vdd $temp $gain_code $gain_peak]
+    set two_tone [two_tone_result $two_tone_run]
     lassign $two_tone f1 f2 amplitude phasors
     set centre [expr {($f1 + $f2) / 2.0}]
     set rows [run_model $image $parameters two_tone \

@@ -6,7 +6,7 @@ configure -verbose {start pass error}
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-source [file join $root trim bench.tcl]
+source [file join $root benches trim.tcl]
 set cases [file join $here cases]
 set run_dir [file join $root build bench_tests]
 file mkdir $run_dir
@@ -70,8 +70,8 @@ test read-columns-count {a file of four columns read as three fails} -body {
 test read-table-good {each band's code lands in its place} -setup {
     set saved_root $bench::root
     set bench::root [file join $run_dir table_root]
-    file mkdir [file join $bench::root trim]
-    file copy -force [file join $cases bench_nominal_table.tcl] [file join $bench::root trim nominal_table.tcl]
+    file mkdir [file join $bench::root benches]
+    file copy -force [file join $cases bench_nominal_table.tcl] [file join $bench::root benches nominal_table.tcl]
 } -body {
     dict get [bench::read_table] codes
 } -cleanup {

@@ -1,7 +1,7 @@
 # Datasheet plots
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-source [file join $root trim bench.tcl]
+source [file join $root benches bench.tcl]
 
 set source_dir [file join $root build signoff novalna.sim.trim spec trim typ]
 set model_dir [file join $root build signoff novalna spec model]

@@ -112,7 +112,7 @@ make plots       # the datasheet curves, after make signoff
 | signoff/novalna_core.toml | analog | the core's DRC, LVS, extraction and LEF, its range at code 0, and the planted faults |
 | signoff/lna_bank.toml | analog | the bank alone: DRC, LVS, its C(0) and its Q |
 
-`make trim` rewrites trim/nominal_table.tcl, the untrimmed band codes that
+`make trim` rewrites benches/nominal_table.tcl, the untrimmed band codes that
 the trim bench compares against, from the typical schematic of the core
 without any wiring. The untrimmed error on the extraction therefore shows
 how far layout pulls the band plan. `make characterize` runs the device,
