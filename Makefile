@@ -81,6 +81,7 @@ crossings:
 	for corner in $(DIAGONAL_CORNERS); do \
 		echo "signoff sim $(CROSSING_CONFIG) trim --corner $$corner --samples 0"; \
 		signoff sim $(CROSSING_CONFIG) trim --corner $$corner --samples 0 > build/crossings/trim.$$corner.log 2>&1 || status=1; \
+		cat build/signoff/crossings.sim.trim/spec/trim/$$corner/command.log >> build/crossings/trim.$$corner.log || status=1; \
 		cat build/crossings/trim.$$corner.log; \
 	done; \
 	exit $$status
