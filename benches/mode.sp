@@ -1,5 +1,8 @@
 * novalna gain modes
 
+* Go straight to gmin stepping for each operating point, because the direct Newton
+* iteration fails on the extracted core at 27 and 85 C and costs three times as long.
+.option noopiter
 .param code=0 high_gain=1
 .include circuits/novalna.spice
 .include benches/fixture.spice

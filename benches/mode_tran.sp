@@ -2,7 +2,8 @@
 
 * Keep the default trtol, so the 10 ps limit sets the step. At typ, trtol 0.1 gave the same
 * low-gain settling (3.20 ns) and 2.07 ns against 2.45 ns for high gain, at 2.6 times the time.
-.option method=gear reltol=1e-4
+* KLU takes 0.4 of the time of the default solver for the same settling.
+.option method=gear reltol=1e-4 klu
 .param code=32 tone=5.45g
 .include circuits/novalna.spice
 .include benches/fixture.spice

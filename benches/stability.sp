@@ -1,5 +1,10 @@
 * novalna two-port stability
 
+* Use KLU, which solves the extracted core's S-parameters in about 0.6 of the time and gives
+* the same K and delta. Benches that run .noise keep the default solver, since KLU breaks it.
+* Go straight to gmin stepping for each operating point, because the direct Newton
+* iteration fails on the extracted core at 27 and 85 C and costs three times as long.
+.option klu noopiter
 .param code=0 high_gain=1
 .include circuits/novalna.spice
 .include benches/fixture.spice

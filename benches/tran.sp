@@ -1,8 +1,9 @@
 * novalna power-up and tone
 
 * Tighten trtol to 0.1 so the tone is taken at about 3 ps steps. At the default the gear
-* integrator damps the 5.45 GHz response and reads about 0.7 dB low.
-.option method=gear reltol=1e-4 trtol=0.1
+* integrator damps the 5.45 GHz response and reads about 0.7 dB low. KLU halves the run
+* time and, at typ, gives the same gain and start-up to 0.001 dB and 0.01 ns.
+.option method=gear reltol=1e-4 trtol=0.1 klu
 .param code=32 tone=5.45g
 .include circuits/novalna.spice
 .include benches/fixture.spice
