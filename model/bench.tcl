@@ -466,11 +466,9 @@ proc model::transistor_two_tone {dir header netlist vdd temp code centre} {
     set amplitude [linearity::emf_from_dbm $tone_dbm]
     set stop [expr {$settle + 1.0 / $tone_spacing}]
     set step 4e-12
-    # Use KLU, which runs this transient in about half the time of the default solver
     set source [list \
         [format "vrf src tone2 dc 0 sin(0 %.10g %.10g)" $amplitude $f1] \
-        [format "vtone tone2 0 dc 0 sin(0 %.10g %.10g)" $amplitude $f2] \
-        ".option klu"]
+        [format "vtone tone2 0 dc 0 sin(0 %.10g %.10g)" $amplitude $f2]]
     set control [list [tester::set_code $code] \
         [format "tran %.6g %.6g 0 %.6g" $step $stop $step] \
         "linearize v(rf_out)" "set numdgt=15" "wrdata two_tone_tran.txt v(rf_out)"]
@@ -479,7 +477,7 @@ proc model::transistor_two_tone {dir header netlist vdd temp code centre} {
     file delete [file join $dir two_tone_tran.txt]
     set here [pwd]
     cd $dir
-    set channel [open "|ngspice -b two_tone.sp >& two_tone.log" w]
+    set channel [open "|ngspice -b two_tone.sp >& two_tone_spice.log" w]
     cd $here
     return [dict create channel $channel dir $dir temp $temp code $code f1 $f1 f2 $f2 \
         amplitude $amplitude stop $stop]
@@ -492,11 +490,11 @@ proc model::two_tone_result {run} {
     variable settle
     dict with run {}
     set failed [catch {::close $channel}]
-    set log [open [file join $dir two_tone.log] r]
+    set log [open [file join $dir two_tone_spice.log] r]
     set output [read $log]
     close $log
     if {$failed} {
-        error "ngspice failed on the two-tone run, see [file join $dir two_tone.log]"
+        error "ngspice failed on the two-tone run, see [file join $dir two_tone_spice.log]"
     }
     if {[regexp -line {(?i)^.*(error|timestep too small).*$} $output line]} {
         error "ngspice reported \"$line\" in the two-tone run"
