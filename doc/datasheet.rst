@@ -508,6 +508,20 @@ all 64 codes: the greatest departure from the line through codes 0 and 63 is
 top-plate connection no larger than the via and a switch whose drain contact
 sits under the plate, which the kit's generators do not draw.
 
+The bits' weights were read from the peaks of all 64 codes on the extracted
+core (model bench at typ and slow_hot), by a least-squares fit of 1/f^2 to
+the six bits plus a term in the square of the code, which takes the smooth
+bow out. Per unit and against bit 5, bits 0 to 5 weigh 0.953, 1.019, 0.992,
+1.010, 0.998 and 1.000 at typ (0.956, 1.017, 0.993, 1.009, 0.998 and 1.000 at
+slow_hot). Bits 4 and 5 fill whole columns, and bits 0 to 3 share the two
+outer ones, whose slots are not alike: a unit at the bottom of the west
+column steps 4.5% light, because its plate's fringe reaches vss, and one in
+the top row or above the dummy 5 to 7% heavy, because it faces the landing
+dummies' TopMetal1 on the tank. A drawing with bits 0 and 1 in the middle
+of the east column and bits 2 and 3 each on light and heavy slots brought
+every weight within 0.3% and left C(0) and the unit step unchanged, but it
+was not taken (doc/failures.rst).
+
 Bias
 ----
 
@@ -606,21 +620,79 @@ fast_cold, up to 1.6 times its value at a measured code.
      - 2 MHz
      - up to 3.0 MHz at slow_hot
 
-The drift to 85 C and 1.14 V, 28.6 MHz at slow_hot, is nearly six times its
-allowance, and the row holds only because the terms do not add at one band:
-the worst band error is 30.8 MHz on the nominal die and 38.5 MHz over the
-mismatch samples, both at slow_hot. The margin depends on where the band
-centres fall between codes, so a small change of Lt moves it by several MHz
-(doc/attempts/range_2.txt: 30.8 to 38.6 MHz on the nominal die over Lt
-1.927 to 1.96 nH). The drift is largest at the low codes (34 MHz at code 0
-against 10 MHz at code 63 at slow_hot), where the device's capacitance is
-the larger share of the tank. On the slow schematic at code 32, a fixed
-resistor in place of S1 moves the peak by about -6 MHz per ohm, and holding
-that resistor at S1's 27 C value takes the drift to 85 C and 1.14 V from
--22.0 to -13.4 MHz, so S1's Ron is about 40% of it; a constant iref in
-place of the PTAT one takes it to -19.0 MHz (scratch AC runs of the core's
-schematic with the fixture, outside the project's benches). Bringing the
-drift down is the next work on the core.
+Drift
+~~~~~
+
+The trim runs at the tester's 27 C and 1.2 V and the codes are then held, so
+every band moves with the peak's drift to the die's own temperature and
+supply. The drift bench holds one block at a time at 27 C, through each
+device's dtemp (trise for the PSP and r3_cmc models, which ignore dtemp, and
+the kit's transit-time factor for the HBT, whose tf follows the circuit
+temperature whatever its dtemp), while the rest runs at -40 or 85 C. A block's
+part is the whole drift less the drift with that block held. Holding every
+block leaves no shift, so no device with a temperature term is missed.
+
+.. list-table:: Drift of the code 32 peak from 27 C and 1.2 V, typical schematic, high gain (`signoff sim crossings/novalna_crossings.toml drift --corner typ --schematic`, peak 5.8196 GHz)
+   :header-rows: 1
+
+   * - Case
+     - -40 C (MHz)
+     - 85 C (MHz)
+   * - whole circuit at 1.2 V
+     - +13.99
+     - -14.99
+   * - part of S1 (its Ron, 5.6, 6.2 and 7.0 ohm at -40, 27 and 85 C)
+     - +3.80
+     - -4.79
+   * - part of the iref's PTAT slope (input current 3.53, 4.50 and 5.34 mA)
+     - +3.43
+     - -3.19
+   * - part of the bank (its off switches' drain capacitance)
+     - +2.82
+     - -3.46
+   * - part of the input devices with the replica
+     - +1.65
+     - -2.73
+   * - part of the chip pin's ESD pair
+     - +1.40
+     - -1.01
+   * - part of the rest of the bias
+     - +0.35
+     - -0.28
+   * - part of the HBTs' transit time alone
+     - -0.33
+     - +0.27
+   * - part of the rest of lna_mode, the divider and the inductors
+     - -0.09
+     - +0.11
+
+.. list-table:: Drift of the code 32 peak with the supply, same run
+   :header-rows: 1
+
+   * - Case
+     - Shift (MHz)
+   * - 1.14 V at 27 C
+     - -6.25
+   * - 1.26 V at 27 C
+     - +5.54
+   * - -40 C at 1.26 V
+     - +19.29
+   * - 85 C at 1.14 V
+     - -21.63
+
+The parts add to +13.4 and -15.4 MHz, close to the whole. About half of the
+supply term is the gate drive of S1 and of the bank's on switches, which
+follow vdd, and the rest is the input devices' Ccb, since their Vcb is 0.31,
+0.37 and 0.43 V at 1.14, 1.2 and 1.26 V (side runs on the same netlist).
+Holding the input devices alone, or the bias alone, breaks the replica's
+tracking and moves the input current, so those two are held together. The
+same run at slow_hot gives the same shares within 0.2 MHz.
+
+On the extraction the drift is larger at the low codes, where the input
+devices' capacitance is the larger share of the tank: 34 MHz at code 0
+against 10 MHz at code 63 at slow_hot before the change below. Three attempts to bring it toward 15 MHz at band 7 are
+recorded in doc/attempts/drift_1.txt to drift_3.txt. The first, a 120 um S1
+whose drain is held at vdd in low gain, is built.
 
 Real-number model
 -----------------

@@ -335,3 +335,44 @@ codes 10 and 42 brings the line within -4 to +6 MHz over codes 12 to 46, and
 the band error at slow_hot to 30.8 MHz (38.5 MHz over the mismatch samples).
 The drift itself, 28.6 MHz at slow_hot, is unchanged and is what leaves the
 row with little margin.
+
+The mode toggle made the tran bench the long pole of CI
+-------------------------------------------------------
+
+The tran bench toggled high_gain for 120 ns after its 1.2 us start-up, at
+steps of about 3 ps on the extracted core, and took 500 to 790 s at each
+corner, so a clean-clone CI run took 22 minutes. The toggle now runs in
+benches/mode_tran.sp from the operating point, 100 ns at a 10 ps limit with
+the default trtol, and the tran bench returns to its start-up and tone. KLU
+halves the transients and cuts the stability bench's S-parameters to about
+0.6 of the time (runs at typ of each deck with and without it, same figures).
+
+Every operating point at 27 and 85 C fell back to gmin stepping
+---------------------------------------------------------------
+
+On the extracted core the direct Newton iteration of the operating point
+fails at 27 and 85 C and succeeds at -40 C, so each AC sweep at slow_hot
+took 2.5 to 9 s against 0.15 to 0.3 s at slow_cold, and the model and
+trim benches at slow_hot ran three to five times as long as at slow_cold.
+With `.option noopiter` the stepping runs at once and gives the same gain to
+seven digits at six codes at slow_hot, in a quarter of the time. The node
+that stalls the iteration was not found.
+
+Binary bit weights made the band error worse
+--------------------------------------------
+
+The bank's bit 0 weighed 4.7% light and bit 1 1.9% heavy per unit (fit of
+the 64 extracted peaks with the bow taken out, model bench at typ). A
+drawing that moved bits 0 to 3 to other slots of the outer columns made
+every weight binary within 0.3%, with C(0) and the unit step unchanged and
+DRC, LVS and both configurations' verdicts as before. The trim bench then
+gave a worse band error: at slow_hot 32.8 MHz on the nominal die and 44.4
+MHz on the worst of eight mismatch samples, three of them above 40 (38.5
+before), 39.7 MHz at ss, -40 C and 1.26 V (38.8 before), and 21.6 MHz over
+the samples at typ (15.0 before). Codes 10 and 42 both hold the heavy bits
+1 and 3, so the old weights moved the fitted line, and the band codes then
+landed where they partly offset the hot drift. Fitting on codes 10 and 33
+or 13 and 46 instead chose the same band codes at typ and gave 44.4 and
+44.8 MHz over the slow_hot samples (trim bench with the procedure's codes
+changed, on copies of the project). The bank keeps its drawing, and the trim
+codes stay 10 and 42.
