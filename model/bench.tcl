@@ -452,6 +452,31 @@ proc model::line_residual {peaks code1 code2} {
     return $worst
 }
 
+# Step of each single-bit code in 1/f^2, per unit, against the mean slope
+# The mean slope is that of the line through codes 0 and 63, so a bank whose
+# 1/f^2 is linear in the code gives 1 for every bit.
+proc model::bit_steps {peaks} {
+    if {[llength $peaks] != 64} {
+        error "bit steps need the peaks of all 64 codes, got [llength $peaks]"
+    }
+    foreach f $peaks {
+        if {![trim::is_finite $f] || $f <= 0.0} {
+            error "bit steps need finite positive peaks, got $f"
+        }
+    }
+    set base [expr {1.0 / [lindex $peaks 0] ** 2}]
+    set slope [expr {(1.0 / [lindex $peaks 63] ** 2 - $base) / 63.0}]
+    if {!($slope > 0.0)} {
+        error "1/f^2 does not rise from code 0 to code 63"
+    }
+    set steps {}
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set code [expr {1 << $bit}]
+        lappend steps [expr {(1.0 / [lindex $peaks $code] ** 2 - $base) / $code / $slope}]
+    }
+    return $steps
+}
+
 # Two-tone transient on the transistors
 # The tones sit on a grid of the spacing, so that one window of 1/spacing
 # holds whole periods of both and of their third-order products. The run
@@ -718,6 +743,9 @@ proc model::run {} {
     bench::figure fpeak_error_mhz [expr {abs($worst)}]
     bench::figure fpeak_error_code63_mhz [expr {([lindex $model 63] - [lindex $transistor 63]) / 1e6}]
     bench::figure fit_residual_max_mhz [line_residual $transistor {*}[dict get $trim measured_codes]]
+    foreach step [bit_steps $transistor] bit {0 1 2 3 4 5} {
+        bench::figure bit${bit}_step $step
+    }
     bench::figure iip3_dbm $iip3
     bench::figure a3_ratio_per_v2 $a3
     bench::figure model_gain_db $model_gain

@@ -141,6 +141,40 @@ test line-residual-straight {peaks on the line leave no residual} -body {
     near [model::line_residual [line_peaks 2.6e-20 2.5e-22] 8 56] 0.0 1e-6
 } -result ok
 
+test bit-steps-line {peaks on a 1/f^2 line give a step of 1 for every bit} -body {
+    set steps [model::bit_steps [line_peaks 2.6e-20 2.5e-22]]
+    set misses {}
+    foreach step $steps {
+        if {abs($step - 1.0) > 1e-9} {
+            lappend misses $step
+        }
+    }
+    list [llength $steps] $misses
+} -result {6 {}}
+
+test bit-steps-heavy {bit 2 at twice its weight reads 2, and the others are unmoved} -body {
+    set a 2.6e-20
+    set b 2.5e-22
+    set peaks {}
+    for {set code 0} {$code < 64} {incr code} {
+        set units [expr {$code + (($code >> 2) & 1) * 4}]
+        lappend peaks [expr {1.0 / sqrt($a + $b * $units)}]
+    }
+    set steps [model::bit_steps $peaks]
+    set slope [expr {67.0 / 63.0}]
+    list [format %.4f [expr {[lindex $steps 2] * $slope}]] [format %.4f [expr {[lindex $steps 3] * $slope}]]
+} -result {2.0000 1.0000}
+
+test bit-steps-short {fewer than 64 peaks fail} -body {
+    model::bit_steps [lrange [line_peaks 2.6e-20 2.5e-22] 0 62]
+} -returnCodes error -match glob -result {*all 64 codes*}
+
+test bit-steps-garbled {a peak that is not a number fails} -body {
+    set peaks [line_peaks 2.6e-20 2.5e-22]
+    lset peaks 5 nan
+    model::bit_steps $peaks
+} -returnCodes error -match glob -result {*finite positive*}
+
 test line-residual-bent {one code 10 MHz off the line gives 10 MHz} -body {
     set peaks [line_peaks 2.6e-20 2.5e-22]
     lset peaks 31 [expr {[lindex $peaks 31] + 10e6}]
