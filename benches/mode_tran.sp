@@ -19,8 +19,10 @@ vc2 code2_drv 0 dc {vdd*(floor(code/4)-2*floor(code/8))}
 vc1 code1_drv 0 dc {vdd*(floor(code/2)-2*floor(code/4))}
 vc0 code0_drv 0 dc {vdd*(floor(code/1)-2*floor(code/2))}
 
-* start in high gain, toggle to low gain at 20 ns and back at 60 ns
-vhigh_gain high_gain_drv 0 dc {vdd} pwl(0 {vdd} 20n {vdd} 20.05n 0 60n 0 60.05n {vdd})
+* start in high gain, toggle to low gain at 20 ns and back at 70 ns
+* Each state lasts 50 ns, because the return to high gain takes up to 28 ns while the bias
+* recovers from the step that S1's held drain puts on the base.
+vhigh_gain high_gain_drv 0 dc {vdd} pwl(0 {vdd} 20n {vdd} 20.05n 0 70n 0 70.05n {vdd})
 
 * read the simulator's temperature as a node voltage
 btemp temp_probe 0 v=temper
@@ -67,13 +69,13 @@ reset
 setplot const
 let tone = $tone_value
 let emf = 20m
-let run_end = 100n
+let run_end = 120n
 let max_step = 10p
 let settle_db = 0.5
 let mode_tail_db = 0
 let failures = 0
 
-tran 10p 100n 0 10p
+tran 10p 120n 0 10p
 let steps = length(time)
 if time[steps-1] < run_end-1p
   echo "transient stopped early"
@@ -98,8 +100,8 @@ end
 * final value is the mean of the last 20 periods before the next edge. The tail is shown
 * flat by the change of that mean over the state's last 20 ns.
 let period = 1/tone
-compose edge_times values 20n 60n
-compose state_ends values 60n 100n
+compose edge_times values 20n 70n
+compose state_ends values 70n 120n
 let mode_settle = vector(2)
 let mode_final_db = vector(2)
 let edge = 0
@@ -147,9 +149,9 @@ let lg_final_db = mode_final_db[0]
 let hg_final_db = mode_final_db[1]
 
 * show the pins and conditions in each state
-let in_low = (time ge 50n)*(time le 60n)
+let in_low = (time ge 60n)*(time le 70n)
 let high_gain_low = mean(v(high_gain)*in_low)/mean(in_low)
-let in_back = time ge 90n
+let in_back = time ge 110n
 let high_gain_high = mean(v(high_gain)*in_back)/mean(in_back)
 let run_temp = mean(v(temp_probe))
 let run_supply = mean(v(vsup))

@@ -6,10 +6,10 @@ xminvp high_gain_n high_gain vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=
 xminvn high_gain_n high_gain vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * S1 grounds C2b in high gain
-* W=100u leaves about 64 fF off, which with its drain and the base wiring sets the low-gain
-* feedback ratio. Ron is 6.2 ohm at typ. A smaller S1 gives more step, but its Ron and the
-* rise of Ron from 27 C to 85 C pull the high-gain peak down and widen the trim's drift.
-xs1 c2b s1_gate vss vss sg13_lv_nmos w=100u l=0.13u ng=20 ad=17p as=20.4p pd=119.6u ps=143.5u
+* W=120u is as wide as the low-gain step allows once the drain is held at vdd in low gain,
+* where the reverse bias takes about a fifth off its off capacitance. Ron is about 5.2 ohm at
+* typ. Its rise with temperature moves the high-gain peak, so the wider S1 drifts less.
+xs1 c2b s1_gate vss vss sg13_lv_nmos w=120u l=0.13u ng=24 ad=20.4p as=24.48p pd=143.52u ps=172.2u
 
 * S1 gate feed
 * 20 kohm lets the gate follow the drain through Cgd, so the code driver's 100 ohm
@@ -17,10 +17,11 @@ xs1 c2b s1_gate vss vss sg13_lv_nmos w=100u l=0.13u ng=20 ad=17p as=20.4p pd=119
 xrs1g high_gain s1_gate vss rppd w=0.5u l=38.5u
 
 * S1 drain hold
-* 40 kohm in two units returns the channel charge that S1 leaves on C2b at turn-off
-* within tens of ns, and adds about 0.1 to F in low gain.
+* 40 kohm in two units returns to high_gain_n, so the drain sits at 0 V in high gain and is
+* reverse biased at vdd in low gain. Charging C2b's node through it at each edge takes about
+* 30 ns of the mode settling.
 xrhold1 c2b hold vss rppd w=0.5u l=38.5u
-xrhold2 hold vss vss rppd w=0.5u l=38.5u
+xrhold2 hold high_gain_n vss rppd w=0.5u l=38.5u
 
 * low-gain shunt at rf_in
 * Rsh of about 100 ohm with S2's 15 ohm trades the low-gain NF, whose largest part after the

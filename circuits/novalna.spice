@@ -10,7 +10,10 @@ xcore rf_in tank rf_out code5 code4 code3 code2 code1 code0 high_gain iref vdd v
 xle rf_in vss vss inductor l=9n
 
 * tank inductor, recentred with the drawn loop so that code 0 stays above 6.0 GHz at slow_hot
-xlt vdd tank_loop vss inductor l=1.96n
+* Of 1.95 to 1.97 nH in 5 pH steps, 1.965 nH leaves the band error the most margin over the
+* corners, the diagonals and the mismatch samples, since rounding sets the bands differently
+* at each value.
+xlt vdd tank_loop vss inductor l=1.965n
 
 * drawn tank loop, which Magic does not extract
 * make loop sums the partial self and mutual inductances of the tank current's path that

@@ -14,7 +14,7 @@ proc uncontact {x1 y1 x2 y2} {
 # between C2b and the input row, under the first emitter
 proc draw_lna_mode {} {
     set s1_w 5
-    set s1_nf 20
+    set s1_nf 24
     set s1_drain_contact 1.9
     set s1_source_gap 0.4
     set s2_w 5
@@ -112,16 +112,18 @@ proc draw_lna_mode {} {
     }
     paint_box metal4 [expr {$tie - 0.15}] 0 [expr {$tie + 0.45}] [expr {$bottom + 0.35}]
 
-    # Tie the hold units: c2b on the middle unit into the C2b plate, vss on the
-    # lower one to the strap, and the two joined at their right ends
+    # Tie the hold units: c2b on the middle unit into the C2b plate, the lower
+    # one up to high_gain_n, and the two joined at their right ends
+    # The riser to the inverter's NMOS drain runs on Metal1 left of the unit
+    # ends, so it crosses no c2b metal and lies as far below the plate as it
+    # can. The lower unit's Metal2 pad is then widened to the minimum area.
     paint_box metal2 [expr {$left - 0.185}] 1.72 24.7 2.08
     foreach via {via2 via3 via4} {
         paint_box $via 24.0 1.6 24.7 2.2
     }
-    paint_box metal2 [expr {$left - 0.185}] 0.74 27.8 1.1
-    foreach via {via2 via3} {
-        paint_box $via 27.2 0.62 27.8 1.22
-    }
+    paint_box metal1 16.8 0.69 [expr {$left + 0.145}] 1.15
+    paint_box metal1 16.8 0.69 17.0 24.8
+    paint_box metal2 17.5 0.74 [expr {$left + 0.185}] 1.1
     paint_box metal1 [expr {$right - 0.145}] 0.69 [expr {$right + 0.145}] 2.13
     paint_box metal2 [expr {$right - 0.185}] 0.74 [expr {$right + 0.185}] 2.08
 
