@@ -6,7 +6,7 @@ a mixer input of 2 kohm in parallel with 100 fF. The input device is a
 common-base stage of three npn13G2 (Nx 10) at 4.5 mA. A cap_cmim divider
 feeds a fraction k of the collector voltage back to the base, so the input
 impedance is 1/gm + k*Zload and the gain from the source EMF is
-Zload/(Rs + Zin). The tank inductor (1.96 nH, with 0.0915 nH of drawn loop in
+Zload/(Rs + Zin). The tank inductor (1.965 nH, with 0.0915 nH of drawn loop in
 series) resonates with the divider, the device's collector capacitance, the
 mixer load through a 2 pF coupling capacitor and a 6-bit bank of 63
 identical switched units. Trimming the bank moves the peak gain, the match
@@ -42,7 +42,7 @@ Ports
      - bank code, 1.2 V CMOS, static. Code 0 turns every bit off and gives the highest frequency.
    * - high_gain
      - input
-     - gain mode, 1.2 V CMOS. High selects high gain, low the low-gain mode. It may change between packets, and the gain settles within 4 ns. The same band codes serve both modes.
+     - gain mode, 1.2 V CMOS. High selects high gain, low the low-gain mode. It may change between packets, and the gain settles within 31 ns (4 ns into low gain). The same band codes serve both modes.
    * - iref
      - input
      - PTAT reference, 50 uA at 27 C, sunk by the chip's bias generator. The pin sits one PMOS Vsg below vdd.
@@ -112,42 +112,42 @@ its parameters from block runs on the extracted core at the same corner.
      - Source
    * - gain, least at a band centre (dB)
      - at least 11
-     - 11.76
-     - 11.37
-     - 11.76
-     - 11.99
-     - 0.37
+     - 11.78
+     - 11.39
+     - 11.78
+     - 12.00
+     - 0.39
      - extracted, trim bench
    * - noise figure, greatest at a band centre (dB)
      - at most 4.5
-     - 1.97
-     - 2.59
-     - 1.70
-     - 1.43
      - 1.91
+     - 2.51
+     - 1.65
+     - 1.38
+     - 1.99
      - extracted, trim bench
    * - S11, greatest across a band (dB)
      - at most -9
-     - -11.71
-     - -11.35
-     - -11.24
-     - -11.68
-     - 2.24
+     - -11.94
+     - -11.61
+     - -11.49
+     - -11.91
+     - 2.49
      - extracted, trim bench
    * - band error after trim, greatest (MHz)
      - at most 40
-     - 8.5
-     - 30.8
+     - 9.8
+     - 30.2
      - 26.0
-     - 29.2
-     - 9.2
+     - 27.1
+     - 9.8
      - extracted, trim bench
    * - band error before trim, greatest (MHz)
      - printed
-     - 530
+     - 532
      - 682
-     - 657
-     - 370
+     - 658
+     - 373
      -
      - extracted, trim bench
    * - code 0 at the tester's 1.2 V and 27 C (GHz)
@@ -170,7 +170,7 @@ its parameters from block runs on the extracted core at the same corner.
      - above 1
      - 1.40
      - 1.42
-     - 1.40
+     - 1.39
      - 1.38
      - 0.38
      - extracted, stability bench
@@ -184,11 +184,11 @@ its parameters from block runs on the extracted core at the same corner.
      - extracted, stability bench
    * - transient gain after power-up, at the code 32 peak (dB)
      - at least 11
-     - 12.12
-     - 11.55
-     - 11.93
-     - 12.48
-     - 0.55
+     - 12.14
+     - 11.58
+     - 11.95
+     - 12.49
+     - 0.58
      - extracted, tran bench
    * - idle supply current (mA)
      - at most 6 at typ
@@ -209,17 +209,17 @@ its parameters from block runs on the extracted core at the same corner.
    * - model peak against the transistors, greatest over 64 codes (MHz)
      - at most 25
      - 12.9
-     - 11.9
-     - 12.7
-     - 13.9
-     - 11.1
+     - 12.0
+     - 12.8
+     - 14.0
+     - 11.0
      - model against extracted, model bench
    * - IIP3, least over the trimmed band centres (dBm)
      - at least -10
      - 8.78
-     - 8.37
-     - 8.05
-     - 8.66
+     - 8.40
+     - 8.03
+     - 8.65
      - 18.0
      - model, cubic term from the extracted core, model bench
    * - production fit against the sweep maximum (MHz)
@@ -227,49 +227,49 @@ its parameters from block runs on the extracted core at the same corner.
      - 2.8
      - 3.0
      - 3.0
-     - 2.4
+     - 2.5
      - 4.0
      - extracted, trim bench
    * - gain step, least over codes 0, 16, 32, 48 and 63 (dB)
      - at least 10
-     - 10.79
+     - 10.77
      - 10.35
-     - 10.71
-     - 11.05
+     - 10.66
+     - 11.01
      - 0.35
      - extracted, mode bench
    * - gain step, greatest over the same codes (dB)
      - at most 14
-     - 12.18
-     - 12.04
-     - 12.25
-     - 12.23
-     - 1.75
+     - 12.16
+     - 12.05
+     - 12.20
+     - 12.19
+     - 1.80
      - extracted, mode bench
    * - low-gain S11, greatest across 125 MHz at each peak (dB)
      - at most -10
-     - -14.24
-     - -12.75
-     - -13.06
-     - -16.13
-     - 2.75
+     - -14.27
+     - -12.76
+     - -13.11
+     - -16.18
+     - 2.76
      - extracted, mode bench
    * - low-gain noise figure, greatest at the peaks (dB)
      - at most 6
-     - 5.25
+     - 5.23
      - 6.30
-     - 4.43
-     - 4.27
+     - 4.40
+     - 4.25
      - -0.30, out of reach
      - extracted, mode bench
    * - mode settling, longer of the two edges (ns)
      - at most 100
-     - 3.2
-     - 3.1
-     - 2.7
-     - 3.3
-     - 96.7
-     - extracted, tran bench
+     - 24.7
+     - 19.0
+     - 30.3
+     - 27.9
+     - 69.7
+     - extracted, mode_tran bench
    * - core peak at code 0, corner's own supply and temperature (GHz)
      - at least 6.00
      -
@@ -295,8 +295,8 @@ its parameters from block runs on the extracted core at the same corner.
      - -1.65, out of reach
      - extracted bank, bank bench of signoff/lna_bank.toml
 
-Of the stretch rows at typ, the noise figure is met (1.97 dB against 3.3 dB)
-and S11 is missed: -11.71 dB against -12 dB, where the first drawn core gave
+Of the stretch rows at typ, the noise figure is met (1.91 dB against 3.3 dB)
+and S11 is missed: -11.94 dB against -12 dB, where the first drawn core gave
 -12.09 dB. It stands in signoff/pending. The core's and the bank's own
 configurations run at typ, slow_hot and fast_cold only. The supply current
 follows iref, which is PTAT, so it is 5.7 mA at 85 C, and the row of 6 mA
@@ -319,16 +319,16 @@ Eight fixed-seed mismatch samples of the trim bench at typ give:
      - Spread over eight samples
    * - band error after trim (MHz)
      - at most 40
-     - 9.2 to 15.0
+     - 8.3 to 16.4
    * - gain (dB)
      - at least 11
-     - 11.69 to 11.91
+     - 11.53 to 11.93
    * - S11 (dB)
      - at most -9
-     - -11.87 to -11.01
+     - -12.82 to -11.23
    * - noise figure (dB)
      - at most 4.5
-     - 1.94 to 2.00
+     - 1.86 to 1.94
 
 Curves
 ~~~~~~
@@ -350,7 +350,7 @@ Linearity
 
 IIP3 is judged on the model, at each band centre with its trimmed code,
 with the model's cubic term taken from a transistor two-tone run of the
-extracted core at the same corner. The least is 8.07 dBm at slow_cold,
+extracted core at the same corner. The least is 8.03 dBm at slow_cold,
 where the input device has only about 0.25 V of Vcb. The plot shows the
 model's two-tone sweep at typ in the band with the least IIP3.
 
@@ -373,18 +373,22 @@ model bench's parameter files, doc/linearity.rst).
 Gain modes
 ----------
 
-In high gain (high_gain at 1.2 V) S1, an sg13_lv_nmos of 100 um, grounds
+In high gain (high_gain at 1.2 V) S1, an sg13_lv_nmos of 120 um, grounds
 C2b (0.77 pF) and the divider sets k near 0.07. In low gain S1 is off, and
-only its off capacitance (about 64 fF) and the base wiring (19 fF) stay
-between the base and ground, so k rises to about 0.4. The device's own input
+only its off capacitance and the base wiring (19 fF) stay between the base
+and ground, so k rises to about 0.4. The device's own input
 impedance 1/gm + k*Zload then rises to about 150 ohm, and a shunt of Rsh
 (100 ohm of rppd) and S2 (w 40 um, 15 ohm) at rf_in brings the match back.
 The gain from the EMF falls to Zload/(2 Zd), about 1 dB, nearly independent
 of the tank, so the same band codes serve both modes and the low-gain peak
 sits 100 to 170 MHz above the high-gain one. One inverter drives S2, and
 S1's gate is fed through its own 20 kohm rppd, so the pin's driver neither
-loads C2b nor adds its noise. A 40 kohm rppd holds S1's drain at 0 V when it
-is off. Neither mode draws DC current of its own.
+loads C2b nor adds its noise. A 40 kohm rppd from S1's drain to the
+inverter's output holds the drain at 0 V in high gain and at vdd in low
+gain. The reverse bias takes about a fifth off S1's off capacitance, which
+pays for the wider S1 in the step, and its Ron of about 5.2 ohm at typ
+drifts less with temperature than the 6.2 ohm of the earlier 100 um S1.
+Neither mode draws DC current of its own.
 
 The main base feed is 10 kohm and the replica's 100 kohm. In low gain the
 base node carries only about 90 fF, so the feed's noise current and the
@@ -395,12 +399,17 @@ tran bench).
 
 The mode bench (benches/mode.sp) finds the high-gain peak of codes 0, 16,
 32, 48 and 63 and takes the step, the low-gain S11 across the 125 MHz
-centred on each peak and the low-gain noise figure at each peak. The tran
-bench toggles high_gain to low gain 20 ns after the tone starts and back
-60 ns later, and times each edge until the amplitude of every tone period
-stays within 0.5 dB of its final value. The mean amplitude changes by less
-than 0.01 dB over the last 20 ns of each state (mode_tail_db). Figures are
-from `signoff run signoff/novalna.toml`, on the extracted core.
+centred on each peak and the low-gain noise figure at each peak. The
+mode_tran bench (benches/mode_tran.sp) starts from the high-gain operating
+point with a -30 dBm tone at the code 32 peak, toggles high_gain to low gain
+at 20 ns and back 50 ns later, and times each edge until the amplitude of
+every tone period stays within 0.5 dB of its final value, the mean of the
+state's last 20 periods. The return to high gain is the slow edge: the
+held drain steps C2b's node by the supply, which kicks the base, and the
+bias takes 19 to 30 ns to recover. The state's mean amplitude still moves
+by up to 0.85 dB between 30 and 50 ns after that edge at slow_cold
+(mode_tail_db), well after the 0.5 dB window is reached. Figures are from
+`signoff run signoff/novalna.toml`, on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -413,34 +422,34 @@ from `signoff run signoff/novalna.toml`, on the extracted core.
      - fast_cold
    * - step, least (dB)
      - at least 10
-     - 10.79
+     - 10.77
      - 10.35
-     - 10.71
-     - 11.05
+     - 10.66
+     - 11.01
    * - step, greatest (dB)
      - at most 14
-     - 12.18
-     - 12.04
-     - 12.25
-     - 12.23
+     - 12.16
+     - 12.05
+     - 12.20
+     - 12.19
    * - low-gain S11 (dB)
      - at most -10
-     - -14.24
-     - -12.75
-     - -13.06
-     - -16.13
+     - -14.27
+     - -12.76
+     - -13.11
+     - -16.18
    * - low-gain noise figure (dB)
      - at most 6
-     - 5.25
+     - 5.23
      - 6.30
-     - 4.43
-     - 4.27
+     - 4.40
+     - 4.25
    * - settling after an edge of high_gain (ns)
      - at most 100
-     - 3.2
-     - 3.1
-     - 2.7
-     - 3.3
+     - 24.7
+     - 19.0
+     - 30.3
+     - 27.9
 
 The low-gain noise figure misses its 6 dB at slow_hot by 0.30 dB. At 85 C
 every change that lowers it (a larger Rsh, more capacitance at the base, a
@@ -448,11 +457,9 @@ larger hold resistor) lowers the step by about as much, and the step keeps
 0.35 dB over its 10 dB there: on the compact core a 4.4 um Rsh gave 6.02 dB
 with the step at 10.05 dB (mode bench at slow_hot). Four attempts are
 recorded in doc/attempts, and the row stands in signoff/pending. The
-high-gain noise figure pays for S1's 6.2 ohm with about 0.5 dB at slow_hot
-(2.59 dB against 2.02 dB before the mode was added). At the crossings, on
-the first drawn core, the low-gain noise figure was 6.39 dB at ff_wcs_hot
-and at most 5.75 dB elsewhere (doc/crossings.rst); the crossings were not
-run again on the compact core.
+high-gain noise figure pays for S1's Ron with about 0.5 dB at slow_hot
+(2.51 dB against 2.02 dB before the mode was added). The low-gain figures
+at the crossings are in doc/crossings.rst.
 
 The model has no mode input yet, so its parameters and rows describe high
 gain, and the low-gain linearity is not recorded. Both stand in
@@ -496,7 +503,7 @@ to the 6.00 GHz of the range row at slow_hot. Its Q falls to 10.35 at
 slow_hot, below the budget of 12. For this switch, Q*(Con/Coff - 1) of a
 unit is bounded by 1/(w Ron Cx), about 33 at slow_hot, so a Q of 12 and the
 range cannot both hold. The gain at slow_hot still clears its row by
-0.37 dB.
+0.39 dB.
 
 Each unit's drain carries 1.40 fF of extracted wiring on average (1.50 fF at
 most, `make wiring`) against the plan's 0.15 fF: 0.45 fF on average to the
@@ -574,7 +581,15 @@ drift, which is about 12 MHz at that end of the bank. Beyond the
 pair the tester's error grows: at code 52, the highest band code at
 fast_cold, up to 1.6 times its value at a measured code.
 
-.. list-table:: Band error after trim, Lt 1.96 nH, codes 10 and 42 (nominal die and drift: trim bench of `signoff run signoff/novalna.toml`; samples: at typ the same run, at the other corners `signoff sim signoff/novalna.toml trim --corner CORNER`)
+The bank's bit weights add to that pattern (see Bank), but a drawing with
+binary weights gave a worse band error, 44.4 MHz over the mismatch samples
+at slow_hot, and fitting on codes 10 and 33 or 13 and 46 chose the same band
+codes (doc/failures.rst). The pair therefore stays at 10 and 42. The model
+bench prints each single-bit code's step in 1/f^2 per unit against the mean
+slope (bit0_step to bit5_step), 1.03, 1.12, 1.07, 1.06, 1.05 and 1.02 at
+typ. They carry the bow as well as the weights.
+
+.. list-table:: Band error after trim, Lt 1.965 nH, codes 10 and 42 (nominal die and drift: trim bench of `signoff run signoff/novalna.toml`; samples: at typ the same run, at the other corners `signoff sim signoff/novalna.toml trim --corner CORNER`)
    :header-rows: 1
 
    * - Corner
@@ -582,21 +597,28 @@ fast_cold, up to 1.6 times its value at a measured code.
      - Over eight mismatch samples (MHz)
      - Drift from 27 C and 1.2 V, largest band (MHz)
    * - typ
-     - 8.5
-     - 9.2 to 15.0
+     - 9.8
+     - 8.3 to 16.4
      - 0
    * - slow_hot
-     - 30.8
-     - 26.2 to 38.5
-     - 28.6
+     - 30.2
+     - 23.8 to 33.4
+     - 27.0
    * - slow_cold
      - 26.0
-     - 18.1 to 35.2
+     - 16.5 to 38.8
      - 11.6
    * - fast_cold
-     - 29.2
-     - 23.9 to 34.3
-     - 19.5
+     - 27.1
+     - 24.6 to 30.8
+     - 18.6
+
+The trim bench also runs at the six diagonals of the supply-temperature box
+in `make crossings`, with rows of the crossings configuration that hold the
+40 MHz there and print the 34 MHz aim. The worst is 37.7 MHz at ss, -40 C
+and 1.26 V, with 24.0 MHz of drift, and doc/crossings.rst gives each one.
+The least margin of the band error row is therefore 1.2 MHz, on the worst
+mismatch sample at slow_cold, and 2.3 MHz on a nominal die at the diagonals.
 
 .. list-table:: Error budget of the band error row at 40 MHz, on the extraction
    :header-rows: 1
@@ -612,13 +634,20 @@ fast_cold, up to 1.6 times its value at a measured code.
      - against codes 10 and 42, -4 to +6 MHz over codes 12 to 46 and up to +10 MHz at code 6 and +13 MHz at code 52 (against 8 and 56: up to -12 MHz over codes 12 to 47)
    * - mismatch
      - 8 MHz
-     - up to 7.7 MHz more than the nominal die over eight samples (slow_hot)
+     - up to 12.7 MHz more than the nominal die over eight samples (slow_cold)
    * - drift from the trim conditions
      - 5 MHz
-     - up to 28.6 MHz at slow_hot
+     - up to 27.0 MHz at slow_hot and 24.0 MHz at the diagonals
    * - bias of the peak fit
      - 2 MHz
      - up to 3.0 MHz at slow_hot
+
+The row holds only because the terms do not add at one band. Where the band
+centres fall between codes decides how they add, so a small change of Lt
+moves the worst band error by several MHz: over 1.95 to 1.97 nH in 5 pH
+steps, the worst over the corners, the diagonals and the slow_hot samples
+was 44.7, 42.9, 41.1, 37.7 and 40.2 MHz with this core, and Lt is 1.965 nH
+(trim bench on copies of the project at each value).
 
 Drift
 ~~~~~
@@ -688,11 +717,19 @@ Holding the input devices alone, or the bias alone, breaks the replica's
 tracking and moves the input current, so those two are held together. The
 same run at slow_hot gives the same shares within 0.2 MHz.
 
-On the extraction the drift is larger at the low codes, where the input
-devices' capacitance is the larger share of the tank: 34 MHz at code 0
-against 10 MHz at code 63 at slow_hot before the change below. Three attempts to bring it toward 15 MHz at band 7 are
-recorded in doc/attempts/drift_1.txt to drift_3.txt. The first, a 120 um S1
-whose drain is held at vdd in low gain, is built.
+The table was taken with the earlier 100 um S1 and Lt 1.96 nH. With the
+120 um S1, its drain held at vdd in low gain, and Lt 1.965 nH, the same run
+gives +13.37 and -14.23 MHz at -40 and 85 C, S1's part +3.17 and -3.99 MHz,
+-5.77 and +5.15 MHz for the supply, and +18.29 and -20.36 MHz at the
+diagonals. On the extraction the drift is larger at the low codes, where
+the input devices' capacitance is the larger share of the tank, and it
+reaches 27.0 MHz at slow_hot at band 7 and 21 to 24 MHz at the other
+diagonals (trim bench), against the 15 MHz that the plan gives it. Three
+attempts to bring it down are recorded in doc/attempts/drift_1.txt to
+drift_3.txt. The wider S1 is the first, and it took about 1.6 MHz off. A
+gate drive for S1 that rises with temperature would halve the drift at
+code 32 on the schematic, but it needs a reference that the macro does not
+have.
 
 Real-number model
 -----------------
@@ -881,8 +918,8 @@ TopMetal2 vdd strip to the vdd port, as straight segments with their widths,
 thicknesses and heights (build/layout/novalna_core.loop). `make loop` sums
 the segments' partial self and mutual inductances and prints loop_nh =
 0.0915 over 266 um of path (152 pH of self inductance and -60 pH of
-mutuals). That figure is simulated in series with Lt, which stays at
-1.96 nH (see Production trim). The loop misses the plan's 100 um of
+mutuals). That figure is simulated in series with Lt, which is 1.965 nH
+(see Production trim). The loop misses the plan's 100 um of
 perimeter: closing it there needs the bank at the RF edge beside Lt's port,
 with the bypass between the tank and vdd ports, and this floorplan puts the
 input row there instead. The item stands in signoff/pending.
@@ -924,7 +961,7 @@ widens the range, while the rest adds to the off units. Each of these stands
 in signoff/pending. Resistance is not extracted. The tank lead is 5 um wide
 on TopMetal2 (0.011 ohm per square) over about 59 um, 11.8 squares or about
 0.13 ohm in series with Lt. Lt's own series loss at Q 10 is
-2 pi x 5.5 GHz x 1.96 nH / 10, about 6.8 ohm, so the lead lowers the tank's
+2 pi x 5.5 GHz x 1.965 nH / 10, about 6.8 ohm, so the lead lowers the tank's
 Q by about 2%, which no simulation here includes; the bank's bar, the vdd
 strip and the bypass add to it.
 
@@ -945,9 +982,12 @@ slow_hot against 6.18, code 63 at 4.89 GHz at fast_cold against 4.85),
 recorded out of reach after three attempts, and a die 5% low still misses
 the top band at slow_hot (doc/design_review.rst, R21). The tank loop, the
 tank, the base and the bank drains are over the plan's wiring budgets (see
-Layout). The gain row keeps 0.37 dB and the band error row 9.2 MHz at
-slow_hot, both thin, and the drift of the trimmed peaks is the reason for
-the second. S11 at typ misses its stretch row. The model has no mode input,
+Layout). The gain row keeps 0.39 dB at slow_hot, and the band error row
+1.2 MHz on the worst mismatch sample at slow_cold and 2.3 MHz at the
+diagonals of supply and temperature, both thin. The drift of the trimmed
+peaks, 21 to 27 MHz at band 7 at the diagonals against the plan's 15 MHz,
+is the reason for the second, and the band error's aim of 34 MHz at the
+diagonals is missed. S11 at typ misses its stretch row. The model has no mode input,
 and the low-gain linearity is not recorded. Each of these stands in
 signoff/pending.
 Above about -20 dBm per tone the off bank switches' drains leave their rails
