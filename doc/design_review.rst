@@ -161,18 +161,18 @@ severity, the fix, and the test or run that covers it.
    * - R25
      - S1's channel charge steps the base at a mode change.
      - Minor
-     - The gate rppd slows the edge, and the 40 kohm hold returns the drain.
-     - Row mode_settling at every corner (tran bench, both directions).
+     - The gate rppd slows the edge, and the 40 kohm hold returns the drain. Since the hold returns to the inverter's output, which puts S1's drain at vdd in low gain, the return to high gain steps C2b's node by the supply and the bias takes 19 to 30 ns to recover.
+     - Row mode_settling at every corner (mode_tran bench, both directions), 30.3 ns at worst.
    * - R26
      - A low-gain transistor run inside the model bench would run eight times under the planted model fault.
      - Minor
-     - The low-gain figures are on a short bench of their own, benches/mode.sp, which the planted fault s1_gate_inverted reruns at every corner. The model's part of the mode is covered by later work.
+     - The low-gain figures are on a short bench of their own, benches/mode.sp, which the planted fault s1_gate_inverted reruns at every corner, and the mode toggle is on another, benches/mode_tran.sp. The model's part of the mode is covered by later work.
      - The clean-clone CI time, stated in the README.
    * - R27
      - The band error passes its row at the diagonals of supply and temperature.
      - Serious
-     - Covered by later work (the crossings issue): the trim bench at the diagonals, rows of the project's own there, and the drift worked down. In this release the trim codes moved to 10 and 42 (see R30); the drift at slow_hot is 28.6 MHz, S1's Ron about 40% of it at code 32 on the slow schematic (scratch AC runs, recorded in the datasheet's Production trim section).
-     - Not covered yet; listed in signoff/pending. Row band_error at the four corners (30.8 MHz at slow_hot).
+     - The trim bench runs at the six diagonals (-40 C at 1.26 V and 85 C at 1.14 V, at tt, ss and ff) in make crossings, with rows of the crossings configuration that hold 40 MHz there and print the 34 MHz aim. The drift's parts were measured block by block (drift bench, datasheet's Production trim section): S1's Ron, the PTAT slope of the input current and the bank's off switches, each about a quarter. A 120 um S1 whose drain is held at vdd in low gain took about 1.6 MHz off, and Lt moved to 1.965 nH for the band error's margin. The drift at band 7 stays 21 to 27 MHz at the diagonals against the plan's 15 MHz after three recorded attempts (doc/attempts/drift_1.txt to drift_3.txt).
+     - Rows band_error_diagonals and band_error_diagonals_aim (crossings/novalna_crossings.toml, make crossings): 37.7 MHz at worst, at ss_cold_high, so the aim is missed and listed in signoff/pending. Row band_error at the four corners and over the mismatch samples.
    * - R28
      - The off state draws about 100 times the reference's leakage.
      - Serious
@@ -186,8 +186,8 @@ severity, the fix, and the test or run that covers it.
    * - R30
      - Choosing the two trim codes cannot meet a 3 MHz chord budget.
      - Minor
-     - On the compact core the bow against codes 8 and 56 grew to -12 MHz over codes 12 to 47 and took the band error at slow_hot to 49.8 MHz. The trim codes are now 10 and 42: 10 is among band 7's codes at the four corners, and the line follows the curve within -4 to +6 MHz over codes 12 to 46. The tester's error grows up to 1.6 times at code 52 and 2.3 times at code 63. What the bank's bit weights add is not yet removed in the bank.
-     - Trim bench figures fit_residual_16_mhz, fit_residual_31_mhz and fit_residual_47_mhz and row band_error at the four corners; tests procedure-known, procedure-noise, procedure-shift-up, procedure-shift-down and procedure-other-codes (tests/trim.test) with the new pair. The single-bit steps are not yet printed.
+     - On the compact core the bow against codes 8 and 56 grew to -12 MHz over codes 12 to 47 and took the band error at slow_hot to 49.8 MHz. The trim codes are 10 and 42: 10 is among band 7's codes at the four corners, and the line follows the curve within -4 to +6 MHz over codes 12 to 46. The tester's error grows up to 1.6 times at code 52 and 2.3 times at code 63. The bits' weights were measured (bit 0 4.7% light, bit 1 1.9% heavy per unit) and a drawing that made them binary was tried, but it took the band error over the slow_hot samples to 44.4 MHz, and the pairs 10 and 33 and 13 and 46 chose the same band codes, so neither was taken (doc/failures.rst).
+     - Trim bench figures fit_residual_16_mhz, fit_residual_31_mhz and fit_residual_47_mhz, model bench figures bit0_step to bit5_step (tests bit-steps-line, bit-steps-heavy, bit-steps-short and bit-steps-garbled in tests/model.test), and row band_error at the four corners; tests procedure-known, procedure-noise, procedure-shift-up, procedure-shift-down and procedure-other-codes (tests/trim.test).
    * - R31
      - A lighter base gives back only about 0.2 dB of low-gain NF.
      - Minor
