@@ -376,3 +376,15 @@ or 13 and 46 instead chose the same band codes at typ and gave 44.4 and
 44.8 MHz over the slow_hot samples (trim bench with the procedure's codes
 changed, on copies of the project). The bank keeps its drawing, and the trim
 codes stay 10 and 42.
+
+The wider S1 put a band 41 MHz off at slow_hot
+----------------------------------------------
+
+The 120 um S1 with its drain held in low gain raised every peak a little and
+took about 1.6 MHz off the drift, but at Lt 1.96 nH it moved band 6 to code
+10, 41.1 MHz below its centre at slow_hot (trim bench at slow_hot), against
+30.8 MHz before. Rounding to the code decides how the drift adds at each
+band, so Lt was swept from 1.95 to 1.97 nH in 5 pH steps on copies of the
+project with the trim bench at the corners, the diagonals and the slow_hot
+samples. The worst band error was 44.7, 42.9, 41.1, 37.7 and 40.2 MHz, and
+Lt is 1.965 nH.
