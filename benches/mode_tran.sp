@@ -19,10 +19,11 @@ vc2 code2_drv 0 dc {vdd*(floor(code/4)-2*floor(code/8))}
 vc1 code1_drv 0 dc {vdd*(floor(code/2)-2*floor(code/4))}
 vc0 code0_drv 0 dc {vdd*(floor(code/1)-2*floor(code/2))}
 
-* start in high gain, toggle to low gain at 20 ns and back at 70 ns
-* Each state lasts 50 ns, because the return to high gain takes up to 28 ns while the bias
-* recovers from the step that S1's held drain puts on the base.
-vhigh_gain high_gain_drv 0 dc {vdd} pwl(0 {vdd} 20n {vdd} 20.05n 0 70n 0 70.05n {vdd})
+* start in high gain, toggle to low gain at 20 ns and back at 220 ns
+* Low gain lasts 200 ns, about four time constants of the 40 kohm hold that charges S1's
+* drain to vdd, so the return to high gain starts from the settled state. That return
+* steps the base through C2b, and high gain lasts 100 ns while the bias recovers.
+vhigh_gain high_gain_drv 0 dc {vdd} pwl(0 {vdd} 20n {vdd} 20.05n 0 220n 0 220.05n {vdd})
 
 * read the simulator's temperature as a node voltage
 btemp temp_probe 0 v=temper
@@ -69,13 +70,13 @@ reset
 setplot const
 let tone = $tone_value
 let emf = 20m
-let run_end = 120n
+let run_end = 320n
 let max_step = 10p
 let settle_db = 0.5
 let mode_tail_db = 0
 let failures = 0
 
-tran 10p 120n 0 10p
+tran 10p 320n 0 10p
 let steps = length(time)
 if time[steps-1] < run_end-1p
   echo "transient stopped early"
@@ -100,8 +101,8 @@ end
 * final value is the mean of the last 20 periods before the next edge. The tail is shown
 * flat by the change of that mean over the state's last 20 ns.
 let period = 1/tone
-compose edge_times values 20n 70n
-compose state_ends values 70n 120n
+compose edge_times values 20n 220n
+compose state_ends values 220n 320n
 let mode_settle = vector(2)
 let mode_final_db = vector(2)
 let edge = 0
@@ -149,9 +150,9 @@ let lg_final_db = mode_final_db[0]
 let hg_final_db = mode_final_db[1]
 
 * show the pins and conditions in each state
-let in_low = (time ge 60n)*(time le 70n)
+let in_low = (time ge 210n)*(time le 220n)
 let high_gain_low = mean(v(high_gain)*in_low)/mean(in_low)
-let in_back = time ge 110n
+let in_back = time ge 310n
 let high_gain_high = mean(v(high_gain)*in_back)/mean(in_back)
 let run_temp = mean(v(temp_probe))
 let run_supply = mean(v(vsup))

@@ -21,7 +21,7 @@ extracted core at each corner.
 ```
  chip pin --+-- ESD pair (board)                   vdd (package 1 nH, 0.5 ohm)
             |                                       |
-  rf_in ----+---------- e [lna_input] c ----+-------+-- Lt 1.96 nH (Q 10) + drawn loop 0.0915 nH
+  rf_in ----+---------- e [lna_input] c ----+-------+-- Lt 1.965 nH (Q 10) + drawn loop 0.0915 nH
             |   |        3 x npn13G2   b    |
             |  [lna_mode] Rsh + S2     |    +-- [lna_divider] C1 c-b, C2b b-S1
             |   |   S1 grounds C2b ----+    |
@@ -47,24 +47,24 @@ blocks they describe have not changed since.
 
 | Row | Limit | typ | Worst | Where |
 |---|---|---|---|---|
-| gain after trim (dB) | at least 11 | 11.76 | 11.37 | slow_hot |
-| noise figure (dB) | at most 4.5 | 1.97 | 2.59 | slow_hot |
-| S11 across each band (dB) | at most -9 | -11.71 | -11.01 | typ, mismatch sample 3 |
-| band error after trim (MHz) | at most 40 | 8.5 | 30.8 | slow_hot |
-| band error before trim, against the schematic's band table (MHz) | printed | 530 | 682 | slow_hot |
+| gain after trim (dB) | at least 11 | 11.78 | 11.39 | slow_hot |
+| noise figure (dB) | at most 4.5 | 1.91 | 2.51 | slow_hot |
+| S11 across each band (dB) | at most -9 | -11.94 | -11.23 | typ, mismatch sample 1 |
+| band error after trim (MHz) | at most 40 | 9.8 | 30.2 | slow_hot |
+| band error before trim, against the schematic's band table (MHz) | printed | 532 | 682 | slow_hot |
 | code 0 at the tester's conditions (GHz) | at least 6.18 (own row) | 6.28 | 6.17 | slow_hot, open |
 | code 63 at the tester's conditions (GHz) | at most 4.85 (own row) | 4.73 | 4.89 | fast_cold, open |
 | Rollett K, 0.1 to 20 GHz, 64 codes, both modes | above 1 | 1.40 | 1.38 | fast_cold |
 | abs(delta), 0.1 to 20 GHz, 64 codes, both modes | below 1 | 0.80 | 0.82 | fast_cold |
-| transient gain at the code 32 peak (dB) | at least 11 | 12.12 | 11.55 | slow_hot |
+| transient gain at the code 32 peak (dB) | at least 11 | 12.14 | 11.58 | slow_hot |
 | supply current at 1.2 V, 27 C (mA) | at most 6 | 5.01 | | typ |
 | start-up (ns) | at most 1000 | 271 | 300 | slow_cold |
-| model peak against the transistors, 64 codes (MHz) | at most 25 | 12.9 | 13.9 | fast_cold |
-| IIP3 from the model, trimmed band centres (dBm) | at least -10 | 8.78 | 8.05 | slow_cold |
-| gain step, high gain less low gain (dB) | 10 to 14 | 10.79 to 12.18 | 10.35 | slow_hot |
-| low-gain S11 (dB) | at most -10 | -14.24 | -12.75 | slow_hot |
-| low-gain noise figure (dB) | at most 6 | 5.25 | 6.30 | slow_hot, open |
-| mode settling (ns) | at most 100 | 3.2 | 3.3 | fast_cold |
+| model peak against the transistors, 64 codes (MHz) | at most 25 | 12.9 | 14.0 | fast_cold |
+| IIP3 from the model, trimmed band centres (dBm) | at least -10 | 8.78 | 8.03 | slow_cold |
+| gain step, high gain less low gain (dB) | 10 to 14 | 10.77 to 12.16 | 10.35 | slow_hot |
+| low-gain S11 (dB) | at most -10 | -14.27 | -12.76 | slow_hot |
+| low-gain noise figure (dB) | at most 6 | 5.23 | 6.30 | slow_hot, open |
+| mode settling (ns) | at most 100 | 24.7 | 30.3 | slow_cold |
 | core peak at code 0 (GHz) | at least 6.00 | | 6.14 | slow_hot |
 | bank Q at 5 GHz, every unit on | at least 12 (budget) | 14.40 | 10.35 | slow_hot, open |
 | Jc,opt of one npn13G2 Nx 10 (mA per emitter) | | 0.072 | | typ |
@@ -72,19 +72,24 @@ blocks they describe have not changed since.
 | Rs,opt of the 30-emitter array at 0.15 mA per emitter (ohm) | | 149 | | typ |
 | bias block current with iref (mA) | 0.5 (budget) | 0.504 | | typ |
 
-The gain row has 0.37 dB to spare at slow_hot, against the 1 dB aimed at and
-0.50 dB on the first drawn core, and the band error row 9.2 MHz there (1.5 MHz
-on the worst of eight mismatch samples at slow_hot, from `signoff sim
-signoff/novalna.toml trim --corner slow_hot`; the sign-off run takes its
-mismatch samples at typ only). Both margins are thin: the drift of the
-trimmed peaks from the tester's 27 C and 1.2 V, 28.6 MHz at slow_hot, is the
-largest term of the band error, and the datasheet's Production trim section
-gives its parts as far as they are known. The open items are listed in
-signoff/pending, which CI prints: the range at both ends, the low-gain noise
-figure at slow_hot and the bank's Q, each recorded out of reach after three
-or more attempts; the wiring of the tank, base and bank drains and the tank
-loop, each over the plan's budget; and the model's low-gain mode, which is
-not built.
+The band error row also holds at the six diagonals of the supply-temperature
+box (-40 C at 1.26 V and 85 C at 1.14 V at each process), which `make
+crossings` runs with the trim bench (doc/crossings.rst): 37.7 MHz at worst,
+at ss, -40 C and 1.26 V. Its margin is 9.8 MHz at slow_hot on the nominal
+die, 2.3 MHz at that diagonal, and 1.2 MHz on the worst of eight mismatch
+samples at slow_cold (38.8 MHz, from `signoff sim signoff/novalna.toml trim
+--corner slow_cold`; the sign-off run takes its mismatch samples at typ
+only). The gain row has 0.39 dB to spare at slow_hot. Both margins are thin.
+The drift of the trimmed peaks from the tester's 27 C and 1.2 V, 21 to 27
+MHz at band 7 at the diagonals, is the largest term of the band error, and
+the datasheet's Production trim section gives its parts. The open items are
+listed in signoff/pending, which CI prints: the range at both ends, the
+low-gain noise figure at slow_hot and the bank's Q, each recorded out of
+reach after three or more attempts; the drift at the diagonals and the band
+error's aim of 34 MHz there, after three attempts; the wiring of the tank,
+base and bank drains and the tank loop, each over the plan's budget; the
+off state, which is not built; and the model's low-gain mode, which is not
+built.
 
 ## Use
 
@@ -100,7 +105,8 @@ make test        # the measurement tests, the layout and its own rule check, the
 make layout      # build/layout/novalna_core.gds, lna_bank.gds and novalna_core.lef from layout/*.tcl
 make loop        # the tank loop's inductance from the path that the layout script drew
 make trim        # the production procedure on the typical schematic: band table and results
-make crossings   # the bias, mode, tran and stability benches at the crossings, outside CI
+make crossings   # the bias, mode, mode_tran, tran, stability and bank benches at the crossings,
+                 # and the trim bench at the diagonals of supply and temperature, outside CI
 make linearity   # transistor two-tone and compression records at slow_cold, outside CI
 make linearity-model  # the model's IIP3 at every code and corner, after make signoff
 make plots       # the datasheet curves, after make signoff
