@@ -161,8 +161,8 @@ severity, the fix, and the test or run that covers it.
    * - R25
      - S1's channel charge steps the base at a mode change.
      - Minor
-     - The gate rppd slows the edge, and the 40 kohm hold returns the drain. Since the hold returns to the inverter's output, which puts S1's drain at vdd in low gain, the return to high gain steps C2b's node by the supply and the bias takes 19 to 30 ns to recover.
-     - Row mode_settling at every corner (mode_tran bench, both directions), 30.3 ns at worst.
+     - The gate rppd slows the edge, and the 40 kohm hold returns the drain. Since the hold returns to the inverter's output, which puts S1's drain at vdd in low gain, the return to high gain steps C2b's node by the supply and the bias takes 23 to 35 ns to recover.
+     - Row mode_settling at every corner (mode_tran bench, both directions, 200 ns in low gain so that the hold has charged the drain).
    * - R26
      - A low-gain transistor run inside the model bench would run eight times under the planted model fault.
      - Minor

@@ -342,8 +342,8 @@ The mode toggle made the tran bench the long pole of CI
 The tran bench toggled high_gain for 120 ns after its 1.2 us start-up, at
 steps of about 3 ps on the extracted core, and took 500 to 790 s at each
 corner, so a clean-clone CI run took 22 minutes. The toggle now runs in
-benches/mode_tran.sp from the operating point, 100 ns at a 10 ps limit with
-the default trtol, and the tran bench returns to its start-up and tone. KLU
+benches/mode_tran.sp from the operating point at a 10 ps limit with the
+default trtol, and the tran bench returns to its start-up and tone. KLU
 halves the transients and cuts the stability bench's S-parameters to about
 0.6 of the time (runs at typ of each deck with and without it, same figures).
 
@@ -388,3 +388,14 @@ band, so Lt was swept from 1.95 to 1.97 nH in 5 pH steps on copies of the
 project with the trim bench at the corners, the diagonals and the slow_hot
 samples. The worst band error was 44.7, 42.9, 41.1, 37.7 and 40.2 MHz, and
 Lt is 1.965 nH.
+
+The mode toggle's states were too short for the held drain
+----------------------------------------------------------
+
+With S1's drain held at vdd in low gain, the 40 kohm hold charges C2b's node
+with a time constant of about 45 ns, and at slow_cold it had reached only
+0.66 V when a 40 ns low-gain state ended. The return to high gain then
+started from a part-charged node and read 28 ns, and the mean amplitude was
+still moving by 13 dB over the last 20 ns of the state (mode_tail_db). Low
+gain now lasts 200 ns and high gain 100 ns, and the same corner reads
+35.3 ns with the tail flat within 0.01 dB (mode_tran bench at slow_cold).
