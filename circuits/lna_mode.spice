@@ -18,8 +18,8 @@ xrs1g high_gain s1_gate vss rppd w=0.5u l=38.5u
 
 * S1 drain hold
 * 40 kohm in two units returns to high_gain_n, so the drain sits at 0 V in high gain and is
-* reverse biased at vdd in low gain. Charging C2b's node through it at each edge takes about
-* 30 ns of the mode settling.
+* reverse biased at vdd in low gain. Charging C2b's node through it, with a time constant of
+* about 45 ns, sets the mode settling of 23 to 35 ns.
 xrhold1 c2b hold vss rppd w=0.5u l=38.5u
 xrhold2 hold high_gain_n vss rppd w=0.5u l=38.5u
 
