@@ -264,11 +264,11 @@ its parameters from block runs on the extracted core at the same corner.
      - extracted, mode bench
    * - mode settling, longer of the two edges (ns)
      - at most 100
-     - 24.7
-     - 19.0
-     - 30.3
      - 27.9
-     - 69.7
+     - 23.1
+     - 35.3
+     - 30.1
+     - 64.7
      - extracted, mode_tran bench
    * - core peak at code 0, corner's own supply and temperature (GHz)
      - at least 6.00
@@ -446,10 +446,10 @@ extracted core.
      - 4.25
    * - settling after an edge of high_gain (ns)
      - at most 100
-     - 24.7
-     - 19.0
-     - 30.3
      - 27.9
+     - 23.1
+     - 35.3
+     - 30.1
 
 The low-gain noise figure misses its 6 dB at slow_hot by 0.30 dB. At 85 C
 every change that lowers it (a larger Rsh, more capacitance at the base, a

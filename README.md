@@ -64,7 +64,7 @@ blocks they describe have not changed since.
 | gain step, high gain less low gain (dB) | 10 to 14 | 10.77 to 12.16 | 10.35 | slow_hot |
 | low-gain S11 (dB) | at most -10 | -14.27 | -12.76 | slow_hot |
 | low-gain noise figure (dB) | at most 6 | 5.23 | 6.30 | slow_hot, open |
-| mode settling (ns) | at most 100 | 24.7 | 30.3 | slow_cold |
+| mode settling (ns) | at most 100 | 27.9 | 35.3 | slow_cold |
 | core peak at code 0 (GHz) | at least 6.00 | | 6.14 | slow_hot |
 | bank Q at 5 GHz, every unit on | at least 12 (budget) | 14.40 | 10.35 | slow_hot, open |
 | Jc,opt of one npn13G2 Nx 10 (mA per emitter) | | 0.072 | | typ |
@@ -142,14 +142,17 @@ linearity records in doc/linearity.rst and the failures met on the way in
 doc/failures.rst.
 
 CI (.ci/run) installs what is missing, prints signoff/pending and calls
-`make test`. On a clean clone of this release (commit f6e5dcf) with 8 cores
-and an empty HOME, `make test` took 1332 s of wall time (22.2 minutes, about
-120 CPU-minutes), most of it in `signoff run signoff/novalna.toml` on the
-extracted core: the trim at four corners and eight mismatch samples at typ,
-the model bench at four corners, the tran bench with its mode toggles (about
-8 minutes at each corner) and the two planted faults, which rerun the model
-and mode benches at every corner. In that run signoff/novalna_core.toml ends
-SIGNOFF PASS with its lef check passed, signoff/novalna.toml ends SIGNOFF
-OPEN on the range at both ends and the low-gain noise figure at slow_hot,
-and signoff/lna_bank.toml SIGNOFF OPEN on the bank's Q, each recorded out of
-reach and listed in signoff/pending.
+`make test`, which runs the three configurations side by side. On a clean
+clone of this release (commit 1774b29) with 8 cores and an empty HOME,
+`make test` took 511 s of wall time (8.5 minutes), most of it in `signoff
+run signoff/novalna.toml` on the extracted core: 378 s for the rows (the trim
+at four corners and eight mismatch samples at typ, and the stability, tran,
+mode_tran, model and mode benches at four corners) and 108 s for the two
+planted faults, which rerun the model and mode benches at every corner. The
+mode toggle has its own short deck, the transient and S-parameter decks use
+KLU, and the operating points go straight to gmin stepping, which the direct
+Newton iteration reached anyway at 27 and 85 C (doc/failures.rst). In that
+run signoff/novalna_core.toml ends SIGNOFF PASS with its lef check passed,
+signoff/novalna.toml ends SIGNOFF OPEN on the range at both ends and the
+low-gain noise figure at slow_hot, and signoff/lna_bank.toml SIGNOFF OPEN on
+the bank's Q, each recorded out of reach and listed in signoff/pending.
