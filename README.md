@@ -150,8 +150,8 @@ at four corners and eight mismatch samples at typ, and the stability, tran,
 mode_tran, model and mode benches at four corners) and 108 s for the two
 planted faults, which rerun the model and mode benches at every corner. The
 mode toggle has its own short deck, the transient and S-parameter decks use
-KLU, and the operating points go straight to gmin stepping, which the direct
-Newton iteration reached anyway at 27 and 85 C (doc/failures.rst). In that
+KLU, and the operating points go straight to gmin stepping, where the direct
+Newton iteration fell back every time at 27 and 85 C (doc/failures.rst). In that
 run signoff/novalna_core.toml ends SIGNOFF PASS with its lef check passed,
 signoff/novalna.toml ends SIGNOFF OPEN on the range at both ends and the
 low-gain noise figure at slow_hot, and signoff/lna_bank.toml SIGNOFF OPEN on
