@@ -29,7 +29,9 @@ proc bench::write_deck {path header netlist vdd {control {}} {source {{vrf src 0
     puts $deck ".include $netlist"
     puts $deck ".include [file join $root circuits novalna.spice]"
     puts $deck ".include [file join $root benches fixture.spice]"
-    puts $deck [join [solver_options] \n]
+    # Go straight to gmin stepping, because the direct Newton iteration of the operating
+    # point fails on the extracted core at 27 and 85 C and costs three times as long
+    puts $deck ".option noopiter"
     foreach line $source {
         puts $deck $line
     }
@@ -44,14 +46,6 @@ proc bench::write_deck {path header netlist vdd {control {}} {source {{vrf src 0
     }
     puts $deck ".end"
     close $deck
-}
-
-# Solver options of every session
-# The direct Newton iteration of the operating point fails on the extracted core at
-# 27 and 85 C and falls back to gmin stepping each time. Going straight to the
-# stepping gives the same operating point in a quarter of the time.
-proc bench::solver_options {} {
-    return [list ".option noopiter"]
 }
 
 # Code and mode pin drivers
