@@ -664,20 +664,28 @@ proc model::run {} {
 
     # Start the transistors' two-tone run, which the peaks of the other codes overlap
     set two_tone_run [transistor_two_tone $dir $header $netlist $vdd $temp $gain_code $gain_peak]
+    # Stop that run if the sweeps fail, so that no ngspice outlives the bench
     set all_codes {}
     set transistor {}
-    for {set code 0} {$code <= $trim::code_max} {incr code} {
-        lappend all_codes $code
-        if {$code == $gain_code} {
-            lappend transistor $gain_peak
-            continue
+    if {[catch {
+        for {set code 0} {$code <= $trim::code_max} {incr code} {
+            lappend all_codes $code
+            if {$code == $gain_code} {
+                lappend transistor $gain_peak
+                continue
+            }
+            bench::check_code $handle $code [dict get $report vdd]
+            lappend transistor [bench::fine_peak $handle $code [expr {1.0 / sqrt($a + $b * $code)}]]
         }
-        bench::check_code $handle $code [dict get $report vdd]
-        lappend transistor [bench::fine_peak $handle $code [expr {1.0 / sqrt($a + $b * $code)}]]
+        set transistor_gain [lindex [tester::sweep $handle $gain_code [expr {$gain_peak - 1e6}] \
+            [expr {$gain_peak + 1e6}] 3] 1 1]
+        set transistor_nf [bench::noise_figure $handle $gain_code $gain_peak]
+    } message options]} {
+        set channel [dict get $two_tone_run channel]
+        catch {exec kill {*}[pid $channel]}
+        catch {::close $channel}
+        return -options $options $message
     }
-    set transistor_gain [lindex [tester::sweep $handle $gain_code [expr {$gain_peak - 1e6}] \
-        [expr {$gain_peak + 1e6}] 3] 1 1]
-    set transistor_nf [bench::noise_figure $handle $gain_code $gain_peak]
     tester::close $handle
 
     # Cubic term from the transistors
