@@ -214,7 +214,7 @@ its parameters from block runs on the extracted core at the same corner.
      - 14.0
      - 11.0
      - model against extracted, model bench
-   * - IIP3, least over the trimmed band centres (dBm)
+   * - IIP3 of the model, cubic term at code 32 alone, least over the trimmed band centres (dBm)
      - at least -10
      - 8.78
      - 8.40
@@ -350,9 +350,14 @@ Linearity
 
 IIP3 is judged on the model, at each band centre with its trimmed code,
 with the model's cubic term taken from a transistor two-tone run of the
-extracted core at the same corner. The least is 8.03 dBm at slow_cold,
+extracted core at code 32 alone, at the same corner. At every other code
+the model's IIP3 follows only the gain. The least is 8.03 dBm at slow_cold,
 where the input device has only about 0.25 V of Vcb. The plot shows the
 model's two-tone sweep at typ in the band with the least IIP3.
+
+Note that the model's figures are no bound on the chip's IIP3 at the top
+band. On the transistors the upper third-order product grows towards the
+low codes, so at band 7 the chip's IIP3 falls below the model's figure.
 
 .. image:: plots/iip3.png
 
@@ -368,7 +373,8 @@ per tone. Once the junctions conduct, the off drains also charge up, to
 from drain to gate. The model does not hold the clamp, so use the
 transistor records for drives above -20 dBm. Over every code and corner the
 model's IIP3 lies between 7.7 and 10.8 dBm (`make linearity-model`, on the
-model bench's parameter files, doc/linearity.rst).
+model bench's parameter files, doc/linearity.rst), with the cubic term of
+code 32 at every code, so this range is the model's and not the chip's.
 
 Gain modes
 ----------
@@ -380,8 +386,8 @@ and ground, so k rises to about 0.4. The device's own input
 impedance 1/gm + k*Zload then rises to about 150 ohm, and a shunt of Rsh
 (100 ohm of rppd) and S2 (w 40 um, 15 ohm) at rf_in brings the match back.
 The gain from the EMF falls to Zload/(2 Zd), about 1 dB, nearly independent
-of the tank, so the same band codes serve both modes and the low-gain peak
-sits 100 to 170 MHz above the high-gain one. One inverter drives S2, and
+of the tank, so the same band codes serve both modes. The low-gain peak
+sits above the high-gain one, by an amount that falls as the code rises. One inverter drives S2, and
 S1's gate is fed through its own 20 kohm rppd, so the pin's driver neither
 loads C2b nor adds its noise. A 40 kohm rppd from S1's drain to the
 inverter's output holds the drain at 0 V in high gain and at vdd in low
