@@ -4,13 +4,14 @@
 .subckt lna_bank_unit tank gate vss
 * 1.75 um square: 4.8 fF, sets the step between codes near 3.7 fF
 xc drain tank cap_cmim w=1.75u l=1.75u
-* two fingers on a shared drain, 2.0 um in all, for a Q above 12 at slow_hot
+* two fingers on a shared drain, 1.8 um in all: Q 16.5 against 14.4 for one
+* finger of 1.5 um, at the same extracted C(0)
 * The drain has no pull-up. The switch channel holds it at 0 V, because any
 * rppd pull-up either loads the off unit or adds femtofarads to its drain.
 * Keep ad, as, pd and ps at the kit's values for an even ng when w changes:
 * 0.19 w, 0.34 w, w + 0.76 um and 2 w + 1.36 um. Write them as numbers, because
 * with ad as an expression the bank bench's alterparam no longer changes the code.
-xm drain g vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+xm drain g vss vss sg13_lv_nmos w=1.8u l=0.13u ng=2 ad=0.342p as=0.612p pd=2.56u ps=4.96u
 * short feed holds the gate at RF ground through the code driver
 xrg gate g vss rppd w=0.5u l=2u
 .ends lna_bank_unit

@@ -6,7 +6,7 @@
 # it, and the code and rf_out ports are on the bottom edge.
 proc draw_lna_bank {} {
     # Set the unit switch's total width in um, split over two fingers
-    set switch_w 2.0
+    set switch_w 1.8
     set finger [expr {$switch_w / 2.0}]
 
     # Generate the kit's devices. The cap generator's 2 um minimum is only a default,
