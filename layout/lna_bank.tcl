@@ -83,8 +83,14 @@ proc draw_lna_bank {} {
     set row0 [expr {$landing_y - 8 * $pitch_y}]
 
     # Put b5 in the middle columns, b4 beside them and the small bits outside
-    set outer(0) {0 1 2 2 3 3 3 3}
-    set outer(7) {dummy 1 2 2 3 3 3 3}
+    # The outer slots do not step alike. The bottom of the west column is
+    # light, because its plate's fringe reaches vss, and the top row and the
+    # slot above the dummy are heavy, because they face TopMetal1 on the tank.
+    # Bit 2 therefore takes the two lowest west slots and the two highest east
+    # ones, bit 3 the other two heavy slots, and bits 0 and 1 the middle of the
+    # east column, which keeps every bit within 0.2% of binary per unit.
+    set outer(0) {2 2 3 3 3 3 3 3}
+    set outer(7) {dummy 3 3 1 0 1 2 2}
     for {set column 0} {$column < 8} {incr column} {
         for {set slot 0} {$slot < 8} {incr slot} {
             if {$column == 0 || $column == 7} {
@@ -97,7 +103,7 @@ proc draw_lna_bank {} {
         }
     }
 
-    # Give each inner column one code line and each outer channel four
+    # Give each inner column one code line and each outer channel one for each bit
     set channel {3 -2.1 2 -2.6 1 -3.1 0 -3.6}
     for {set column 0} {$column < 8} {incr column} {
         set x [lindex $columns $column]
