@@ -9,7 +9,26 @@ xminvn high_gain_n high_gain vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=
 * W=120u is as wide as the low-gain step allows once the drain is held at vdd in low gain,
 * where the reverse bias takes about a fifth off its off capacitance. Ron is about 5.2 ohm at
 * typ. Its rise with temperature moves the high-gain peak, so the wider S1 drifts less.
-xs1 c2b s1_gate vss vss sg13_lv_nmos w=120u l=0.13u ng=24 ad=20.4p as=24.48p pd=143.52u ps=172.2u
+xs1 c2b s1_gate s1_source vss sg13_lv_nmos w=120u l=0.13u ng=24 ad=20.4p as=24.48p pd=143.52u ps=172.2u
+
+* S1 source resistor
+* 7.0 ohm of rhigh, which falls 2300 ppm/K while S1's Ron rises, holds the resistance in
+* series with C2b nearly flat over temperature. Each segment is 98 ohm (1360 ohm per square
+* on w - 0.04 um and 80 ohm um of contact at each end), and fourteen fit the free band above S1.
+xrs1s1 s1_source vss vss rhigh w=12.5u l=0.78u
+xrs1s2 s1_source vss vss rhigh w=12.5u l=0.78u
+xrs1s3 s1_source vss vss rhigh w=12.5u l=0.78u
+xrs1s4 s1_source vss vss rhigh w=12.5u l=0.78u
+xrs1s5 s1_source vss vss rhigh w=12.5u l=0.78u
+xrs1s6 s1_source vss vss rhigh w=12.5u l=0.78u
+xrs1s7 s1_source vss vss rhigh w=12.5u l=0.78u
+xrs1s8 s1_source vss vss rhigh w=12.5u l=0.78u
+xrs1s9 s1_source vss vss rhigh w=12.5u l=0.78u
+xrs1s10 s1_source vss vss rhigh w=12.5u l=0.78u
+xrs1s11 s1_source vss vss rhigh w=12.5u l=0.78u
+xrs1s12 s1_source vss vss rhigh w=12.5u l=0.78u
+xrs1s13 s1_source vss vss rhigh w=12.5u l=0.78u
+xrs1s14 s1_source vss vss rhigh w=12.5u l=0.78u
 
 * S1 gate feed
 * 20 kohm lets the gate follow the drain through Cgd, so the code driver's 100 ohm

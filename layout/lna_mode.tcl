@@ -9,9 +9,10 @@ proc uncontact {x1 y1 x2 y2} {
 }
 
 
-# Draw lna_mode in core coordinates: S1 right of C2b with its gate and hold
-# resistors along the bottom edge, and Rsh, S2 and the inverter in the band
-# between C2b and the input row, under the first emitter
+# Draw lna_mode in core coordinates: S1 right of C2b with its source resistors
+# above it and its gate and hold resistors along the bottom edge, and Rsh, S2
+# and the inverter in the band between C2b and the input row, under the first
+# emitter
 proc draw_lna_mode {} {
     set s1_w 5
     set s1_nf 24
@@ -26,6 +27,13 @@ proc draw_lna_mode {} {
     set inverter_wn 1
     set inverter_wp 2
 
+    # S1's source resistor
+    # Its segments are shorter than the 0.96 um of the kit's PCell, though longer
+    # than the 0.5 um of Rhi.f, so that 7 ohm fits in the band above S1.
+    set source_count 14
+    set source_w 12.5
+    set source_l 0.78
+
     # Generate the devices
     # The generator calls the even strips drains, but c2b and shunt go on the odd
     # ones. S1 has its gates contacted at the bottom alone and no labels,
@@ -38,6 +46,7 @@ proc draw_lna_mode {} {
     set rsh [magic::gencell_makecell sg13g2::rppd w $rsh_w l $rsh_l bar 0 guard 0 vias 0]
     set inverter_n [magic::gencell_makecell sg13g2::sg13_lv_nmos w $inverter_wn l 0.13 nf 1]
     set inverter_p [magic::gencell_makecell sg13g2::sg13_lv_pmos w $inverter_wp l 0.13 nf 1 guard 1]
+    set segment [magic::gencell_makecell sg13g2::rhigh w $source_w l $source_l bar 0 guard 0]
     open_cell lna_mode
 
     # Lay the gate and hold units along the bottom edge
@@ -101,16 +110,66 @@ proc draw_lna_mode {} {
         paint_box $via 24.0 [expr {$middle - 0.3}] 24.7 [expr {$middle + 0.3}]
     }
 
-    # Join the sources on a Metal1 comb above the fingers and a Metal2 comb
-    # across the lower contacts, both to the tie, and drop the tie to the vss
-    # strap on Metal4
-    paint_box metal1 [expr {$x - $half - 0.13}] $top [expr {$tie + 0.3}] [expr {$top + 0.3}]
-    paint_box metal1 $tie [expr {$y + 2.5}] [expr {$tie + 0.3}] $top
-    paint_box metal2 [expr {$x - $half - 0.13}] [expr {$bottom - 0.15}] [expr {$tie + 0.3}] [expr {$bottom + 0.15}]
+    # Join the sources on a Metal2 comb across the lower contacts and drop the
+    # tie alone to the vss strap on Metal4
+    paint_box metal2 [expr {$x - $half - 0.13}] [expr {$bottom - 0.15}] [expr {$x + $half + 0.13}] [expr {$bottom + 0.15}]
     foreach via {via1 via2 via3} {
         paint_box $via $tie [expr {$bottom - 0.35}] [expr {$tie + 0.3}] [expr {$bottom + 0.35}]
     }
     paint_box metal4 [expr {$tie - 0.15}] 0 [expr {$tie + 0.45}] [expr {$bottom + 0.35}]
+
+    # Lay the source resistors side by side above S1, turned so that their ends
+    # stand upright
+    # Neighbours stand 0.36 um apart, where their implants and EXTBlock meet.
+    set pitch [expr {$source_l + 1.22}]
+    set array_x 31.0
+    set array_y 12.6
+    set array_top [expr {$array_y + $source_w}]
+    for {set i 0} {$i < $source_count} {incr i} {
+        place $segment [expr {$array_x + $source_l / 2.0 + 0.43 + $i * $pitch}] \
+            [expr {$array_y + $source_w / 2.0}] 90
+    }
+
+    # Run a spine of Metal1 to Metal3 along the top of S1's source fingers
+    # The wiring is not extracted, so it is made wide and many cuts join its
+    # layers.
+    set spine_top [expr {$array_y - 0.25}]
+    set spine_right [expr {$array_x + $source_count * $pitch - 0.365}]
+    foreach layer {metal1 metal2 metal3} {
+        paint_box $layer [expr {$x - $half - 0.13}] $top $spine_right $spine_top
+    }
+    foreach via {via1 via2} {
+        paint_box $via [expr {$x - $half + 0.03}] [expr {$top + 0.1}] [expr {$spine_right - 0.1}] [expr {$spine_top - 0.1}]
+    }
+
+    # Join neighbouring ends into teeth on Metal1 to Metal3
+    # The even teeth reach down into the spine, the odd ones rise to a Metal4
+    # vss plate over the row, which drops right of S1 to the vss strap.
+    paint_box metal4 [expr {$array_x - 0.2}] $array_y 57.5 $array_top
+    paint_box metal4 40.0 0 57.5 $array_y
+    for {set j 0} {$j <= $source_count} {incr j} {
+        set edge [expr {$array_x + $j * $pitch}]
+        set m1_left [expr {$j > 0 ? $edge - 0.695 : $edge + 0.045}]
+        set m1_right [expr {$j < $source_count ? $edge + 0.335 : $edge - 0.405}]
+        set m2_left [expr {$j > 0 ? $edge - 0.735 : $edge + 0.005}]
+        set m2_right [expr {$j < $source_count ? $edge + 0.375 : $edge - 0.365}]
+        if {$j % 2} {
+            set m1_low [expr {$array_y + 0.02}]
+            set m2_low [expr {$array_y + 0.07}]
+        } else {
+            set m1_low [expr {$spine_top - 0.1}]
+            set m2_low $m1_low
+        }
+        paint_box metal1 $m1_left $m1_low $m1_right [expr {$array_top - 0.02}]
+        foreach layer {metal2 metal3} {
+            paint_box $layer $m2_left $m2_low $m2_right [expr {$array_top - 0.07}]
+        }
+        set vias [expr {$j % 2 ? {via2 via3} : {via2}}]
+        foreach via $vias {
+            paint_box $via [expr {$m2_left + 0.05}] [expr {$array_y + 0.17}] \
+                [expr {$m2_right - 0.05}] [expr {$array_top - 0.17}]
+        }
+    }
 
     # Tie the hold units: c2b on the middle unit into the C2b plate, the lower
     # one up to high_gain_n, and the two joined at their right ends

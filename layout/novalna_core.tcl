@@ -141,14 +141,15 @@ proc draw_novalna_core {} {
     paint_box via4 57.2 64.0 58.3 64.4
     paint_box metal5 57.0 63.9 61.0 [expr {$band_y + 0.5}]
 
-    # Run high_gain from its pin to the gate unit, then across above S1 and up
+    # Run high_gain from its pin to the gate unit, then across below S1 and up
     # beside C2b to the inverter
+    # It keeps clear of the band above S1, where S1's source resistor lies.
     paint_box metal2 54.0 0 54.2 4.8
-    paint_box metal2 46.1 4.5 57.0 4.8
-    paint_box via2 46.15 4.55 46.35 4.75
-    paint_box metal3 46.1 4.5 46.4 11.6
-    paint_box via2 46.15 11.35 46.35 11.55
-    paint_box metal2 24.7 11.3 46.4 11.6
+    paint_box metal2 24.95 4.5 57.0 4.8
+    paint_box via2 25.0 4.55 25.2 4.75
+    paint_box metal3 24.95 4.5 25.25 11.6
+    paint_box via2 25.0 11.35 25.2 11.55
+    paint_box metal2 24.7 11.3 25.25 11.6
     paint_box metal2 24.7 11.3 25.0 23.925
 
     # List the tank current's runs for make loop
@@ -208,22 +209,29 @@ proc write_tank_path {path segments} {
     close $file
 }
 
-# Add EXTBlock (111/0) and pSD (14/0) over every rppd in a written GDS
-# Magic leaves EXTBlock out, and drops an rppd's pSD once the resistor sits in
-# a parent cell, and without either LVS sees no resistor. The block grows
-# 0.25 um so that neighbouring units merge, because EXTB.b asks 0.31 um.
+# Add EXTBlock (111/0) and pSD (14/0) over every rppd and rhigh in a written
+# GDS, and nSD (7/0) over every rhigh
+# Magic leaves EXTBlock and rhigh's nSD out, and drops an rppd's pSD once the
+# resistor sits in a parent cell, and without them LVS sees no resistor. The
+# block grows 0.25 um so that neighbouring units merge, because EXTB.b asks
+# 0.31 um. Rhi.b asks an rhigh's nSD to be its pSD exactly.
 proc add_extblock {gds} {
     set script {
 import sys, klayout.db as db
 layout = db.Layout()
 layout.read(sys.argv[1])
 poly, body, block = layout.layer(5, 0), layout.layer(128, 0), layout.layer(111, 0)
-implant = layout.layer(14, 0)
+implant, n_implant = layout.layer(14, 0), layout.layer(7, 0)
 for cell in layout.each_cell():
-    if cell.name.startswith("rppd"):
+    if cell.name.startswith(("rppd", "rhigh")):
         resistor = db.Region(cell.shapes(poly)) + db.Region(cell.shapes(body))
         cell.shapes(block).insert(resistor.sized(250).merged())
-        cell.shapes(implant).insert(resistor.sized(180).merged())
+        doping = (resistor.sized(180) + db.Region(cell.shapes(implant))).merged()
+        cell.shapes(implant).clear()
+        cell.shapes(implant).insert(doping)
+        if cell.name.startswith("rhigh"):
+            cell.shapes(n_implant).clear()
+            cell.shapes(n_implant).insert(doping)
 layout.write(sys.argv[1])
 }
     exec $::env(PYTHON_EXE) -c $script $gds
