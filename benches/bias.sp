@@ -23,7 +23,7 @@ xbias vddbias iref base 0 lna_bias
 vsensemain vddchip vddtank 0
 rtank vddtank collector 1.15
 xmain collector base emitter 0 lna_input
-rchoke emitter 0 4.5
+rchoke emitter 0 10
 
 * divider C2 on the base
 cdivider base 0 500f

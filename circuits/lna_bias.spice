@@ -53,8 +53,8 @@ xrbrep9 rbrep8 rbrep9 vss rppd w=0.5u l=19u
 xrbrep10 rbrep9 repbase vss rppd w=0.5u l=19u
 
 * replica emitter
-* 45 ohm is 10 times the DC resistance of the emitter choke, so both emitters sit at the same 20 mV
-xrerep repemit vss vss rppd w=10u l=1.45u
+* 100 ohm is 10 times the 10 ohm DC resistance of the emitter choke, so both emitters sit at 45 mV
+xrerep repemit vss vss rppd w=10u l=3.6u
 
 * main base feed
 * In low gain the base node carries only about 150 fF, and the feed's noise current

@@ -6,8 +6,11 @@
 * drawn core
 xcore rf_in tank rf_out code5 code4 code3 code2 code1 code0 high_gain iref vdd vss novalna_core
 
-* emitter choke, 9 nH resonates the bootstrapped input capacitance near 5.5 GHz
-xle rf_in vss vss inductor l=9n
+* emitter choke
+* 20 nH takes less shunt susceptance from the emitter than the 9 nH that resonated its
+* capacitance near 5.5 GHz, which offsets the reactance that S1's source resistor adds to Zin
+* and gives back about 0.5 dB of S11 at -40 C.
+xle rf_in vss vss inductor l=20n
 
 * tank inductor, recentred with the drawn loop so that code 0 stays above 6.0 GHz at slow_hot
 * Of 1.95 to 1.97 nH in 5 pH steps, 1.965 nH leaves the band error the most margin over the

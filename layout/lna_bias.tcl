@@ -63,6 +63,7 @@ proc draw_lna_bias {} {
     set fx 36.0
     set fy 10.5
     set ex 18.5
+    set emitter_l 3.6
     set ey 6.0
     set rx 89.5
     set ry 70.0
@@ -176,10 +177,12 @@ proc draw_lna_bias {} {
     paint_box via2 [expr {$east - 0.1}] [expr {$repbase - 0.1}] [expr {$east + 0.1}] [expr {$repbase + 0.1}]
 
     # place the emitter resistor left of the feed, its lower end on the ring
-    device lna_bias $ex $ey rppd w 10 l 1.45 bar 0
+    # Keep its lower end in place as its length changes
+    set rise [expr {$emitter_l - 1.45}]
+    device lna_bias $ex [expr {$ey + $rise / 2.0}] rppd w 10 l $emitter_l bar 0
     paint_box m1 [expr {$ex - 4.98}] [expr {$ey - 1.7}] [expr {$ex + 4.98}] [expr {$ey - 0.82}]
-    paint_box m3 21.0 0 21.5 [expr {$ey + 1.25}]
-    paint_box via2 21.05 [expr {$ey + 0.78}] 21.45 [expr {$ey + 1.15}]
+    paint_box m3 21.0 0 21.5 [expr {$ey + 1.25 + $rise}]
+    paint_box via2 21.05 [expr {$ey + 0.78 + $rise}] 21.45 [expr {$ey + 1.15 + $rise}]
 
     # join the two rings and lift them to a vss bar into the bypass plate
     paint_box m1 [expr {$ex + 5.4}] [expr {$ey - 1.0}] [expr {$fx - 10.3}] [expr {$ey + 1.0}]
