@@ -97,9 +97,14 @@ while index < 17
 end
 set holds = ( $holds hold_bias_rest $bias_rest hold_bias q.{$bias}.xqrep.qnpn13g2 $bias_rest )
 
-* list S1 alone, then the rest of the mode block
+* list S1 alone, its source resistor, then the rest of the mode block
 set mode = {$core}.xmode
-set holds = ( $holds hold_s1 n.{$mode}.xs1.nsg13_lv_nmos )
+set holds = ( $holds hold_s1 n.{$mode}.xs1.nsg13_lv_nmos hold_s1_source )
+let index = 1
+while index < 15
+  set holds = ( $holds n.{$mode}.xrs1s{$&index}.nr1 )
+  let index = index+1
+end
 set holds = ( $holds hold_mode n.{$mode}.xminvp.nsg13_lv_pmos n.{$mode}.xminvn.nsg13_lv_nmos n.{$mode}.xs2.nsg13_lv_nmos )
 foreach name xrs1g xrhold1 xrhold2 xrsh
   set holds = ( $holds n.{$mode}.{$name}.nr1 )
@@ -125,7 +130,7 @@ set names = ( reference )
 set blocks = ( drift )
 set temps = ( 27 )
 set supplies = ( 1.2 )
-foreach block drift hold_input hold_input_replica hold_transit hold_divider hold_bank hold_bias hold_bias_rest hold_s1 hold_mode hold_inductors hold_fixture hold_iref hold_all
+foreach block drift hold_input hold_input_replica hold_transit hold_divider hold_bank hold_bias hold_bias_rest hold_s1 hold_s1_source hold_mode hold_inductors hold_fixture hold_iref hold_all
   set names = ( $names {$block}_cold {$block}_hot )
   set blocks = ( $blocks $block $block )
   set temps = ( $temps -40 85 )
