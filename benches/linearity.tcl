@@ -27,11 +27,12 @@ namespace eval record {
 }
 
 # Find one bank unit drain for each bit
-# Every bank switch is an sg13_lv_nmos of w=1.5u l=0.13u in novalna_core. Its
-# gate net meets an rppd whose other end is a code pin, which names the bit,
-# and its drain is the diffusion net, other than vss, that meets a cap_cmim on
-# the tank. Magic may list drain and source either way round, so both are
-# tried. The first drain by name is taken for each bit.
+# Every bank switch finger is an sg13_lv_nmos of w=0.9u l=0.13u in
+# novalna_core, two to a unit on a shared drain. Its gate net meets an rppd
+# whose other end is a code pin, which names the bit, and its drain is the
+# diffusion net, other than vss, that meets a cap_cmim on the tank. Magic may
+# list drain and source either way round, so both are tried. The first drain
+# by name is taken for each bit.
 proc record::bank_drains {path} {
     if {![file readable $path]} {
         error "extracted netlist $path cannot be read"
@@ -55,7 +56,7 @@ proc record::bank_drains {path} {
         if {[lindex $fields 0] eq ".ends" || !$inside} {
             continue
         }
-        if {[lindex $fields 5] eq "sg13_lv_nmos" && "w=1.5u" in $fields && "l=0.13u" in $fields} {
+        if {[lindex $fields 5] eq "sg13_lv_nmos" && "w=0.9u" in $fields && "l=0.13u" in $fields} {
             lappend switches [lrange $fields 1 3]
         } elseif {[lindex $fields 4] eq "rppd"} {
             lappend feeds [lrange $fields 1 2]
@@ -97,11 +98,13 @@ proc record::bank_drains {path} {
         dict lappend drains $bit [lindex $nets 0]
     }
 
-    # Check the binary weights
+    # Check two fingers a unit and the binary weights
     set chosen [dict create]
     for {set bit 0} {$bit < 6} {incr bit} {
-        if {![dict exists $counts $bit] || [dict get $counts $bit] != (1 << $bit)} {
-            error "bit $bit has [expr {[dict exists $counts $bit] ? [dict get $counts $bit] : 0}] bank switches in $path, [expr {1 << $bit}] were expected"
+        set units [expr {[dict exists $drains $bit] ? [llength [lsort -unique [dict get $drains $bit]]] : 0}]
+        set fingers [expr {[dict exists $counts $bit] ? [dict get $counts $bit] : 0}]
+        if {$units != (1 << $bit) || $fingers != 2 * $units} {
+            error "bit $bit has $units bank units and $fingers switch fingers in $path, [expr {1 << $bit}] units of two were expected"
         }
         dict set chosen $bit [lindex [lsort [dict get $drains $bit]] 0]
     }
