@@ -12,8 +12,9 @@ run outside CI by `make crossings`, which calls for each crossing and bench::
     signoff sim crossings/lna_bank_crossings.toml bank --corner CORNER
     signoff sim crossings/novalna_crossings.toml trim --corner DIAGONAL --samples 0
 
-The same commands were run in four copies of the project side by side,
-one crossing each. The input device and the divider have no bench of their
+with `--samples 8` at ss_cold_high. For this release the same commands ran
+with their own output folders, the five crossings side by side and then the
+diagonals. The input device and the divider have no bench of their
 own, so the transient and stability benches of the whole circuit stand for
 them.
 
@@ -61,115 +62,120 @@ them.
      - ss_bcs_cold
      - ss_bcs_hot
    * - input device current (mA, bias bench)
-     - 5.31
-     - 3.55
+     - 5.21
+     - 3.59
+     - 5.24
+     - 3.36
      - 5.23
-     - 3.46
-     - 5.35
    * - mirror Vsd margin (V, bias bench)
-     - 0.148
-     - 0.157
-     - 0.054
-     - 0.204
-     - 0.205
+     - 0.121
+     - 0.136
+     - 0.024
+     - 0.187
+     - 0.178
    * - transient gain at the code 32 peak (dB)
-     - 12.05
-     - 12.18
-     - 11.80
-     - 12.35
-     - 12.07
-   * - idle supply current (mA)
-     - 5.92
-     - 3.94
-     - 5.83
-     - 3.85
-     - 5.95
-   * - start-up (ns)
-     - 254
-     - 286
-     - 258
-     - 296
-     - 263
-   * - input device Vcb (V)
-     - 0.37
-     - 0.31
-     - 0.41
-     - 0.33
-     - 0.43
-   * - least Rollett K, every code, both modes
-     - 1.40
-     - 1.39
-     - 1.42
-     - 1.38
-     - 1.40
-   * - greatest abs(delta), every code, both modes
-     - 0.80
-     - 0.80
-     - 0.78
-     - 0.82
-     - 0.80
-   * - bank C(0) at 5 GHz (fF)
-     - 101.9
-     - 103.4
-     - 104.9
-     - 102.9
-     - 104.6
-   * - bank Q at 5 GHz, every unit on
-     - 13.6
-     - 14.8
-     - 12.0
-     - 16.5
-     - 13.5
-   * - gain step, least (dB)
-     - 10.57
-     - 10.98
-     - 10.66
-     - 10.76
-     - 10.48
-   * - gain step, greatest (dB)
-     - 11.98
-     - 12.35
      - 12.20
-     - 12.04
-     - 11.91
+     - 12.33
+     - 11.98
+     - 12.47
+     - 12.21
+   * - idle supply current (mA)
+     - 5.81
+     - 3.98
+     - 5.84
+     - 3.75
+     - 5.83
+   * - start-up (ns)
+     - 256
+     - 288
+     - 260
+     - 298
+     - 265
+   * - input device Vcb (V, bias bench)
+     - 0.34
+     - 0.29
+     - 0.38
+     - 0.31
+     - 0.40
+   * - least Rollett K, every code, both modes
+     - 1.38
+     - 1.30
+     - 1.35
+     - 1.36
+     - 1.38
+   * - greatest abs(delta), every code, both modes
+     - 0.73
+     - 0.73
+     - 0.68
+     - 0.76
+     - 0.73
+   * - bank C(0) at 5 GHz (fF)
+     - 100.9
+     - 103.1
+     - 103.7
+     - 101.4
+     - 102.2
+   * - bank Q at 5 GHz, every unit on
+     - 15.7
+     - 17.1
+     - 13.9
+     - 18.8
+     - 15.4
+   * - gain step, least (dB)
+     - 10.68
+     - 11.07
+     - 10.79
+     - 10.83
+     - 10.58
+   * - gain step, greatest (dB)
+     - 11.95
+     - 12.27
+     - 12.15
+     - 11.99
+     - 11.88
    * - low-gain S11 (dB)
-     - -15.28
-     - -13.26
-     - -12.89
-     - -16.02
-     - -15.39
+     - -14.33
+     - -13.04
+     - -12.54
+     - -15.14
+     - -14.42
    * - low-gain noise figure (dB)
-     - 5.76
-     - 4.45
-     - 6.40
-     - 4.20
-     - 5.71
+     - 5.77
+     - 4.47
+     - 6.44
+     - 4.21
+     - 5.73
    * - high-gain gain at the peaks of the mode codes, least (dB)
-     - 11.21
-     - 11.37
-     - 10.91
-     - 11.57
-     - 11.22
+     - 11.44
+     - 11.59
+     - 11.18
+     - 11.74
+     - 11.43
    * - mode settling, longer of the two edges (ns, mode_tran bench)
-     - 22.8
-     - 35.0
-     - 22.8
-     - 30.4
-     - 23.5
+     - 21.9
+     - 34.0
+     - 22.3
+     - 29.1
+     - 22.6
 
 Every binding row that these benches judge holds at every crossing. The
-idle supply current reads up to 5.95 mA at 85 C, where the PTAT current is
+idle supply current reads up to 5.84 mA at 85 C, where the PTAT current is
 highest, while the 6 mA row is set at 1.2 V and 27 C. The low-gain noise
-figure misses its 6 dB at ff_wcs_hot (6.40 dB), as it does at slow_hot,
+figure misses its 6 dB at ff_wcs_hot (6.44 dB), as it does at slow_hot,
 because at 85 C the base node's noise and the shunt's grow and a fast HBT
 corner does not offset them; the row is recorded out of reach in
-signoff/pending. The bank's Q is below its budget of 12 at ff_wcs_hot
-(11.96), as at slow_hot. The least high-gain gain of the mode bench is taken
-at the peaks of codes 0, 16, 32, 48 and 63, which reach outside the band
-plan, and is not the gain row, which the trim bench judges at the band
-centres. The mirror's Vsd margin in the bias bench is least at ff_wcs_hot,
-0.054 V, where the fast PMOS and the slow resistors put the replica highest.
-No block stopped working, so no case was added as a row.
+signoff/pending. The bank's Q clears its budget of 12 at every crossing.
+The least high-gain gain of the mode bench is taken at the peaks of codes
+0, 16, 32, 48 and 63, which reach outside the band plan, and is not the gain
+row, which the trim bench judges at the band centres. The mirror's Vsd
+margin in the bias bench is least at ff_wcs_hot, 0.024 V, where the fast
+PMOS and the slow resistors put the replica highest, and the replica's
+emitter sits at 45 mV over the 20 nH choke's 10 ohm. At 1.14 V at that
+crossing the margin reads -0.027 V and the input current 5.06 mA, against
+5.24 mA at 1.2 V (`signoff sim crossings/novalna_crossings.toml bias
+--corner ff_wcs_hot --at vdd=1.14`), so the mirror leaves saturation by a
+few millivolts there. No block stopped working, so no case was added as a
+row.
 
 Diagonals
 ---------
@@ -179,8 +185,12 @@ its codes at the diagonal's own supply and temperature. Two of the diagonals
 are the specification's corners slow_hot and fast_cold, and a third is the
 crossing fast_hot_low. Rows band_error_diagonals (at most 40 MHz) and
 band_error_diagonals_aim (the 34 MHz aim, printed only) of the crossings
-configuration judge them, on a nominal die. The worst band is the one whose
-peak lies furthest from its centre, with its code and the peak there.
+configuration judge them on a nominal die, and row
+band_error_mismatch_cold_high holds the 40 MHz over eight fixed-seed
+mismatch samples at ss_cold_high, where the cold drift, the line's misfit
+below code 10 and the rounding at the top band all push a band high. The
+worst band is the one whose peak lies furthest from its centre, with its
+code and the peak there.
 
 .. list-table:: Band error at the diagonals, Lt 1.965 nH, codes 10 and 42
    :header-rows: 1
@@ -195,57 +205,57 @@ peak lies furthest from its centre, with its code and the peak there.
      - S11, greatest (dB)
    * - tt_cold_high
      - tt, 1.26 V, -40 C, typical
-     - 27.7
-     - 21.0
-     - 7, 9, 5.9652 (+27.7 MHz)
-     - 12.04
-     - 1.47
-     - -11.96
+     - 13.2
+     - 11.3
+     - 2, 29, 5.3257 (+13.2 MHz)
+     - 12.27
+     - 1.84
+     - -11.65
    * - tt_hot_low
      - tt, 1.14 V, 85 C, typical
-     - 26.5
-     - 23.7
-     - 3, 27, 5.4110 (-26.5 MHz)
-     - 11.46
-     - 2.33
-     - -11.82
+     - 25.6
+     - 16.1
+     - 5, 15, 5.6690 (-18.5 MHz)
+     - 11.76
+     - 2.69
+     - -12.05
    * - ss_cold_high
      - ss, 1.26 V, -40 C, wcs
-     - 37.7
-     - 24.0
-     - 6, 9, 5.8502 (+37.7 MHz)
-     - 12.05
-     - 1.59
-     - -11.68
+     - 30.7
+     - 11.3
+     - 7, 3, 5.9682 (+30.7 MHz)
+     - 12.28
+     - 2.03
+     - -10.77
    * - slow_hot
      - ss, 1.14 V, 85 C, wcs
-     - 30.2
-     - 27.0
-     - 3, 22, 5.4073 (-30.2 MHz)
-     - 11.39
-     - 2.51
-     - -11.61
+     - 24.1
+     - 16.5
+     - 5, 11, 5.6634 (-24.1 MHz)
+     - 11.69
+     - 2.95
+     - -11.48
    * - fast_cold
      - ff, 1.26 V, -40 C, bcs
-     - 27.1
-     - 18.6
-     - 7, 13, 5.9646 (+27.1 MHz)
-     - 12.00
-     - 1.38
-     - -11.91
+     - 18.2
+     - 11.5
+     - 6, 15, 5.8307 (+18.2 MHz)
+     - 12.22
+     - 1.68
+     - -12.07
    * - fast_hot_low
      - ff, 1.14 V, 85 C, bcs
-     - 33.3
-     - 20.6
-     - 6, 18, 5.7792 (-33.3 MHz)
-     - 11.48
-     - 2.20
-     - -11.79
+     - 19.2
+     - 15.1
+     - 4, 25, 5.5454 (-17.1 MHz)
+     - 11.77
+     - 2.49
+     - -12.32
 
-Every diagonal holds the 40 MHz. The aim of 34 MHz is missed at ss_cold_high
-(37.7 MHz), where a band whose code rounds high at the tester lands a
-further 24 MHz high at -40 C and 1.26 V. The drift at the diagonals is 21 to
-27 MHz at band 7 against the plan's 15 MHz. Its parts and the three attempts
-to bring it down are in the datasheet's Production trim section and
-doc/attempts/drift_1.txt to drift_3.txt, and the aim stands in
-signoff/pending.
+Every diagonal holds the 40 MHz and the 34 MHz aim. Over the eight mismatch
+samples at ss_cold_high the band error is 18.8 to 28.5 MHz, the gain 12.08
+to 12.47 dB and S11 -11.28 to -10.35 dB. The drift of the largest band is
+11 MHz at the cold diagonals and 15 to 16.5 MHz at the hot ones, where the
+supply's part adds to what S1's source resistor leaves of the temperature
+drift (see the datasheet's Production trim section). At ss_cold_high band 7 takes code 3 on the nominal die, where
+the line through codes 10 and 42 lies about 8 MHz below the curve.

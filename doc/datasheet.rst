@@ -11,7 +11,7 @@ series) resonates with the divider, the device's collector capacitance, the
 mixer load through a 2 pF coupling capacitor and a 6-bit bank of 63
 identical switched units. Trimming the bank moves the peak gain, the match
 and the noise together. A low-gain mode, selected by the high_gain pin,
-lowers the gain by 10.3 to 12.2 dB for strong signals and keeps the input
+lowers the gain by 10.5 to 12.1 dB for strong signals and keeps the input
 matched (see Gain modes).
 
 The core, which holds every device but the two inductors, is drawn (see
@@ -33,7 +33,7 @@ Ports
      - Description
    * - rf_in
      - input
-     - RF input at the emitter, 50 ohm. The board blocks DC, and the pin sits at about 20 mV.
+     - RF input at the emitter, 50 ohm. The board blocks DC, and the pin sits at about 45 mV.
    * - rf_out
      - output
      - to the mixer input through the 2 pF coupling cap_cmim
@@ -42,7 +42,7 @@ Ports
      - bank code, 1.2 V CMOS, static. Code 0 turns every bit off and gives the highest frequency.
    * - high_gain
      - input
-     - gain mode, 1.2 V CMOS. High selects high gain, low the low-gain mode. It may change between packets, and the gain settles within 36 ns. The same band codes serve both modes.
+     - gain mode, 1.2 V CMOS. High selects high gain, low the low-gain mode. It may change between packets, and the gain settles within 35 ns. The same band codes serve both modes.
    * - iref
      - input
      - PTAT reference, 50 uA at 27 C, sunk by the chip's bias generator. The pin sits one PMOS Vsg below vdd.
@@ -112,194 +112,194 @@ its parameters from block runs on the extracted core at the same corner.
      - Source
    * - gain, least at a band centre (dB)
      - at least 11
-     - 11.78
-     - 11.39
-     - 11.78
-     - 12.00
-     - 0.39
+     - 12.04
+     - 11.69
+     - 12.04
+     - 12.22
+     - 0.69
      - extracted, trim bench
    * - noise figure, greatest at a band centre (dB)
      - at most 4.5
-     - 1.91
-     - 2.51
-     - 1.65
-     - 1.38
-     - 1.99
+     - 2.29
+     - 2.95
+     - 2.08
+     - 1.68
+     - 1.55
      - extracted, trim bench
    * - S11, greatest across a band (dB)
      - at most -9
-     - -11.94
-     - -11.61
-     - -11.49
-     - -11.91
-     - 2.49
+     - -11.92
+     - -11.48
+     - -10.77
+     - -12.07
+     - 1.77
      - extracted, trim bench
    * - band error after trim, greatest (MHz)
      - at most 40
-     - 9.8
-     - 30.2
-     - 26.0
-     - 27.1
-     - 9.8
+     - 10.7
+     - 24.1
+     - 17.4
+     - 18.2
+     - 15.9
      - extracted, trim bench
    * - band error before trim, greatest (MHz)
      - printed
-     - 532
-     - 682
-     - 658
-     - 373
+     - 550
+     - 697
+     - 688
+     - 394
      -
      - extracted, trim bench
    * - code 0 at the tester's 1.2 V and 27 C (GHz)
      - at least 6.18 at slow_hot (own row)
-     - 6.28
-     - 6.17
-     - 6.17
-     - 6.38
-     - -0.01, out of reach
+     - 6.19
+     - 6.08
+     - 6.08
+     - 6.30
+     - -0.10, out of reach
      - extracted, trim bench
    * - code 63 at the tester's 1.2 V and 27 C (GHz)
      - at most 4.85 at fast_cold (own row)
-     - 4.73
-     - 4.59
-     - 4.59
-     - 4.89
-     - -0.04, out of reach
+     - 4.68
+     - 4.54
+     - 4.54
+     - 4.84
+     - 0.01
      - extracted, trim bench
    * - Rollett K, least from 0.1 to 20 GHz over every code in both modes
      - above 1
-     - 1.40
-     - 1.42
-     - 1.39
-     - 1.38
-     - 0.38
+     - 1.34
+     - 1.35
+     - 1.29
+     - 1.37
+     - 0.29
      - extracted, stability bench
    * - abs(delta), greatest from 0.1 to 20 GHz over every code in both modes
      - below 1
-     - 0.80
-     - 0.78
-     - 0.80
-     - 0.82
-     - 0.18
+     - 0.73
+     - 0.67
+     - 0.73
+     - 0.76
+     - 0.24
      - extracted, stability bench
    * - transient gain after power-up, at the code 32 peak (dB)
      - at least 11
-     - 12.14
-     - 11.58
-     - 11.95
-     - 12.49
-     - 0.58
+     - 12.30
+     - 11.76
+     - 12.11
+     - 12.61
+     - 0.76
      - extracted, tran bench
    * - idle supply current (mA)
      - at most 6 at typ
-     - 5.01
-     - 5.66
-     -
-     -
-     - 0.99
+     - 4.99
+     - 5.60
+     - 3.88
+     - 3.84
+     - 1.01
      - extracted, tran bench
    * - start-up (ns)
      - at most 1000
+     - 274
      - 271
-     - 270
-     - 300
-     - 282
-     - 700
+     - 303
+     - 283
+     - 697
      - extracted, tran bench
    * - model peak against the transistors, greatest over 64 codes (MHz)
      - at most 25
-     - 12.9
-     - 12.0
-     - 12.8
-     - 14.0
-     - 11.0
+     - 12.5
+     - 11.7
+     - 12.1
+     - 13.3
+     - 11.7
      - model against extracted, model bench
    * - IIP3 of the model, cubic term at code 32 alone, least over the trimmed band centres (dBm)
      - at least -10
-     - 8.78
-     - 8.40
-     - 8.03
-     - 8.65
-     - 18.0
+     - 8.42
+     - 7.54
+     - 7.51
+     - 8.68
+     - 17.5
      - model, cubic term from the extracted core, model bench
    * - production fit against the sweep maximum (MHz)
      - at most 7
-     - 2.8
-     - 3.0
-     - 3.0
-     - 2.5
-     - 4.0
+     - 2.7
+     - 3.1
+     - 3.1
+     - 2.6
+     - 3.9
      - extracted, trim bench
    * - gain step, least over codes 0, 16, 32, 48 and 63 (dB)
      - at least 10
-     - 10.77
-     - 10.35
-     - 10.66
-     - 11.01
-     - 0.35
+     - 10.87
+     - 10.48
+     - 10.75
+     - 11.08
+     - 0.48
      - extracted, mode bench
    * - gain step, greatest over the same codes (dB)
      - at most 14
-     - 12.16
-     - 12.05
-     - 12.20
-     - 12.19
-     - 1.80
+     - 12.12
+     - 12.00
+     - 12.12
+     - 12.13
+     - 1.87
      - extracted, mode bench
    * - low-gain S11, greatest across 125 MHz at each peak (dB)
      - at most -10
-     - -14.27
-     - -12.76
-     - -13.11
-     - -16.18
-     - 2.76
+     - -13.72
+     - -12.43
+     - -12.92
+     - -15.25
+     - 2.43
      - extracted, mode bench
    * - low-gain noise figure, greatest at the peaks (dB)
      - at most 6
-     - 5.23
-     - 6.30
-     - 4.40
-     - 4.25
-     - -0.30, out of reach
+     - 5.25
+     - 6.33
+     - 4.42
+     - 4.26
+     - -0.33, out of reach
      - extracted, mode bench
    * - mode settling, longer of the two edges (ns)
      - at most 100
-     - 27.9
+     - 27.2
      - 23.1
-     - 35.3
-     - 30.1
-     - 64.7
+     - 34.6
+     - 28.8
+     - 65.4
      - extracted, mode_tran bench
    * - core peak at code 0, corner's own supply and temperature (GHz)
      - at least 6.00
      -
-     - 6.14
+     - 6.06
      -
      -
-     - 0.14
+     - 0.06
      - extracted, core_range bench of signoff/novalna_core.toml
    * - bank C(0) at 5 GHz (fF)
      - at most 123
-     - 104.0
-     - 107.8
+     - 102.6
+     - 105.2
      -
-     - 100.6
-     - 15.2
+     - 100.3
+     - 17.8
      - extracted bank, bank bench of signoff/lna_bank.toml
    * - bank Q at 5 GHz, every unit on
      - at least 12
-     - 14.40
-     - 10.35
+     - 16.53
+     - 11.78
      -
-     - 18.95
-     - -1.65, out of reach
+     - 21.98
+     - -0.22, out of reach
      - extracted bank, bank bench of signoff/lna_bank.toml
 
-Of the stretch rows at typ, the noise figure is met (1.91 dB against 3.3 dB)
-and S11 is missed: -11.94 dB against -12 dB, where the first drawn core gave
+Of the stretch rows at typ, the noise figure is met (2.29 dB against 3.3 dB)
+and S11 is missed: -11.92 dB against -12 dB, where the first drawn core gave
 -12.09 dB. It stands in signoff/pending. The core's and the bank's own
 configurations run at typ, slow_hot and fast_cold only. The supply current
-follows iref, which is PTAT, so it is 5.7 mA at 85 C, and the row of 6 mA
+follows iref, which is PTAT, so it is 5.6 mA at 85 C, and the row of 6 mA
 holds at 1.2 V and 27 C.
 
 The band error before trim is taken against the band table that `make trim`
@@ -319,22 +319,22 @@ Eight fixed-seed mismatch samples of the trim bench at typ give:
      - Spread over eight samples
    * - band error after trim (MHz)
      - at most 40
-     - 8.3 to 16.4
+     - 11.7 to 18.6
    * - gain (dB)
      - at least 11
-     - 11.53 to 11.93
+     - 11.84 to 12.22
    * - S11 (dB)
      - at most -9
-     - -12.82 to -11.23
+     - -12.65 to -11.36
    * - noise figure (dB)
      - at most 4.5
-     - 1.86 to 1.94
+     - 2.27 to 2.36
 
 Curves
 ~~~~~~
 
 The curves are from the extracted compact core at typ in high gain, with the
-codes that its trim chose (44, 38, 32, 27, 22, 17, 13 and 9 for bands 0 to
+codes that its trim chose (41, 35, 29, 24, 19, 15, 11 and 7 for bands 0 to
 7), drawn by `make plots` after a `signoff run signoff/novalna.toml` of this
 release. Low-gain curves are not drawn yet. The thick part of
 each curve is its own band. `make plots` draws them after `make signoff`.
@@ -351,8 +351,8 @@ Linearity
 IIP3 is judged on the model, at each band centre with its trimmed code,
 with the model's cubic term taken from a transistor two-tone run of the
 extracted core at code 32 alone, at the same corner. At every other code
-the model's IIP3 follows only the gain. The least is 8.03 dBm at slow_cold,
-where the input device has only about 0.25 V of Vcb. The plot shows the
+the model's IIP3 follows only the gain. The least is 7.51 dBm at slow_cold,
+where the input device has only about 0.24 V of Vcb (tran bench). The plot shows the
 model's two-tone sweep at typ in the band with the least IIP3.
 
 Note that the model's figures are no bound on the chip's IIP3 at the top
@@ -372,7 +372,7 @@ per tone. Once the junctions conduct, the off drains also charge up, to
 2.5 V at -1 dBm per tone, so an off switch then sees about twice the supply
 from drain to gate. The model does not hold the clamp, so use the
 transistor records for drives above -20 dBm. Over every code and corner the
-model's IIP3 lies between 7.7 and 10.8 dBm (`make linearity-model`, on the
+model's IIP3 lies between 7.3 and 9.1 dBm (`make linearity-model`, on the
 model bench's parameter files, doc/linearity.rst), with the cubic term of
 code 32 at every code, so this range is the model's and not the chip's.
 
@@ -380,27 +380,35 @@ Gain modes
 ----------
 
 In high gain (high_gain at 1.2 V) S1, an sg13_lv_nmos of 120 um, grounds
-C2b (0.77 pF) and the divider sets k near 0.07. In low gain S1 is off, and
+C2b (0.77 pF) through 7 ohm of rhigh, and the divider sets k near 0.07. In
+low gain S1 is off, and
 only its off capacitance and the base wiring (19 fF) stay between the base
 and ground, so k rises to about 0.4. The device's own input
 impedance 1/gm + k*Zload then rises to about 150 ohm, and a shunt of Rsh
 (100 ohm of rppd) and S2 (w 40 um, 15 ohm) at rf_in brings the match back.
 The gain from the EMF falls to Zload/(2 Zd), about 1 dB, nearly independent
-of the tank, so the same band codes serve both modes. The low-gain peak
-sits above the high-gain one, by an amount that falls as the code rises. One inverter drives S2, and
+of the tank, so the same band codes serve both modes. At the four corners
+the low-gain peak sits within 53 MHz of the high-gain one (-48 to +53 MHz
+over codes 0, 16, 32, 48 and 63, mode bench), above it when cold and below
+it at fast_cold. One inverter drives S2, and
 S1's gate is fed through its own 20 kohm rppd, so the pin's driver neither
 loads C2b nor adds its noise. A 40 kohm rppd from S1's drain to the
 inverter's output holds the drain at 0 V in high gain and at vdd in low
 gain. The reverse bias takes about a fifth off S1's off capacitance, which
-pays for the wider S1 in the step, and its Ron of about 5.2 ohm at typ
-drifts less with temperature than the 6.2 ohm of the earlier 100 um S1.
-Neither mode draws DC current of its own.
+pays for the wider S1 in the step. Its Ron of about 5.2 ohm at typ rises
+with temperature and moves the tank's peak, because the resistance in
+series with C2b makes the feedback reactive. The rhigh in S1's source falls
+2300 ppm/K, from 8.2 ohm at -40 C to 6.1 ohm at 85 C, and more than cancels
+that rise, so it takes part of the rest of the drift too (see Production
+trim). The same reactive feedback adds about 8 ohm of inductive reactance
+to the input at -40 C, which the 20 nH emitter choke offsets. Neither mode
+draws DC current of its own.
 
 The main base feed is 10 kohm and the replica's 100 kohm. In low gain the
 base node carries only about 90 fF, so the feed's noise current and the
 base shot noise are a large part of the noise figure. A larger feed would
 help, but the base current then drops too much voltage for the PMOS mirror,
-which keeps 0.18 V at slow_hot and 0.22 V at slow_cold (mirror_headroom_v,
+which keeps 0.15 V at slow_hot and 0.20 V at slow_cold (mirror_headroom_v,
 tran bench).
 
 The mode bench (benches/mode.sp) finds the high-gain peak of codes 0, 16,
@@ -428,43 +436,45 @@ extracted core.
      - fast_cold
    * - step, least (dB)
      - at least 10
-     - 10.77
-     - 10.35
-     - 10.66
-     - 11.01
+     - 10.87
+     - 10.48
+     - 10.75
+     - 11.08
    * - step, greatest (dB)
      - at most 14
-     - 12.16
-     - 12.05
-     - 12.20
-     - 12.19
+     - 12.12
+     - 12.00
+     - 12.12
+     - 12.13
    * - low-gain S11 (dB)
      - at most -10
-     - -14.27
-     - -12.76
-     - -13.11
-     - -16.18
+     - -13.72
+     - -12.43
+     - -12.92
+     - -15.25
    * - low-gain noise figure (dB)
      - at most 6
-     - 5.23
-     - 6.30
-     - 4.40
-     - 4.25
+     - 5.25
+     - 6.33
+     - 4.42
+     - 4.26
    * - settling after an edge of high_gain (ns)
      - at most 100
-     - 27.9
+     - 27.2
      - 23.1
-     - 35.3
-     - 30.1
+     - 34.6
+     - 28.8
 
-The low-gain noise figure misses its 6 dB at slow_hot by 0.30 dB. At 85 C
+The low-gain noise figure misses its 6 dB at slow_hot by 0.33 dB. At 85 C
 every change that lowers it (a larger Rsh, more capacitance at the base, a
 larger hold resistor) lowers the step by about as much, and the step keeps
-0.35 dB over its 10 dB there: on the compact core a 4.4 um Rsh gave 6.02 dB
+0.48 dB over its 10 dB there: on the compact core a 4.4 um Rsh gave 6.02 dB
 with the step at 10.05 dB (mode bench at slow_hot). Four attempts are
 recorded in doc/attempts, and the row stands in signoff/pending. The
-high-gain noise figure pays for S1's Ron with about 0.5 dB at slow_hot
-(2.51 dB against 2.02 dB before the mode was added). The low-gain figures
+high-gain noise figure pays for S1's Ron and its source resistor, whose
+noise sits on the base like base resistance, with about 0.9 dB at slow_hot
+(2.95 dB against 2.02 dB before the mode was added, and 2.51 dB before the
+source resistor). The low-gain figures
 at the crossings are in doc/crossings.rst.
 
 The model has no mode input yet, so its parameters and rows describe high
@@ -489,61 +499,63 @@ so the cost of the mismatch is paid in noise figure, which is 1.6 dB at typ.
 Bank
 ----
 
-A bank unit is a cap_cmim of 1.75 um square in series with one
-sg13_lv_nmos finger of 1.5 um by 0.13 um, whose gate is fed from the code
-pin through a short rppd. Bit i holds 2^i units, so every parasitic scales
-with the bit. The drain has no bias resistor. The switch's own channel
-holds it at 0 V, because an rppd pull-up either loads the off unit or adds
-several femtofarads to its drain (doc/failures.rst). A unit draws no DC
-current in either state. The unbiased drain bounds the large-signal range,
-because the off switch starts to conduct when its drain swings below about
--0.4 V.
+A bank unit is a cap_cmim of 1.75 um square in series with an sg13_lv_nmos
+switch of two 0.9 um fingers (l 0.13 um) on a shared drain, whose gates are
+fed from the code pin through a short rppd. Sharing the drain halves its
+junction, which is most of an off unit's capacitance that changes with
+temperature. Bit i holds 2^i units, so every parasitic scales with the bit.
+The drain has no bias resistor. The switch's own channel holds it at 0 V,
+because an rppd pull-up either loads the off unit or adds several
+femtofarads to its drain (doc/failures.rst). A unit draws no DC current in
+either state. The unbiased drain bounds the large-signal range, because the
+off switch starts to conduct when its drain swings below about -0.4 V.
 
 On the extraction of the drawn bank, with rf_out at AC ground and the
 coupling capacitor's own transfer capacitance taken out, every unit on
-gives 360 fF at a Q of 14.4 at 5 GHz at typ, and every unit off gives
-104 fF. The schematic gives 305 and 72 fF, so the drawing adds about 32 fF
-at code 0. The bank's row
-holds C(0) to 123 fF, the value at which code 0 of the drawn core would fall
-to the 6.00 GHz of the range row at slow_hot. Its Q falls to 10.35 at
-slow_hot, below the budget of 12. For this switch, Q*(Con/Coff - 1) of a
-unit is bounded by 1/(w Ron Cx), about 33 at slow_hot, so a Q of 12 and the
-range cannot both hold. The gain at slow_hot still clears its row by
-0.39 dB.
+gives 360 fF at a Q of 16.5 at 5 GHz at typ, and every unit off gives
+103 fF. The schematic gives 306 and 65 fF, so the drawing adds about 38 fF
+at code 0. The bank's row holds C(0) to 123 fF, the value at which code 0 of
+the drawn core would fall to the 6.00 GHz of the range row at slow_hot. Its
+Q falls to 11.78 at slow_hot, below the budget of 12. For such a switch,
+Q*(Con/Coff - 1) of a unit is bounded by 1/(w Ron Cx), where Cx is the off
+switch's own capacitance, so Q trades against range: a switch of 2.0 um gave
+13.23 at slow_hot and took code 0 of the core 48 MHz lower (trim bench on an
+extraction of that drawing). The gain at slow_hot clears its row by
+0.69 dB.
 
-Each unit's drain carries 1.40 fF of extracted wiring on average (1.50 fF at
-most, `make wiring`) against the plan's 0.15 fF: 0.45 fF on average to the
-tank (0.75 fF at most) and 0.95 fF to everything else. Only the part that
+Each unit's drain carries 1.41 fF of extracted wiring on average (1.52 fF at
+most, `make wiring`) against the plan's 0.15 fF: 0.44 fF on average to the
+tank (0.75 fF at most) and 0.97 fF to everything else. Only the part that
 differs between bits bends C(code). The bank bench prints that bend over
 all 64 codes: the greatest departure from the line through codes 0 and 63 is
-0.68 of a code step at typ (bank_inl_codes) on the redrawn array, against
-0.44 on the first drawn core. To meet the drain budget would take a
-top-plate connection no larger than the via and a switch whose drain contact
-sits under the plate, which the kit's generators do not draw.
+0.60 of a code step at typ (bank_inl_codes), against 0.44 on the first drawn
+core. To meet the drain budget would take a top-plate connection no larger
+than the via and a switch whose drain contact sits under the plate, which
+the kit's generators do not draw.
 
-The bits' weights were read from the peaks of all 64 codes on the extracted
-core (model bench at typ and slow_hot), by a least-squares fit of 1/f^2 to
-the six bits plus a term in the square of the code, which takes the smooth
-bow out. Per unit and against bit 5, bits 0 to 5 weigh 0.953, 1.019, 0.992,
-1.010, 0.998 and 1.000 at typ (0.956, 1.017, 0.993, 1.009, 0.998 and 1.000 at
-slow_hot). Bits 4 and 5 fill whole columns, and bits 0 to 3 share the two
-outer ones, whose slots are not alike: a unit at the bottom of the west
-column steps 4.5% light, because its plate's fringe reaches vss, and one in
-the top row or above the dummy 5 to 7% heavy, because it faces the landing
-dummies' TopMetal1 on the tank. A drawing with bits 0 and 1 in the middle
-of the east column and bits 2 and 3 each on light and heavy slots brought
-every weight within 0.3% and left C(0) and the unit step unchanged, but it
-was not taken (doc/failures.rst).
+Bits 4 and 5 fill whole columns, and bits 0 to 3 share the two outer ones,
+whose slots are not alike: a unit at the bottom of the west column steps
+light, because its plate's fringe reaches vss, and one in the top row or
+above the dummy heavy, because it faces the landing dummies' TopMetal1 on
+the tank. Bit 0 and the two units of bit 1 on either side of it sit in the
+middle of the east column, bit 2 takes the two light slots of the west
+column and the two top slots of the east one, and bit 3 the rest. Per unit
+and against bit 5, bits 0 to 5 then weigh 1.002, 1.002, 1.001, 1.002, 0.998
+and 1.000, from a least-squares fit of 1/f^2 to the six bits plus a term in
+the square of the code, which takes the smooth bow out. The peaks came from
+a scan of all 64 codes of the extracted core at ss, 27 C and 1.2 V, run with
+a scratch deck beside the project's benches. The drawing before it weighed
+bit 0 4.1% light and bits 1 and 3 1.6% and 0.8% heavy.
 
 Bias
 ----
 
 A PMOS mirror multiplies iref by nine into a replica npn13G2 of Nx 3 at the
 same current density as the input device. The replica's base feed and
-emitter resistor are ten times the input device's base feed and the choke's
-DC resistance, so the input device runs at ten times the replica current.
-The bias block draws 0.504 mA with iref at typ (`make characterize` on the
-release before the feeds were raised). The input device's base feed is
+emitter resistor (100 ohm) are ten times the input device's base feed and the
+20 nH choke's DC resistance (10 ohm), so the input device runs at ten times
+the replica current.
+The bias block draws 0.501 mA with iref at typ (`make characterize`). The input device's base feed is
 10 kohm (see Gain modes), and it sits beside the input row, so that the long
 route to the bias block carries the replica's DC node rather than the base. A 10 pF bypass (lna_bypass)
 holds the tank's supply return at RF ground, and a 20 pF leg through 10 ohm
@@ -567,33 +579,29 @@ session, because a reset restores the header's temperature, and it checks
 the temperature of every analysis against the one it set.
 
 The nominal band table (benches/nominal_table.tcl, written by `make trim` from
-the typical schematic of the core with no wiring) holds the codes 63, 58,
-52, 47, 42, 37, 32 and 28 for bands 0 to 7.
+the typical schematic of the core with no wiring) holds the codes 63, 56,
+50, 45, 40, 35, 30 and 26 for bands 0 to 7.
 
 The two trim codes are 10 and 42. The specification fixes two codes and a
-1/f^2 line, not which two. On the compact core the peaks of codes 12 to 47
-lie up to 12 MHz below the line through codes 8 and 56, and code 0 about
-20 MHz above it, at every corner (the peak of each code against that line,
-from a scan of all 64 codes at the tester's conditions on the extraction,
-run with a copy of the trim bench). With codes 8 and 56 every band at
-slow_hot sat on the low side of its centre before any drift, and the band
-error reached 49.8 MHz there (trim bench at slow_hot). Code 10 is among the
-codes that band 7 takes at the four corners (6 to 13), and the line through
-10 and 42 follows the curve within -4 to +6 MHz over codes 12 to 46, where
-most bands land, and bends up to +10 MHz at code 6 and +13 MHz at code 52.
-At code 6, band 7's code at slow_hot, the bend sets the band high against
-the hot drift; at code 52, band 0's code at fast_cold, it adds to the cold
-drift, which is about 12 MHz at that end of the bank. Beyond the
-pair the tester's error grows: at code 52, the highest band code at
-fast_cold, up to 1.6 times its value at a measured code.
-
-The bank's bit weights add to that pattern (see Bank), but a drawing with
-binary weights gave a worse band error, 44.4 MHz over the mismatch samples
-at slow_hot, and fitting on codes 10 and 33 or 13 and 46 chose the same band
-codes (doc/failures.rst). The pair therefore stays at 10 and 42. The model
-bench prints each single-bit code's step in 1/f^2 per unit against the mean
-slope (bit0_step to bit5_step), 1.03, 1.12, 1.07, 1.06, 1.05 and 1.02 at
-typ. They carry the bow as well as the weights.
+1/f^2 line, not which two. The peaks bow against any line: with codes 8 and
+56 every band at slow_hot sat on the low side of its centre before any
+drift, and the band error reached 49.8 MHz there (trim bench at slow_hot on
+an earlier drawing). Code 10 lies near the codes that band 7 takes at the
+four corners (3 to 11). Against the line through 10 and 42 the peaks of
+codes 12 to 46, where most bands land, lie -9 to +1 MHz off, and the curve
+bends up to +8 MHz at code 3, +12 MHz at code 1 and +8 MHz at code 52 (a
+scan of all 64 codes of the extracted core at ss, 27 C and 1.2 V, run with
+a scratch copy of the trim bench). The trim bench prints the line's error at
+codes 16, 31 and 47 (fit_residual figures, -6.7 to +1.0 MHz over the four
+corners). Moving the lower code towards band 7 trades the cold side against
+the hot one. Over the eight samples of that scan at ss_cold_high and
+slow_hot, the bound on the worst band error described below came 1.8 MHz
+lower with codes 9 and 42 and no lower with codes 8 and 42, which is too
+little to move the procedure's codes. The model bench
+prints each single-bit code's step in 1/f^2 per unit against the mean slope
+(bit0_step to bit5_step), 1.13, 1.12, 1.07, 1.05, 1.05 and 1.02 at typ.
+They carry the bow, which is steepest at the low codes, as well as the
+weights, which are binary within 0.2% (see Bank).
 
 .. list-table:: Band error after trim, Lt 1.965 nH, codes 10 and 42 (nominal die and drift: trim bench of `signoff run signoff/novalna.toml`; samples: at typ the same run, at the other corners `signoff sim signoff/novalna.toml trim --corner CORNER`)
    :header-rows: 1
@@ -603,28 +611,30 @@ typ. They carry the bow as well as the weights.
      - Over eight mismatch samples (MHz)
      - Drift from 27 C and 1.2 V, largest band (MHz)
    * - typ
-     - 9.8
-     - 8.3 to 16.4
+     - 10.7
+     - 11.7 to 18.6
      - 0
    * - slow_hot
-     - 30.2
-     - 23.8 to 33.4
-     - 27.0
+     - 24.1
+     - 21.1 to 32.6
+     - 16.5
    * - slow_cold
-     - 26.0
-     - 16.5 to 38.8
-     - 11.6
+     - 17.4
+     - 7.6 to 21.6
+     - 2.0
    * - fast_cold
-     - 27.1
-     - 24.6 to 30.8
-     - 18.6
+     - 18.2
+     - 9.4 to 19.8
+     - 11.5
 
 The trim bench also runs at the six diagonals of the supply-temperature box
 in `make crossings`, with rows of the crossings configuration that hold the
-40 MHz there and print the 34 MHz aim. The worst is 37.7 MHz at ss, -40 C
-and 1.26 V, with 24.0 MHz of drift, and doc/crossings.rst gives each one.
-The least margin of the band error row is therefore 1.2 MHz, on the worst
-mismatch sample at slow_cold, and 2.3 MHz on a nominal die at the diagonals.
+40 MHz there, print the 34 MHz aim, and hold the 40 MHz over eight mismatch
+samples at ss, -40 C and 1.26 V. The worst nominal die is at that diagonal,
+30.7 MHz with 11.3 MHz of drift, and its samples give 18.8 to 28.5 MHz
+(doc/crossings.rst gives each diagonal). The least margin of the band error
+row over the runs above is therefore 7.4 MHz, on the worst mismatch sample
+at slow_hot.
 
 .. list-table:: Error budget of the band error row at 40 MHz, on the extraction
    :header-rows: 1
@@ -634,26 +644,28 @@ mismatch sample at slow_cold, and 2.3 MHz on a nominal die at the diagonals.
      - Seen
    * - half a code step at the top band
      - 17 MHz
-     - up to about 20 MHz (steps of 27 to 39 MHz over codes 4 to 14)
+     - up to about 21 MHz (steps of 28 to 43 MHz over codes 0 to 14 at ss)
    * - bow of 1/f^2 against the code
      - 8 MHz
-     - against codes 10 and 42, -4 to +6 MHz over codes 12 to 46 and up to +10 MHz at code 6 and +13 MHz at code 52 (against 8 and 56: up to -12 MHz over codes 12 to 47)
+     - against codes 10 and 42, -9 to +1 MHz over codes 12 to 46, +8 MHz at code 3, +12 MHz at code 1 and +8 MHz at code 52
    * - mismatch
      - 8 MHz
-     - up to 12.7 MHz more than the nominal die over eight samples (slow_cold)
+     - up to 8.5 MHz more than the nominal die over eight samples (slow_hot)
    * - drift from the trim conditions
      - 5 MHz
-     - up to 27.0 MHz at slow_hot and 24.0 MHz at the diagonals
+     - up to 16.5 MHz at slow_hot and 11.3 MHz at the cold diagonals
    * - bias of the peak fit
      - 2 MHz
-     - up to 3.0 MHz at slow_hot
+     - up to 3.1 MHz at slow_hot
 
-The row holds only because the terms do not add at one band. Where the band
-centres fall between codes decides how they add, so a small change of Lt
-moves the worst band error by several MHz: over 1.95 to 1.97 nH in 5 pH
-steps, the worst over the corners, the diagonals and the slow_hot samples
-was 44.7, 42.9, 41.1, 37.7 and 40.2 MHz with this core, and Lt is 1.965 nH
-(trim bench on copies of the project at each value).
+The terms can add at one band. A die whose band centre falls at the edge of
+a code's rounding takes the whole half step, and the misfit and the drift of
+that code come on top. Taking each band's code and its two neighbours at the
+worse edge of rounding, over the eight mismatch samples of the scan above,
+bounds such a die at about 42 MHz at ss, -40 C and 1.26 V, where band 7
+would take code 1, and at 36 MHz at slow_hot. The samples themselves reach
+28.5 and 32.6 MHz there, so the row holds on every sample run, and a die
+past 40 MHz needs band 7 two codes lower than any sample put it.
 
 Drift
 ~~~~~
@@ -667,39 +679,42 @@ temperature whatever its dtemp), while the rest runs at -40 or 85 C. A block's
 part is the whole drift less the drift with that block held. Holding every
 block leaves no shift, so no device with a temperature term is missed.
 
-.. list-table:: Drift of the code 32 peak from 27 C and 1.2 V, typical schematic, high gain (`signoff sim crossings/novalna_crossings.toml drift --corner typ --schematic`, peak 5.8196 GHz)
+.. list-table:: Drift of the code 32 peak from 27 C and 1.2 V, typical schematic, high gain (`signoff sim crossings/novalna_crossings.toml drift --corner typ --schematic`, peak 5.7625 GHz)
    :header-rows: 1
 
    * - Case
      - -40 C (MHz)
      - 85 C (MHz)
    * - whole circuit at 1.2 V
-     - +13.99
-     - -14.99
-   * - part of S1 (its Ron, 5.6, 6.2 and 7.0 ohm at -40, 27 and 85 C)
-     - +3.80
-     - -4.79
-   * - part of the iref's PTAT slope (input current 3.53, 4.50 and 5.34 mA)
-     - +3.43
-     - -3.19
+     - +5.06
+     - -7.60
+   * - part of S1's source resistor (rhigh, 8.2, 7.0 and 6.1 ohm at -40, 27 and 85 C)
+     - -7.16
+     - +5.52
+   * - part of the iref's PTAT slope (input current 3.51, 4.49 and 5.32 mA)
+     - +6.20
+     - -5.29
+   * - part of S1 (its Ron)
+     - +3.11
+     - -3.94
    * - part of the bank (its off switches' drain capacitance)
-     - +2.82
-     - -3.46
-   * - part of the input devices with the replica
-     - +1.65
-     - -2.73
+     - +1.34
+     - -2.07
    * - part of the chip pin's ESD pair
-     - +1.40
-     - -1.01
+     - +1.36
+     - -0.97
+   * - part of the input devices with the replica
+     - -1.42
+     - -1.21
    * - part of the rest of the bias
-     - +0.35
-     - -0.28
+     - +0.49
+     - -0.37
    * - part of the HBTs' transit time alone
-     - -0.33
-     - +0.27
+     - -0.39
+     - +0.31
    * - part of the rest of lna_mode, the divider and the inductors
      - -0.09
-     - +0.11
+     - +0.09
 
 .. list-table:: Drift of the code 32 peak with the supply, same run
    :header-rows: 1
@@ -707,35 +722,32 @@ block leaves no shift, so no device with a temperature term is missed.
    * - Case
      - Shift (MHz)
    * - 1.14 V at 27 C
-     - -6.25
+     - -6.05
    * - 1.26 V at 27 C
-     - +5.54
+     - +5.39
    * - -40 C at 1.26 V
-     - +19.29
+     - +10.12
    * - 85 C at 1.14 V
-     - -21.63
+     - -14.12
 
-The parts add to +13.4 and -15.4 MHz, close to the whole. About half of the
+The parts add to +3.4 and -7.9 MHz, close to the whole. About half of the
 supply term is the gate drive of S1 and of the bank's on switches, which
-follow vdd, and the rest is the input devices' Ccb, since their Vcb is 0.31,
-0.37 and 0.43 V at 1.14, 1.2 and 1.26 V (side runs on the same netlist).
-Holding the input devices alone, or the bias alone, breaks the replica's
-tracking and moves the input current, so those two are held together. The
-same run at slow_hot gives the same shares within 0.2 MHz.
+follow vdd, and the rest is the input devices' Ccb, since their Vcb is
+about 0.35 V at 1.2 V. Holding the input devices alone, or the bias alone,
+breaks the replica's tracking and moves the input current, so those two are
+held together.
 
-The table was taken with the earlier 100 um S1 and Lt 1.96 nH. With the
-120 um S1, its drain held at vdd in low gain, and Lt 1.965 nH, the same run
-gives +13.37 and -14.23 MHz at -40 and 85 C, S1's part +3.17 and -3.99 MHz,
--5.77 and +5.15 MHz for the supply, and +18.29 and -20.36 MHz at the
-diagonals. On the extraction the drift is larger at the low codes, where
-the input devices' capacitance is the larger share of the tank, and it
-reaches 27.0 MHz at slow_hot at band 7 and 21 to 24 MHz at the other
-diagonals (trim bench), against the 15 MHz that the plan gives it. Three
-attempts to bring it down are recorded in doc/attempts/drift_1.txt to
-drift_3.txt. The wider S1 is the first, and it took about 1.6 MHz off. A
-gate drive for S1 that rises with temperature would halve the drift at
-code 32 on the schematic, but it needs a reference that the macro does not
-have.
+S1's source resistor is the one part with the opposite sign. Its 7 ohm in
+series with C2b makes the feedback reactive, and its fall with temperature
+moves the peak up as it warms, against S1's Ron, the bank's junctions and
+the PTAT current, which move it down. Before it, with one-finger bank
+switches, the same run gave +13.37 and -14.23 MHz at -40 and 85 C and
++18.29 and -20.36 MHz at the diagonals. On the extraction the drift is
+larger at the low codes, where the input devices' capacitance is the larger
+share of the tank: the largest band moves 11 MHz at the cold diagonals and
+15 to 16.5 MHz at the hot ones (trim bench), against the 15 MHz that the plan
+gives it, and 21 to 27 MHz before. The supply's part is not compensated, and
+it takes the hot diagonals past the plan's figure.
 
 Real-number model
 -----------------
@@ -809,8 +821,8 @@ values from circuits/novalna.spice.
 
 The cubic term acts on the device's v_be as v_be (1 + 3/4 (a3/a1)
 abs(v_be)^2), with a3/a1 taken from one transistor two-tone run of the
-extracted core at -20 dBm per tone at code 32. It is -35 per V^2 at typ,
--42 at slow_hot, -51 at slow_cold and -37 at fast_cold. Above the amplitude
+extracted core at -20 dBm per tone at code 32. It is -47 per V^2 at typ,
+-46 at slow_hot, -53 at slow_cold and -49 at fast_cold. Above the amplitude
 where the cubic's slope reaches zero, the output is held, so a large input
 saturates. That output
 above the 1 dB compression point is an estimate, because the circuit's own
@@ -820,22 +832,22 @@ are not in the model.
 The noise is a seeded Gaussian EMF added at the input, sized for the noise
 factor that the same network gives from the collector's shot noise and the
 thermal noise of the tank's loss and of the choke and the ESD pair. The
-base's shot noise and resistance and S1's channel noise are not counted, so
-the model's noise figure is an estimate: at code 32 the model bench reads
-1.23 dB against the transistors' 1.95 dB at typ, and 1.61 against 2.57 dB at
-slow_hot. Use the transistors'
+base's shot noise and resistance and the noise of S1 and its source
+resistor are not counted, so the model's noise figure is an estimate: at
+code 32 the model bench reads 1.25 dB against the transistors' 2.28 dB at
+typ, and 1.63 against 2.94 dB at slow_hot. Use the transistors'
 figure, not the model's, to judge a noise budget.
 
 In the model bench of `signoff run signoff/novalna.toml`, against the
 transistors of the extracted core, the model's peak-gain frequency agrees
-within 13.9 MHz at every code and corner (fast_cold; 7.1 MHz on the first
-drawn core), and its gain at code 32 within 0.06 dB. On the first drawn core
+within 13.3 MHz at every code and corner (fast_cold; 7.1 MHz on the first
+drawn core), and its gain at code 32 within 0.05 dB. On the first drawn core
 about 7 MHz of the error was the supply's swing, which the tank current
 makes on the core's vdd and which reaches the core's bias, and which a model
 of the emitter and the collector alone cannot hold; what the compact core
 adds to it has not been traced. The residual of the transistors' peaks from
-the line through the trim codes 10 and 42 is at most 23.1 MHz over all 64
-codes (slow_cold), the largest at the ends of the bank, outside the codes
+the line through the trim codes 10 and 42 is at most 19.6 MHz over all 64
+codes (fast_cold), the largest at the ends of the bank, outside the codes
 that the bands use.
 
 .. image:: plots/model_error.png
@@ -903,13 +915,16 @@ The left edge faces Lt and Le, with the tank, vdd and rf_in ports beside one
 another. The input row (the three input devices, the bias replica and a
 dummy npn) sits at that edge from y 28 up. Below it lie the divider, C1 under
 the row and C2b in the lower left corner, and the mode row: S1 against C2b's
-plate with its drain contacted in the middle of each strip only, S1's gate
+plate with its drain contacted in the middle of each strip only, S1's
+source resistor as 14 rhigh segments in a row right above it, joined to its
+sources by a Metal1 to Metal3 spine and to vss by a Metal4 plate, S1's gate
 and hold resistors along the bottom edge, and Rsh, S2 and the inverter
 between C2b and the input row. The main base feed lies along the input row between S1
 and the devices, its base end at the base riser under C1, so that the long
 route to the bias band carries the replica's node, not the base. The bank
 stands to the right of both rows, each bit's units in one contiguous block
-mirrored about the array's centre with dummies around it, its tank bar along
+mirrored about the array's centre with dummies around it (the units of
+bits 0 to 3 on the outer slots that make their weights binary, see Bank), its tank bar along
 the top over a row of landing dummies, and its vss strap and rail returns
 above the bar. The bias band runs across the whole top: the supply bypass
 and the damped decap as six MIM strips, the two bypass strips over the bank,
@@ -938,19 +953,19 @@ input row there instead. The item stands in signoff/pending.
      - Extracted
    * - tank, beyond the devices
      - about 70 fF
-     - 82.8 fF (32.6 to vss, 6.8 to rf_out, 4.8 to vdd, 4.8 to rf_in)
+     - 83.0 fF (32.6 to vss, 6.8 to rf_out, 4.8 to vdd, 4.8 to rf_in)
    * - one bank unit's drain, in all
      - 0.15 fF
-     - 1.40 fF on average, 1.50 fF at most
+     - 1.41 fF on average, 1.52 fF at most
    * - one bank unit's drain, to the tank
      -
-     - 0.45 fF on average, 0.75 fF at most
+     - 0.44 fF on average, 0.75 fF at most
    * - one bank unit's drain, to everything else
      -
-     - 0.95 fF on average, 1.06 fF at most
+     - 0.97 fF on average, 1.08 fF at most
    * - base
      - 10 fF
-     - 17.5 fF (1.9 fF of it across C2b)
+     - 17.6 fF (1.9 fF of it across C2b)
    * - rf_in
      - 20 fF
      - 19.9 fF
@@ -958,10 +973,10 @@ input row there instead. The item stands in signoff/pending.
      - 100 um
      - 266 um (0.0915 nH)
 
-The base misses its budget by 7.5 fF. About 8.6 fF is the input devices' own
+The base misses its budget by 7.6 fF. About 8.6 fF is the input devices' own
 base metal, and the rest is C2b's plate edge, the base riser and C1's plate,
 which the divider and the feed's base end share. In low gain it adds to S1's
-off capacitance. The tank misses its budget by 12.8 fF and the drains theirs
+off capacitance. The tank misses its budget by 13.0 fF and the drains theirs
 by a factor of ten; the drains' coupling to the tank is part of C(63) and
 widens the range, while the rest adds to the off units. Each of these stands
 in signoff/pending. Resistance is not extracted. The tank lead is 5 um wide
@@ -973,29 +988,28 @@ strip and the bypass add to it.
 
 The project's own rule script (measure/layout_rules.py, `make layout-rules`) measures
 LU.b and the wide-metal spacing rules on the core's GDS. Every N+ area outside
-a well lies within 11 um of a substrate tie, and no wide-metal space is
+a well lies within 13.0 um of a substrate tie, and no wide-metal space is
 short.
 
 Known limits
 ------------
 
-The bank's Q is 10.35 at slow_hot against its budget of 12, as described
+The bank's Q is 11.78 at slow_hot against its budget of 12, as described
 under Bank, recorded out of reach after three attempts (doc/attempts); the
-gain row that the budget serves is met. The low-gain noise figure is 6.30 dB
-at slow_hot against 6 dB, recorded out of reach after four attempts. The
-range rows of the project's own miss at both ends (code 0 at 6.17 GHz at
-slow_hot against 6.18, code 63 at 4.89 GHz at fast_cold against 4.85),
-recorded out of reach after three attempts, and a die 5% low still misses
-the top band at slow_hot (doc/design_review.rst, R21). The tank loop, the
-tank, the base and the bank drains are over the plan's wiring budgets (see
-Layout). The gain row keeps 0.39 dB at slow_hot, and the band error row
-1.2 MHz on the worst mismatch sample at slow_cold and 2.3 MHz at the
-diagonals of supply and temperature, both thin. The drift of the trimmed
-peaks, 21 to 27 MHz at band 7 at the diagonals against the plan's 15 MHz,
-is the reason for the second, and the band error's aim of 34 MHz at the
-diagonals is missed. S11 at typ misses its stretch row. The model has no mode input,
-and the low-gain linearity is not recorded. Each of these stands in
-signoff/pending.
+gain row that the budget serves is met. The low-gain noise figure is 6.33 dB
+at slow_hot against 6 dB, recorded out of reach after four attempts. Code 0
+sits at 6.08 GHz at slow_hot against the 6.18 GHz of the project's own
+range row, recorded out of reach after three attempts, since S1's source
+resistor and the 20 nH choke added fixed capacitance to the tank, while
+code 63 now meets its row at fast_cold with 0.01 GHz to spare. A die 5% low
+still misses the top band at slow_hot (doc/design_review.rst, R21). The
+tank loop, the tank, the base and the bank drains are over the plan's
+wiring budgets (see Layout). The drift of the largest band at the hot
+diagonals, 15 to 16.5 MHz, is above the plan's 15 MHz. A die whose band 7
+falls two codes below any mismatch sample run so far could pass 40 MHz at
+ss, -40 C and 1.26 V (see Production trim). S11 at typ misses its stretch
+row. The model has no mode input, and the low-gain linearity is not
+recorded. Each of these stands in signoff/pending.
 Above about -20 dBm per tone the off bank switches' drains leave their rails
 in high gain (down to -0.46 V and up to 2.5 V at slow_cold on the first drawn
 core, doc/linearity.rst), which bends the

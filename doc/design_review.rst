@@ -156,7 +156,7 @@ severity, the fix, and the test or run that covers it.
    * - R24
      - The base node's noise takes the low-gain NF past 6 dB.
      - Serious
-     - Main base feed 10 kohm and replica feed 100 kohm, S1's gate through its own 20 kohm rppd, a 40 kohm hold. The low-gain NF is still 6.30 dB at slow_hot on the compact core. A 20 kohm feed met it on the schematic but took the mirror out of saturation at slow_hot, and a 4.4 um Rsh gave 6.02 dB with the step at 10.05 dB (doc/attempts, four attempts).
+     - Main base feed 10 kohm and replica feed 100 kohm, S1's gate through its own 20 kohm rppd, a 40 kohm hold. The low-gain NF is still 6.33 dB at slow_hot. A 20 kohm feed met it on the schematic but took the mirror out of saturation at slow_hot, and a 4.4 um Rsh gave 6.02 dB with the step at 10.05 dB (doc/attempts, four attempts).
      - Row low_gain_noise_figure at every corner, met at three and recorded out of reach at slow_hot. The tran bench prints mirror_headroom_v at every corner.
    * - R25
      - S1's channel charge steps the base at a mode change.
@@ -169,10 +169,10 @@ severity, the fix, and the test or run that covers it.
      - The low-gain figures are on a short bench of their own, benches/mode.sp, which the planted fault s1_gate_inverted reruns at every corner, and the mode toggle is on another, benches/mode_tran.sp. The model's part of the mode is covered by later work.
      - The clean-clone CI time, stated in the README.
    * - R27
-     - The band error passes its row at the diagonals of supply and temperature.
+     - Band error at the supply-temperature diagonals, mismatch dies included.
      - Serious
-     - The trim bench runs at the six diagonals (-40 C at 1.26 V and 85 C at 1.14 V, at tt, ss and ff) in make crossings, with rows of the crossings configuration that hold 40 MHz there and print the 34 MHz aim. The drift's parts were measured block by block (drift bench, datasheet's Production trim section): S1's Ron, the PTAT slope of the input current and the bank's off switches, each about a quarter. A 120 um S1 whose drain is held at vdd in low gain took about 1.6 MHz off, and Lt moved to 1.965 nH for the band error's margin. The drift at band 7 stays 21 to 27 MHz at the diagonals against the plan's 15 MHz after three recorded attempts (doc/attempts/drift_1.txt to drift_3.txt).
-     - Rows band_error_diagonals and band_error_diagonals_aim (crossings/novalna_crossings.toml, make crossings): 37.7 MHz at worst, at ss_cold_high, so the aim is missed and listed in signoff/pending. Row band_error at the four corners and over the mismatch samples.
+     - 7 ohm rhigh at S1's source, two-finger bank switches, binary bit weights, 20 nH choke.
+     - Rows band_error_diagonals and band_error_mismatch_cold_high, make crossings.
    * - R28
      - The off state draws about 100 times the reference's leakage.
      - Serious
@@ -186,10 +186,10 @@ severity, the fix, and the test or run that covers it.
    * - R30
      - Choosing the two trim codes cannot meet a 3 MHz chord budget.
      - Minor
-     - On the compact core the bow against codes 8 and 56 grew to -12 MHz over codes 12 to 47 and took the band error at slow_hot to 49.8 MHz. The trim codes are 10 and 42: 10 is among band 7's codes at the four corners, and the line follows the curve within -4 to +6 MHz over codes 12 to 46. The tester's error grows up to 1.6 times at code 52 and 2.3 times at code 63. The bits' weights were measured (bit 0 4.7% light, bit 1 1.9% heavy per unit) and a drawing that made them binary was tried, but it took the band error over the slow_hot samples to 44.4 MHz, and the pairs 10 and 33 and 13 and 46 chose the same band codes, so neither was taken (doc/failures.rst).
+     - On the compact core the bow against codes 8 and 56 grew to -12 MHz over codes 12 to 47 and took the band error at slow_hot to 49.8 MHz. The trim codes are 10 and 42: 10 lies near band 7's codes at the four corners (3 to 11), and the line follows the curve within -9 to +1 MHz over codes 12 to 46. The tester's error grows up to 1.6 times at code 52 and 2.3 times at code 63. The bits' weights are binary within 0.2% per unit (see R27).
      - Trim bench figures fit_residual_16_mhz, fit_residual_31_mhz and fit_residual_47_mhz, model bench figures bit0_step to bit5_step (tests bit-steps-line, bit-steps-heavy, bit-steps-short and bit-steps-garbled in tests/model.test), and row band_error at the four corners; tests procedure-known, procedure-noise, procedure-shift-up, procedure-shift-down and procedure-other-codes (tests/trim.test).
    * - R31
      - A lighter base gives back only about 0.2 dB of low-gain NF.
      - Minor
-     - The base was not brought within its budget (17.5 fF), so the trade was not available; a longer Rsh alone was tried.
+     - The base was not brought within its budget (17.6 fF), so the trade was not available; a longer Rsh alone was tried.
      - Attempt 4 of low_gain_noise_figure (doc/attempts/low_gain_nf_4.txt).

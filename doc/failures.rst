@@ -375,7 +375,8 @@ landed where they partly offset the hot drift. Fitting on codes 10 and 33
 or 13 and 46 instead chose the same band codes at typ and gave 44.4 and
 44.8 MHz over the slow_hot samples (trim bench with the procedure's codes
 changed, on copies of the project). The bank keeps its drawing, and the trim
-codes stay 10 and 42.
+codes stay 10 and 42. Once the drift was cut, a binary drawing was taken
+(see The band error missed on mismatch dies at ss, -40 C and 1.26 V).
 
 The wider S1 put a band 41 MHz off at slow_hot
 ----------------------------------------------
@@ -399,3 +400,62 @@ started from a part-charged node and read 28 ns, and the mean amplitude was
 still moving by 13 dB over the last 20 ns of the state (mode_tail_db). Low
 gain now lasts 200 ns and high gain 100 ns, and the same corner reads
 35.3 ns with the tail flat within 0.01 dB (mode_tran bench at slow_cold).
+
+The band error missed on mismatch dies at ss, -40 C and 1.26 V
+---------------------------------------------------------------
+
+The mismatch rows ran at typ alone and the diagonals on a nominal die, so
+no run put samples at the cold diagonal. There the trim bench gave 51.5 MHz
+on sample 7, with four of eight samples above 40 MHz, against 37.7 MHz on
+the nominal die (`signoff sim crossings/novalna_crossings.toml trim
+--corner ss_cold_high --samples 8`). A scan of all 64 codes at the tester's
+conditions and at the diagonal, on the same extraction with a scratch copy
+of the trim bench, split the worst band's error into about 25 MHz of drift,
+9 to 15 MHz of misfit of the line below code 10, and half a code step of
+about 18 MHz. Bit 0 light and bits 1 and 3 heavy made about 5 MHz of the
+misfit.
+
+Three changes went in together. S1's source returns through 7 ohm of
+rhigh, whose fall with temperature cancels S1's Ron rise and part of the
+rest. The bank's switch has two fingers on a shared drain, which took the
+bank's part of the drift down by about a third. The outer columns were
+redrawn so that every bit weighs within 0.2% of binary. Over the same
+samples the band error is now 28.5 MHz at most, with 11 MHz of drift at
+band 7.
+
+S1's source resistor cost the input match
+-----------------------------------------
+
+The 7 ohm in series with C2b adds an inductive part to the input impedance,
+about 8 ohm at 5 GHz at -40 C, and S11 reached -9.87 dB on a mismatch sample
+at ss, -40 C and 1.26 V (trim bench with 8 samples there). A shunt
+capacitor of 250 to 300 fF at rf_in restored it to -13 dB, but the
+emitter's capacitance is seen at the tank, so code 0 fell 130 MHz, and the
+low-gain S11 rose to -8.9 dB. With a switch to take it out in low gain the
+switch's resistance added 0.8 dB of noise figure (both on edited copies of
+the extracted netlist). The fix is a 20 nH choke in place of 9 nH, which
+takes less susceptance from the emitter, and S11 is now -10.33 dB at worst
+over the samples at slow_cold.
+
+A larger choke moved the bias
+-----------------------------
+
+The lumped choke carries 0.5 ohm of DC resistance per nH, and the replica's
+emitter resistor was ten times the 9 nH choke's 4.5 ohm. With a 12 nH choke
+the input current fell 5%, and with 18 nH 14%, because the input emitter sat
+above the replica's (operating points on edited copies of the extracted
+netlist). The replica's emitter resistor is now 100 ohm, ten times the
+20 nH choke's 10 ohm. The replica node sits 25 mV higher, which leaves the
+mirror 0.024 V of Vsd margin at ff_wcs_hot (bias bench of the crossings).
+
+The two-finger switch kept its C(0) on the extraction
+------------------------------------------------------
+
+On the schematic a two-finger switch of 1.8 um on a shared drain took C(0)
+from 72.3 to 65.1 fF at typ. On the extraction it took only 104.0 to
+102.6 fF (`signoff sim signoff/lna_bank.toml bank`). Magic extracts two
+one-finger devices, which the kit's model gives more edge capacitance than
+one two-finger device, and the term was not traced further. The drain
+junction still halves, so
+the bank's Q rose from 14.4 to 16.5 at typ and from 10.35 to 11.78 at
+slow_hot, and its part of the drift fell.

@@ -390,25 +390,26 @@ The tables of every code are left in build/linearity.
      - Highest
      - a3/a1 from the transistors (per V^2)
    * - typ
-     - 9.70 (code 63)
-     - 10.60 (code 0)
-     - -35.0
+     - 8.28 (code 63)
+     - 8.77 (code 0)
+     - -46.7
    * - slow_hot
-     - 8.21 (code 63)
-     - 9.27 (code 0)
-     - -42.1
+     - 7.32 (code 63)
+     - 7.91 (code 0)
+     - -46.3
    * - slow_cold
-     - 7.69 (code 63)
-     - 8.65 (code 0)
-     - -51.3
+     - 7.35 (code 63)
+     - 7.80 (code 0)
+     - -52.9
    * - fast_cold
-     - 10.05 (code 63)
-     - 10.84 (code 0)
-     - -36.7
+     - 8.62 (code 63)
+     - 9.06 (code 0)
+     - -49.0
 
 IIP3 falls toward code 63, where the tank's impedance and the gain to v_be
 are highest. Every code clears the specification's -10 dBm by more than
-17 dB at every corner.
+17 dB at every corner. The figures come from the runs of `signoff run
+signoff/novalna.toml` on this release, which wrote the parameter files.
 
 At slow_cold and code 36, band 0's trimmed code, the model gives 7.98 dBm
 at its peak (5.067 GHz) and 7.97 dBm at the band centre (the model bench's

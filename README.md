@@ -12,7 +12,7 @@ writes the codes that put eight 125 MHz bands on the band plan (centres
 bypass) is drawn in Magic from the kit's generators, one script a block and a
 top script that places and wires them and writes the LEF abstract, and every
 binding row is simulated on its extraction. A pin high_gain selects a
-low-gain mode for strong signals, which lowers the gain by 10.3 to 12.2 dB and
+low-gain mode for strong signals, which lowers the gain by 10.5 to 12.1 dB and
 keeps the match. A real-number SystemVerilog
 model (model/novalna_model.sv) carries gain, noise and cubic distortion at
 every code for chip simulations, with its parameters from block runs on the
@@ -25,11 +25,11 @@ extracted core at each corner.
             |   |        3 x npn13G2   b    |
             |  [lna_mode] Rsh + S2     |    +-- [lna_divider] C1 c-b, C2b b-S1
             |   |   S1 grounds C2b ----+    |
-            Le 9 nH (Q 10)             |    +-- [lna_bank] 63 unit cells, code[5:0]
+            Le 20 nH (Q 10)            |    +-- [lna_bank] 63 unit cells, code[5:0]
             |                          |    |        +-- Cc 2 pF -- rf_out --> mixer
            vss                         |    |
                        iref --> [lna_bias] -- base (10 kohm rppd feed), replica mirror, supply bypass
-                  high_gain --> [lna_mode] inverter, S1 on in high gain, S2 on in low gain
+                  high_gain --> [lna_mode] inverter, S1 + 7 ohm rhigh on in high gain, S2 on in low gain
             |<------------------- novalna_core (drawn, 179 x 193 um) ------------------->|
 ```
 
@@ -42,54 +42,54 @@ from `signoff run signoff/novalna_core.toml`, and the bank's own rows, from
 `signoff run signoff/lna_bank.toml`. The model rows compare the model, with
 its parameters from block runs on the extracted core at the corner, against
 the extracted transistors. The last four rows come from `make characterize`
-at typ on the schematic of each block, from an earlier release, and the
-blocks they describe have not changed since.
+at typ on the schematic of each block, run on this release.
 
 | Row | Limit | typ | Worst | Where |
 |---|---|---|---|---|
-| gain after trim (dB) | at least 11 | 11.78 | 11.39 | slow_hot |
-| noise figure (dB) | at most 4.5 | 1.91 | 2.51 | slow_hot |
-| S11 across each band (dB) | at most -9 | -11.94 | -11.23 | typ, mismatch sample 1 |
-| band error after trim (MHz) | at most 40 | 9.8 | 30.2 | slow_hot |
-| band error before trim, against the schematic's band table (MHz) | printed | 532 | 682 | slow_hot |
-| code 0 at the tester's conditions (GHz) | at least 6.18 (own row) | 6.28 | 6.17 | slow_hot, open |
-| code 63 at the tester's conditions (GHz) | at most 4.85 (own row) | 4.73 | 4.89 | fast_cold, open |
-| Rollett K, 0.1 to 20 GHz, 64 codes, both modes | above 1 | 1.40 | 1.38 | fast_cold |
-| abs(delta), 0.1 to 20 GHz, 64 codes, both modes | below 1 | 0.80 | 0.82 | fast_cold |
-| transient gain at the code 32 peak (dB) | at least 11 | 12.14 | 11.58 | slow_hot |
-| supply current at 1.2 V, 27 C (mA) | at most 6 | 5.01 | | typ |
-| start-up (ns) | at most 1000 | 271 | 300 | slow_cold |
-| model peak against the transistors, 64 codes (MHz) | at most 25 | 12.9 | 14.0 | fast_cold |
-| IIP3 from the model, trimmed band centres (dBm) | at least -10 | 8.78 | 8.03 | slow_cold |
-| gain step, high gain less low gain (dB) | 10 to 14 | 10.77 to 12.16 | 10.35 | slow_hot |
-| low-gain S11 (dB) | at most -10 | -14.27 | -12.76 | slow_hot |
-| low-gain noise figure (dB) | at most 6 | 5.23 | 6.30 | slow_hot, open |
-| mode settling (ns) | at most 100 | 27.9 | 35.3 | slow_cold |
-| core peak at code 0 (GHz) | at least 6.00 | | 6.14 | slow_hot |
-| bank Q at 5 GHz, every unit on | at least 12 (budget) | 14.40 | 10.35 | slow_hot, open |
+| gain after trim (dB) | at least 11 | 12.04 | 11.69 | slow_hot |
+| noise figure (dB) | at most 4.5 | 2.29 | 2.95 | slow_hot |
+| S11 across each band (dB) | at most -9 | -11.92 | -10.77 | slow_cold |
+| band error after trim (MHz) | at most 40 | 10.7 | 24.1 | slow_hot |
+| band error before trim, against the schematic's band table (MHz) | printed | 550 | 697 | slow_hot |
+| code 0 at the tester's conditions (GHz) | at least 6.18 (own row) | 6.19 | 6.08 | slow_hot, open |
+| code 63 at the tester's conditions (GHz) | at most 4.85 (own row) | 4.68 | 4.84 | fast_cold |
+| Rollett K, 0.1 to 20 GHz, 64 codes, both modes | above 1 | 1.34 | 1.29 | slow_cold |
+| abs(delta), 0.1 to 20 GHz, 64 codes, both modes | below 1 | 0.73 | 0.76 | fast_cold |
+| transient gain at the code 32 peak (dB) | at least 11 | 12.30 | 11.76 | slow_hot |
+| supply current at 1.2 V, 27 C (mA) | at most 6 | 4.99 | | typ |
+| start-up (ns) | at most 1000 | 274 | 303 | slow_cold |
+| model peak against the transistors, 64 codes (MHz) | at most 25 | 12.5 | 13.3 | fast_cold |
+| IIP3 from the model, trimmed band centres (dBm) | at least -10 | 8.42 | 7.51 | slow_cold |
+| gain step, high gain less low gain (dB) | 10 to 14 | 10.87 to 12.12 | 10.48 | slow_hot |
+| low-gain S11 (dB) | at most -10 | -13.72 | -12.43 | slow_hot |
+| low-gain noise figure (dB) | at most 6 | 5.25 | 6.33 | slow_hot, open |
+| mode settling (ns) | at most 100 | 27.2 | 34.6 | slow_cold |
+| core peak at code 0 (GHz) | at least 6.00 | | 6.06 | slow_hot |
+| bank Q at 5 GHz, every unit on | at least 12 (budget) | 16.53 | 11.78 | slow_hot, open |
 | Jc,opt of one npn13G2 Nx 10 (mA per emitter) | | 0.072 | | typ |
 | NFmin at Jc,opt (dB) | | 0.67 | | typ |
 | Rs,opt of the 30-emitter array at 0.15 mA per emitter (ohm) | | 149 | | typ |
-| bias block current with iref (mA) | 0.5 (budget) | 0.504 | | typ |
+| bias block current with iref (mA) | 0.5 (budget) | 0.501 | | typ |
 
 The band error row also holds at the six diagonals of the supply-temperature
 box (-40 C at 1.26 V and 85 C at 1.14 V at each process), which `make
-crossings` runs with the trim bench (doc/crossings.rst): 37.7 MHz at worst,
-at ss, -40 C and 1.26 V. Its margin is 9.8 MHz at slow_hot on the nominal
-die, 2.3 MHz at that diagonal, and 1.2 MHz on the worst of eight mismatch
-samples at slow_cold (38.8 MHz, from `signoff sim signoff/novalna.toml trim
---corner slow_cold`; the sign-off run takes its mismatch samples at typ
-only). The gain row has 0.39 dB to spare at slow_hot. Both margins are thin.
-The drift of the trimmed peaks from the tester's 27 C and 1.2 V, 21 to 27
-MHz at band 7 at the diagonals, is the largest term of the band error, and
-the datasheet's Production trim section gives its parts. The open items are
-listed in signoff/pending, which CI prints: the range at both ends, the
-low-gain noise figure at slow_hot and the bank's Q, each recorded out of
-reach after three or more attempts; the drift at the diagonals and the band
-error's aim of 34 MHz there, after three attempts; the wiring of the tank,
-base and bank drains and the tank loop, each over the plan's budget; the
-off state, which is not built; and the model's low-gain mode, which is not
-built.
+crossings` runs with the trim bench (doc/crossings.rst): 30.7 MHz at worst,
+at ss, -40 C and 1.26 V, and 18.8 to 28.5 MHz over eight mismatch samples
+there. Its least margin over these runs is 7.4 MHz, on the worst mismatch
+sample at slow_hot (32.6 MHz, from `signoff sim signoff/novalna.toml trim
+--corner slow_hot`; the sign-off run takes its mismatch samples at typ
+only). S1's source resistor, whose fall with temperature cancels much of the
+drift, the two-finger bank switches and the bank's binary bit weights hold
+the band plan across the box; the largest band drifts 11 MHz at the cold
+diagonals and 15 to 16.5 MHz at the hot ones, and the datasheet's Production
+trim section gives the parts and the error budget. The gain row has 0.69 dB
+to spare at slow_hot and S11 1.77 dB at slow_cold. The open items are listed
+in signoff/pending, which CI prints: code 0's range row, the low-gain noise
+figure at slow_hot and the bank's Q, each recorded out of reach after three
+or more attempts; the drift at the hot diagonals against the plan's 15 MHz;
+the wiring of the tank, base and bank drains and the tank loop, each over
+the plan's budget; the off state, which is not built; and the model's
+low-gain mode, which is not built.
 
 ## Use
 
