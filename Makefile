@@ -61,13 +61,15 @@ characterize:
 	signoff sim signoff/lna_bank.toml bank --corner typ
 
 # Shortest benches at the crossings of the ranges, and the trim bench at the
-# diagonals of the supply-temperature box at each process, with mismatch
-# samples at the cold diagonal of the slow process, outside CI
+# diagonals of the supply-temperature box at each process and at the
+# crossing where band 0 takes the most bank units, with mismatch samples at
+# the cold diagonal of the slow process and at that crossing, outside CI
 CROSSING_CONFIG := crossings/novalna_crossings.toml
 CROSSING_CORNERS := fast_hot_low ff_wcs_cold ff_wcs_hot ss_bcs_cold ss_bcs_hot
 CROSSING_BENCHES := bias mode mode_tran tran stability
 DIAGONAL_CORNERS := tt_cold_high tt_hot_low ss_cold_high slow_hot fast_cold fast_hot_low
-MISMATCH_DIAGONALS := ss_cold_high
+TRIM_CORNERS := $(DIAGONAL_CORNERS) ss_bcs_hbt_wcs_hot_low
+MISMATCH_CORNERS := ss_cold_high ss_bcs_hbt_wcs_hot_low
 
 crossings:
 	@mkdir -p build/crossings
@@ -80,8 +82,8 @@ crossings:
 		signoff sim crossings/lna_bank_crossings.toml bank --corner $$corner > build/crossings/bank.$$corner.log 2>&1 || status=1; \
 		cat build/crossings/bank.$$corner.log; \
 	done; \
-	for corner in $(DIAGONAL_CORNERS); do \
-		case " $(MISMATCH_DIAGONALS) " in *" $$corner "*) samples=8 ;; *) samples=0 ;; esac; \
+	for corner in $(TRIM_CORNERS); do \
+		case " $(MISMATCH_CORNERS) " in *" $$corner "*) samples=8 ;; *) samples=0 ;; esac; \
 		echo "signoff sim $(CROSSING_CONFIG) trim --corner $$corner --samples $$samples"; \
 		signoff sim $(CROSSING_CONFIG) trim --corner $$corner --samples $$samples > build/crossings/trim.$$corner.log 2>&1 || status=1; \
 		cat build/signoff/crossings.sim.trim/spec/trim/$$corner/command.log >> build/crossings/trim.$$corner.log || status=1; \

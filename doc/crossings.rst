@@ -12,7 +12,8 @@ run outside CI by `make crossings`, which calls for each crossing and bench::
     signoff sim crossings/lna_bank_crossings.toml bank --corner CORNER
     signoff sim crossings/novalna_crossings.toml trim --corner DIAGONAL --samples 0
 
-with `--samples 8` at ss_cold_high. For this release the same commands ran
+with `--samples 8` at ss_cold_high, and the trim bench with `--samples 8` at
+the crossing ss_bcs_hbt_wcs_hot_low below. For this release the same commands ran
 with their own output folders, the five crossings side by side and then the
 diagonals. The input device and the divider have no bench of their
 own, so the transient and stability benches of the whole circuit stand for
@@ -259,3 +260,47 @@ to 12.47 dB and S11 -11.28 to -10.35 dB. The drift of the largest band is
 supply's part adds to what S1's source resistor leaves of the temperature
 drift (see the datasheet's Production trim section). At ss_cold_high band 7 takes code 3 on the nominal die, where
 the line through codes 10 and 42 lies about 8 MHz below the curve.
+
+Passives against transistors at the low supply
+----------------------------------------------
+
+With slow transistors and a slow HBT against fast resistors and capacitors
+(ss_bcs_hbt_wcs_hot_low: ss, 1.14 V, 85 C, bcs resistors and capacitors, wcs
+HBT), the small cap_cmim puts band 0 on code 45, eleven units more than at
+slow_hot, and their switches load the tank at its lowest frequency, while
+the slow HBT runs the least input current. Row gain_crossing of the
+crossings configuration holds the gain row's 11 dB there on a nominal die,
+and row gain_crossing_mismatch over eight fixed-seed mismatch samples
+(`signoff sim crossings/novalna_crossings.toml trim --corner
+ss_bcs_hbt_wcs_hot_low --samples 8`).
+
+.. list-table:: Gain at ss_bcs_hbt_wcs_hot_low, codes 45, 39, 32, 27, 21, 16, 11 and 7 for bands 0 to 7 on the nominal die
+   :header-rows: 1
+
+   * - Figure
+     - Nominal die
+     - Over eight mismatch samples
+   * - gain, least at a band centre (dB)
+     - 11.00, band 0
+     - 10.80 to 11.22, five below 11
+   * - noise figure, greatest (dB)
+     - 2.83
+     -
+   * - S11, greatest across a band (dB)
+     - -14.55
+     -
+   * - band error after trim (MHz)
+     - 28.3
+     - 22.8 to 32.7
+
+The two-finger bank switches (see the datasheet's Bank section) raised the
+nominal die from 10.80 dB on the release before. It now meets the 11 dB by
+0.003 dB, and five of the eight samples miss it, down to 10.80 dB, so row
+gain_crossing_mismatch fails. The gain at
+band 0 is set by Lt's Q, the bank's on switches and the coupling to the
+mixer, and every change tried that raises it adds capacitance to the tank or
+raises Lt, which takes code 0 at typ below the 6.18 GHz of its own range row,
+or lowers 1/gm, which costs S11 at slow_cold. Three attempts are recorded in
+doc/attempts/gain_crossing_1.txt to gain_crossing_3.txt, and the row stands
+in signoff/pending with its best figure, 10.80 dB.
+

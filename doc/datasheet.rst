@@ -1007,8 +1007,10 @@ tank loop, the tank, the base and the bank drains are over the plan's
 wiring budgets (see Layout). The drift of the largest band at the hot
 diagonals, 15 to 16.5 MHz, is above the plan's 15 MHz. A die whose band 7
 falls two codes below any mismatch sample run so far could pass 40 MHz at
-ss, -40 C and 1.26 V (see Production trim). S11 at typ misses its stretch
-row. The model has no mode input, and the low-gain linearity is not
+ss, -40 C and 1.26 V (see Production trim). At ss with fast passives and a
+slow HBT at 1.14 V and 85 C the gain after trim is 11.00 dB on a nominal die
+and 10.80 dB at worst over eight mismatch samples (doc/crossings.rst). S11
+at typ misses its stretch row. The model has no mode input, and the low-gain linearity is not
 recorded. Each of these stands in signoff/pending.
 Above about -20 dBm per tone the off bank switches' drains leave their rails
 in high gain (down to -0.46 V and up to 2.5 V at slow_cold on the first drawn

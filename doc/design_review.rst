@@ -6,7 +6,8 @@ faults R1 to R12 were found by hand calculation from the kit's model cards. A
 second reading added S1 to S4. R13 to R19 came from a reading of the first
 whole circuit, its benches and scripts, and of the layout plan. R20 to R26 came
 from a reading of the drawn core and of the low-gain plan, and R27 to R31 from a reading of the
-low-gain mode as built and of the crossings and off-state plan. Each row gives the failing case, its
+low-gain mode as built and of the crossings and off-state plan, and R32
+from a run of the crossings. Each row gives the failing case, its
 severity, the fix, and the test or run that covers it.
 
 .. list-table::
@@ -193,3 +194,8 @@ severity, the fix, and the test or run that covers it.
      - Minor
      - The base was not brought within its budget (17.6 fF), so the trade was not available; a longer Rsh alone was tried.
      - Attempt 4 of low_gain_noise_figure (doc/attempts/low_gain_nf_4.txt).
+   * - R32
+     - Gain at ss with fast passives and a slow HBT, 1.14 V, 85 C.
+     - Minor
+     - Two-finger bank switches. Mismatch samples still miss, three attempts recorded.
+     - Rows gain_crossing and gain_crossing_mismatch, make crossings.

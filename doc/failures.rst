@@ -459,3 +459,20 @@ one two-finger device, and the term was not traced further. The drain
 junction still halves, so
 the bank's Q rose from 14.4 to 16.5 at typ and from 10.35 to 11.78 at
 slow_hot, and its part of the drift fell.
+
+The gain missed at slow transistors against fast passives
+---------------------------------------------------------
+
+doc/crossings.rst paired the HBT with the passives, so the slow MOS and the
+slow HBT never met fast capacitors, and the trim bench, which judges the
+gain row, ran at no crossing of the passives. At ss, 1.14 V and 85 C with
+bcs resistors and capacitors and a wcs HBT, the gain after trim was 10.80 dB
+in band 0 (code 48) on the release before the two-finger bank switches, and
+11.00 dB now (code 45), because band 0 needs eleven more bank units than at
+slow_hot and their switches load the tank. Over eight mismatch samples it
+is 10.80 to 11.22 dB. The crossing and its rows are now in the crossings
+configuration. A larger Cc, wider switches, a larger Lt and more input
+current were tried (doc/attempts/gain_crossing_1.txt to gain_crossing_3.txt),
+and each took code 0 at typ below its range row or cost S11, so the
+mismatch row stands in signoff/pending.
+

@@ -86,7 +86,9 @@ trim section gives the parts and the error budget. The gain row has 0.69 dB
 to spare at slow_hot and S11 1.77 dB at slow_cold. The open items are listed
 in signoff/pending, which CI prints: code 0's range row, the low-gain noise
 figure at slow_hot and the bank's Q, each recorded out of reach after three
-or more attempts; the drift at the hot diagonals against the plan's 15 MHz;
+or more attempts; the gain over mismatch samples at ss with fast passives
+and a slow HBT at 1.14 V and 85 C (10.80 dB against 11), after three
+attempts; the drift at the hot diagonals against the plan's 15 MHz;
 the wiring of the tank, base and bank drains and the tank loop, each over
 the plan's budget; the off state, which is not built; and the model's
 low-gain mode, which is not built.
@@ -106,7 +108,8 @@ make layout      # build/layout/novalna_core.gds, lna_bank.gds and novalna_core.
 make loop        # the tank loop's inductance from the path that the layout script drew
 make trim        # the production procedure on the typical schematic: band table and results
 make crossings   # the bias, mode, mode_tran, tran, stability and bank benches at the crossings,
-                 # and the trim bench at the diagonals of supply and temperature, outside CI
+                 # and the trim bench at the diagonals of supply and temperature and at the
+                 # crossing of slow transistors with fast passives, outside CI
 make linearity   # transistor two-tone and compression records at slow_cold, outside CI
 make linearity-model  # the model's IIP3 at every code and corner, after make signoff
 make plots       # the datasheet curves, after make signoff
