@@ -9,7 +9,7 @@ xcore rf_in tank rf_out code5 code4 code3 code2 code1 code0 high_gain iref vdd v
 * emitter choke
 * 20 nH takes less shunt susceptance from the emitter than the 9 nH that resonated its
 * capacitance near 5.5 GHz, which offsets the reactance that S1's source resistor adds to Zin
-* and gives back about 0.5 dB of S11 at -40 C.
+* and gives back about 1.1 dB of S11 at slow_cold.
 xle rf_in vss vss inductor l=20n
 
 * tank inductor, recentred with the drawn loop so that code 0 stays above 6.0 GHz at slow_hot

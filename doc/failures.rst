@@ -434,8 +434,9 @@ emitter's capacitance is seen at the tank, so code 0 fell 130 MHz, and the
 low-gain S11 rose to -8.9 dB. With a switch to take it out in low gain the
 switch's resistance added 0.8 dB of noise figure (both on edited copies of
 the extracted netlist). The fix is a 20 nH choke in place of 9 nH, which
-takes less susceptance from the emitter, and S11 is now -10.33 dB at worst
-over the samples at slow_cold.
+takes less susceptance from the emitter. On the nominal die at slow_cold S11
+reads -10.77 dB with it and -9.65 dB with the 9 nH choke, and over the
+samples there -10.33 dB at worst.
 
 A larger choke moved the bias
 -----------------------------
