@@ -362,8 +362,8 @@ low codes, so at band 7 the chip's IIP3 falls below the model's figure.
 .. image:: plots/iip3.png
 
 The transistor records at slow_cold (`make linearity`, doc/linearity.rst)
-give an IIP3 of 8.59 dBm in band 0, 0.6 dB above the model, and an input
-1 dB compression point of -5.4 dBm in band 0 and -6.3 dBm in band 7. Above
+give an IIP3 of 8.18 dBm in band 0, 0.7 dB above the model, and an input
+1 dB compression point of -5.6 dBm in band 0 and -6.4 dBm in band 7. Above
 about -20 dBm per tone the tank swing takes the drains of the off bank
 units below -0.3 V, where their junctions to the substrate conduct and
 clamp them near -0.44 V. The gain holds to within 0.2 dB up to -8 dBm, but
@@ -1013,8 +1013,7 @@ and 10.80 dB at worst over eight mismatch samples (doc/crossings.rst). S11
 at typ misses its stretch row. The model has no mode input, and the low-gain linearity is not
 recorded. Each of these stands in signoff/pending.
 Above about -20 dBm per tone the off bank switches' drains leave their rails
-in high gain (down to -0.46 V and up to 2.5 V at slow_cold on the first drawn
-core, doc/linearity.rst), which bends the
+in high gain (down to -0.47 V and up to 2.5 V at slow_cold, doc/linearity.rst), which bends the
 third-order products and stresses the switches. No row judges that stress,
 and the low-gain mode is the part meant for such inputs, but its record is
 not made yet.

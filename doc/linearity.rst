@@ -3,7 +3,7 @@ novalna linearity
 
 The input device is a common-base stage, so its third-order distortion is
 low as long as the collector keeps its headroom. At slow_cold the input
-device has only about 0.25 V of Vcb. The bank adds a second limit. An off
+device has only about 0.24 V of Vcb. The bank adds a second limit. An off
 unit's drain has no pull-up and sits at 0 V through the switch channel, so
 the tank swing couples onto it through the unit capacitor. Once the swing
 takes the drain below about -0.3 V, the drain junction to the substrate
@@ -19,8 +19,8 @@ You run the record with `make linearity`, which calls::
 
 and copies the bench's log to build/linearity.slow_cold.log. The bench
 (benches/linearity.tcl) runs on the core's extraction, which signoff makes,
-and took 1306 s on one core. Note that signoff stops a command after
-30 minutes. The bench exits non-zero when a simulation or a measurement
+and took 1986 s on one core. Note that signoff stops a command after the
+minutes that its bench entry gives, 60 for this one. The bench exits non-zero when a simulation or a measurement
 fails, and prints no figure after the failing step.
 
 The bench first runs the production trim at the tester's 1.2 V and 27 C on
@@ -37,8 +37,8 @@ only one sine and no element can be added to a loaded circuit.
      - Two tones
      - One tone
    * - band and code
-     - band 0, code 36
-     - band 0, code 36, and band 7, code 5
+     - band 0, code 34
+     - band 0, code 34, and band 7, code 3
    * - frequencies (GHz)
      - 5.06 and 5.08
      - 5.0625 and 5.9375
@@ -71,7 +71,7 @@ datasheet. The IIP3 is taken on each third-order product (5.04 and
 Results
 -------
 
-Every figure below is from the last run of `make linearity` (run 5 in the
+Every figure below is from the last run of `make linearity` (run 7 in the
 table of runs) on the extracted core of this release, at slow_cold.
 
 .. list-table:: Transistor linearity at slow_cold
@@ -81,26 +81,26 @@ table of runs) on the extracted core of this release, at slow_cold.
      - Value
      - Condition
    * - IIP3 (dBm)
-     - 8.59
-     - two tones at band 0, upper product (lower product 8.75)
+     - 8.18
+     - two tones at band 0, upper product (lower product 8.58)
    * - input P1dB, band 0 (dBm)
-     - -5.35
-     - one tone at 5.0625 GHz, code 36
+     - -5.57
+     - one tone at 5.0625 GHz, code 34
    * - input P1dB, band 7 (dBm)
-     - -6.34
-     - one tone at 5.9375 GHz, code 5
+     - -6.38
+     - one tone at 5.9375 GHz, code 3
    * - lowest off-unit drain (V)
-     - -0.459
+     - -0.470
      - one tone at band 7, 0 dBm
    * - highest off-unit drain (V)
-     - 2.475
+     - 2.546
      - two tones, -1 dBm per tone
 
 Both intercepts come from the two lowest points (-40 and -37 dBm), where
-the fundamental's slope is 1.000 and the product's is 3.001 (lower) and
-2.998 (upper). The product keeps a slope of 3.0 up to -22 dBm per tone.
+the fundamental's slope is 1.000 and the product's is 2.996 (lower) and
+2.992 (upper). The product keeps a slope of 3.0 up to -22 dBm per tone.
 
-.. list-table:: Two tones at band 0, code 36 (dBm, drains in V)
+.. list-table:: Two tones at band 0, code 34 (dBm, drains in V)
    :header-rows: 1
 
    * - Input per tone
@@ -111,82 +111,82 @@ the fundamental's slope is 1.000 and the product's is 3.001 (lower) and
      - Lowest off drain
      - Highest off drain
    * - -40
-     - -28.01
-     - -125.50
-     - -125.19
-     - 11.99
-     - -0.040
-     - 0.040
+     - -27.98
+     - -125.14
+     - -124.33
+     - 12.02
+     - -0.042
+     - 0.042
    * - -34
-     - -22.01
-     - -107.52
-     - -107.20
-     - 11.99
-     - -0.080
-     - 0.080
+     - -21.98
+     - -107.17
+     - -106.36
+     - 12.02
+     - -0.084
+     - 0.084
    * - -28
-     - -16.01
-     - -89.57
-     - -89.22
-     - 11.99
-     - -0.159
-     - 0.160
+     - -15.99
+     - -89.25
+     - -88.35
+     - 12.01
+     - -0.167
+     - 0.168
    * - -22
-     - -10.03
-     - -71.60
-     - -71.23
-     - 11.97
-     - -0.314
-     - 0.320
+     - -10.00
+     - -71.41
+     - -70.26
+     - 12.00
+     - -0.330
+     - 0.336
    * - -19
-     - -7.05
-     - -61.85
-     - -63.16
-     - 11.95
-     - -0.408
-     - 0.488
+     - -7.02
+     - -61.74
+     - -61.82
+     - 11.98
+     - -0.415
+     - 0.526
    * - -16
-     - -4.07
-     - -53.13
-     - -53.86
-     - 11.93
-     - -0.432
-     - 0.839
+     - -4.04
+     - -53.09
+     - -52.27
+     - 11.97
+     - -0.436
+     - 0.898
    * - -13
-     - -1.18
-     - -42.49
-     - -42.47
-     - 11.82
-     - -0.441
-     - 1.326
+     - -1.15
+     - -41.12
+     - -40.48
+     - 11.85
+     - -0.447
+     - 1.405
    * - -10
-     - 0.85
-     - -21.41
-     - -21.93
-     - 10.85
-     - -0.421
-     - 1.621
+     - 0.68
+     - -20.67
+     - -22.38
+     - 10.68
+     - -0.427
+     - 1.688
    * - -4
-     - 3.22
-     - -11.77
-     - -12.54
-     - 7.22
-     - -0.423
-     - 2.118
+     - 2.67
+     - -12.41
+     - -14.64
+     - 6.67
+     - -0.427
+     - 2.178
    * - -1
-     - 4.32
-     - -10.20
-     - -11.19
-     - 5.32
-     - -0.429
-     - 2.475
+     - 3.66
+     - -11.68
+     - -14.19
+     - 4.66
+     - -0.434
+     - 2.546
 
 The log holds every 3 dB point. The off drains cross -0.3 V at about
 -22 dBm per tone, and from -19 dBm on they are clamped near -0.43 V. Once
 the junction conducts, the drain charges up, so its highest value climbs
 past the supply at -13 dBm and reaches 2.5 V at -1 dBm. From -19 dBm the
-two products part by up to 1.3 dB, and between -13 and -10 dBm they rise
-by 21 dB while the gain falls 1 dB.
+two products part by up to 2.5 dB, and between -13 and -10 dBm they rise
+by 18 to 20 dB while the gain falls 1.2 dB.
 
 .. list-table:: One tone, gain from the source EMF (dB) and off drains (V)
    :header-rows: 1
@@ -198,59 +198,59 @@ by 21 dB while the gain falls 1 dB.
      - Lowest drain, band 7
      - Highest drain, band 7
    * - -40
-     - 11.99
-     - 13.19
-     - -0.020
-     - -0.023
-     - 0.023
+     - 12.02
+     - 13.05
+     - -0.021
+     - -0.024
+     - 0.024
    * - -20
-     - 11.98
-     - 13.19
-     - -0.199
-     - -0.231
-     - 0.235
+     - 12.01
+     - 13.05
+     - -0.209
+     - -0.235
+     - 0.239
    * - -14
-     - 11.95
-     - 13.15
-     - -0.388
-     - -0.431
-     - 0.512
-   * - -10
-     - 11.90
-     - 13.10
-     - -0.445
-     - -0.467
-     - 1.035
-   * - -8
-     - 11.82
+     - 11.97
      - 13.02
-     - -0.451
-     - -0.477
-     - 1.389
+     - -0.404
+     - -0.434
+     - 0.536
+   * - -10
+     - 11.93
+     - 12.97
+     - -0.449
+     - -0.474
+     - 1.076
+   * - -8
+     - 11.85
+     - 12.87
+     - -0.456
+     - -0.486
+     - 1.440
    * - -6
-     - 11.38
-     - 11.99
-     - -0.447
-     - -0.465
-     - 1.593
+     - 11.30
+     - 11.81
+     - -0.452
+     - -0.479
+     - 1.649
    * - -4
-     - 10.12
-     - 10.59
-     - -0.441
-     - -0.462
-     - 1.728
+     - 9.92
+     - 10.34
+     - -0.442
+     - -0.471
+     - 1.790
    * - -2
-     - 8.75
-     - 9.17
-     - -0.438
-     - -0.460
-     - 1.870
-   * - 0
-     - 7.40
-     - 7.80
+     - 8.47
+     - 8.91
      - -0.437
-     - -0.459
-     - 2.036
+     - -0.470
+     - 1.940
+   * - 0
+     - 7.08
+     - 7.53
+     - -0.435
+     - -0.470
+     - 2.112
 
 P1dB is interpolated linearly between the points around it, against the
 gain at -40 dBm. With one tone the off drains pass -0.3 V between -20 and
@@ -267,41 +267,46 @@ compresses.
      - Lowest
      - Highest
    * - two tones, -1 dBm per tone
-     - 36
-     - 0, 1, 3, 4
-     - -0.429
-     - 2.475
+     - 34
+     - 0, 2, 3, 4
+     - -0.434
+     - 2.546
    * - band 0, 0 dBm
-     - 36
-     - 0, 1, 3, 4
-     - -0.437
-     - 1.929
+     - 34
+     - 0, 2, 3, 4
+     - -0.435
+     - 1.983
    * - band 7, 0 dBm
-     - 5
-     - 1, 3, 4, 5
-     - -0.459
-     - 2.036
+     - 3
+     - 2, 3, 4, 5
+     - -0.470
+     - 2.112
 
 The drain junction forward-biases at every large drive. The extremes are
 taken over the window, and they depend on how long the tone has run,
 because the drain's only discharge path is the off channel. With 10 ns of
-settling and a 16 ns window (run 3), the band 7 drain read -0.451 V at
--8 dBm and -0.440 V at 0 dBm, against -0.477 and -0.459 V here. The highest
-values put about twice the 1.14 V supply across the off switch between its
-drain and its grounded gate. This record does not judge that stress.
+settling and a 16 ns window (run 3, on the earlier core), the band 7 drain
+read -0.451 V at -8 dBm and -0.440 V at 0 dBm, against -0.477 and -0.459 V
+with the 5 ns settling and 8 ns window of run 5. The highest values put
+about twice the 1.14 V supply across the off switch between its drain and
+its grounded gate. This record does not judge that stress.
 
 One drain is watched for each bit. The bench finds it in the extracted
-netlist: a bank switch is an sg13_lv_nmos of w=1.5u and l=0.13u, its gate
-meets an rppd whose other end is a code pin, which names the bit, and its
-drain is the net that meets a cap_cmim on the tank. The first drain by name
-is taken for each bit, and the bench checks that each bit has its binary
-count of switches.
+netlist: a bank switch finger is an sg13_lv_nmos of w=0.9u and l=0.13u, two
+to a unit on a shared drain, its gate meets an rppd whose other end is a
+code pin, which names the bit, and its drain is the net that meets a
+cap_cmim on the tank. The first drain by name is taken for each bit, and the
+bench checks that each bit has its binary count of units, each with two
+fingers.
 
 Runs and failures
 -----------------
 
-Every run used the same trim (codes 36, 31, 26, 21, 17, 12, 8 and 5) and
-the same two-tone levels.
+Runs 1 to 5 were made on the earlier core, with one-finger bank switches,
+no resistor at S1's source and a 9 nH choke, and used its trim (codes 36,
+31, 26, 21, 17, 12, 8 and 5). Runs 6 and 7 are on this release, whose trim
+at slow_cold gives codes 34, 29, 24, 19, 15, 11, 7 and 3. Every run used the
+same two-tone levels.
 
 .. list-table::
    :header-rows: 1
@@ -323,18 +328,25 @@ the same two-tone levels.
      - stopped by signoff's 30 minute limit at the last point
    * - 5
      - one tone with 5 ns settling, an 8 ns window and 12 points
-     - the figures above, 1306 s
+     - IIP3 8.59 dBm, P1dB -5.35 and -6.34 dBm, 1306 s
+   * - 6
+     - the same as run 5, on this release
+     - stopped by signoff's 30 minute limit at -7 dBm of the band 7 tone
+   * - 7
+     - the same, with the bench allowed 60 minutes
+     - the figures above, 1986 s
 
 In run 1, below -13 dBm per tone the pair slopes ranged from 2.07 to 3.62,
 and at -40 dBm per tone the products read -121.0 and -119.2 dBm, on a
-numerical floor. Hand runs of the same circuit at code 36 and -40 dBm per
+numerical floor. Hand runs of the earlier circuit at code 36 and -40 dBm per
 tone then checked the settings. With reltol=1e-4, vntol=1e-9 and
 abstol=1e-14 the lower product reads -125.52 dBm. Tighter settings
 (reltol=1e-5, vntol=1e-10) move it by less than 0.01 dB and a 2.5 ps step
 by less than 0.05 dB. Runs 2 to 5 printed the same two-tone values at
 every level that was compared, and run 4 repeated run 3's single-tone
-values. The single-tone gains of run 5 differ from run 3's by at most
-0.02 dB.
+values. Run 6 printed the same values as run 7 up to the point where it
+stopped. On this release the two-tone points take 75 to 154 s each, so the
+bench now has 60 minutes.
 
 Measurement procedures
 ----------------------
@@ -411,12 +423,12 @@ are highest. Every code clears the specification's -10 dBm by more than
 17 dB at every corner. The figures come from the runs of `signoff run
 signoff/novalna.toml` on this release, which wrote the parameter files.
 
-At slow_cold and code 36, band 0's trimmed code, the model gives 7.98 dBm
-at its peak (5.067 GHz) and 7.97 dBm at the band centre (the model bench's
-row), against the transistors' 8.59 dBm above. The model reads 0.6 dB low
+At slow_cold and code 34, band 0's trimmed code, the model gives 7.54 dBm
+at its peak (5.069 GHz) and 7.51 dBm at the band centre (the model bench's
+row), against the transistors' 8.18 dBm above. The model reads 0.7 dB low
 there. Its cubic term comes from one transistor two-tone run at code 32 and
--20 dBm per tone, just where the off drains reach the clamp (-0.31 V at -22
-dBm and -0.41 V at -19 dBm per tone at code 36 above). The model's cubic
+-20 dBm per tone, just where the off drains reach the clamp (-0.33 V at -22
+dBm and -0.42 V at -19 dBm per tone at code 34 above). The model's cubic
 does not follow the clamp, which bends the transistors' products from
 about -20 dBm per tone, nor the compression above the P1dB. Use it for the
 small-signal intercept, and the transistor records above for drives near
