@@ -146,16 +146,16 @@ doc/failures.rst.
 
 CI (.ci/run) installs what is missing, prints signoff/pending and calls
 `make test`, which runs the three configurations side by side. On a clean
-clone of this release (commit 1774b29) with 8 cores and an empty HOME,
-`make test` took 511 s of wall time (8.5 minutes), most of it in `signoff
-run signoff/novalna.toml` on the extracted core: 378 s for the rows (the trim
+clone of this release (commit a4a8a1c) with 8 cores and an empty HOME,
+`make test` took 716 s of wall time (12 minutes), most of it in `signoff
+run signoff/novalna.toml` on the extracted core: 535 s for the rows (the trim
 at four corners and eight mismatch samples at typ, and the stability, tran,
-mode_tran, model and mode benches at four corners) and 108 s for the two
+mode_tran, model and mode benches at four corners) and 151 s for the two
 planted faults, which rerun the model and mode benches at every corner. The
 mode toggle has its own short deck, the transient and S-parameter decks use
 KLU, and the operating points go straight to gmin stepping, where the direct
 Newton iteration fell back every time at 27 and 85 C (doc/failures.rst). In that
 run signoff/novalna_core.toml ends SIGNOFF PASS with its lef check passed,
-signoff/novalna.toml ends SIGNOFF OPEN on the range at both ends and the
+signoff/novalna.toml ends SIGNOFF OPEN on code 0's range row and the
 low-gain noise figure at slow_hot, and signoff/lna_bank.toml SIGNOFF OPEN on
 the bank's Q, each recorded out of reach and listed in signoff/pending.
