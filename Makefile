@@ -69,7 +69,6 @@ CROSSING_CORNERS := fast_hot_low ff_wcs_cold ff_wcs_hot ss_bcs_cold ss_bcs_hot
 CROSSING_BENCHES := bias mode mode_tran tran stability
 DIAGONAL_CORNERS := tt_cold_high tt_hot_low ss_cold_high slow_hot fast_cold fast_hot_low
 TRIM_CORNERS := $(DIAGONAL_CORNERS) ss_bcs_hbt_wcs_hot_low
-MISMATCH_CORNERS := ss_cold_high ss_bcs_hbt_wcs_hot_low
 
 crossings:
 	@mkdir -p build/crossings
@@ -83,7 +82,7 @@ crossings:
 		cat build/crossings/bank.$$corner.log; \
 	done; \
 	for corner in $(TRIM_CORNERS); do \
-		case " $(MISMATCH_CORNERS) " in *" $$corner "*) samples=8 ;; *) samples=0 ;; esac; \
+		case $$corner in ss_cold_high) samples=32 ;; ss_bcs_hbt_wcs_hot_low) samples=8 ;; *) samples=0 ;; esac; \
 		echo "signoff sim $(CROSSING_CONFIG) trim --corner $$corner --samples $$samples"; \
 		signoff sim $(CROSSING_CONFIG) trim --corner $$corner --samples $$samples > build/crossings/trim.$$corner.log 2>&1 || status=1; \
 		cat build/signoff/crossings.sim.trim/spec/trim/$$corner/command.log >> build/crossings/trim.$$corner.log || status=1; \
