@@ -56,18 +56,14 @@ set holds = ( $holds hold_divider c.{$core}.xdiv.xc1.c1 c.{$core}.xdiv.xc2b.c1 )
 * list the bank's units, 2^bit of them under each bit
 set units = ( xbit0 )
 let bit = 1
+let count = 2
 while bit < 6
-  set paths = ( xbit{$&bit} )
-  let level = 0
-  while level < bit
-    set deeper = ( )
-    foreach path $paths
-      set deeper = ( $deeper {$path}.x1 {$path}.x2 )
-    end
-    set paths = ( $deeper )
-    let level = level+1
+  let unit = 1
+  while unit <= count
+    set units = ( $units xbit{$&bit}.x{$&unit} )
+    let unit = unit+1
   end
-  set units = ( $units $paths )
+  let count = 2*count
   let bit = bit+1
 end
 set holds = ( $holds hold_bank c.{$core}.xbank.xcd.c1 c.{$core}.xbank.xcc.c1 )

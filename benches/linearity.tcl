@@ -27,12 +27,12 @@ namespace eval record {
 }
 
 # Find one bank unit drain for each bit
-# Every bank switch finger is an sg13_lv_nmos of w=0.9u l=0.13u in
-# novalna_core, two to a unit on a shared drain. Its gate net meets an rppd
-# whose other end is a code pin, which names the bit, and its drain is the
-# diffusion net, other than vss, that meets a cap_cmim on the tank. Magic may
-# list drain and source either way round, so both are tried. The first drain
-# by name is taken for each bit.
+# Every bank switch finger is an sg13_lv_nmos of l=0.13u in novalna_core, two
+# to a unit on a shared drain, whose gate net meets an rppd with a code pin at
+# its other end, which names the bit. Its drain is the diffusion net, other
+# than vss, that meets a cap_cmim on the tank. Magic may list drain and source
+# either way round, so both are tried. The first drain by name is taken for
+# each bit.
 proc record::bank_drains {path} {
     if {![file readable $path]} {
         error "extracted netlist $path cannot be read"
@@ -56,7 +56,7 @@ proc record::bank_drains {path} {
         if {[lindex $fields 0] eq ".ends" || !$inside} {
             continue
         }
-        if {[lindex $fields 5] eq "sg13_lv_nmos" && "w=0.9u" in $fields && "l=0.13u" in $fields} {
+        if {[lindex $fields 5] eq "sg13_lv_nmos" && "l=0.13u" in $fields} {
             lappend switches [lrange $fields 1 3]
         } elseif {[lindex $fields 4] eq "rppd"} {
             lappend feeds [lrange $fields 1 2]
@@ -89,6 +89,9 @@ proc record::bank_drains {path} {
             if {$net ne "vss" && $net in $tank_plates} {
                 lappend nets $net
             }
+        }
+        if {[llength $bits] == 0} {
+            continue
         }
         if {[llength $bits] != 1 || [llength $nets] != 1} {
             error "bank switch on gate $gate has bits {$bits} and drains {$nets}, expected one of each"

@@ -187,7 +187,7 @@ are the specification's corners slow_hot and fast_cold, and a third is the
 crossing fast_hot_low. Rows band_error_diagonals (at most 40 MHz) and
 band_error_diagonals_aim (the 34 MHz aim, printed only) of the crossings
 configuration judge them on a nominal die, and row
-band_error_mismatch_cold_high holds the 40 MHz over eight fixed-seed
+band_error_mismatch_cold_high holds the 40 MHz over 32 fixed-seed
 mismatch samples at ss_cold_high, where the cold drift, the line's misfit
 below code 10 and the rounding at the top band all push a band high. The
 worst band is the one whose peak lies furthest from its centre, with its
@@ -206,67 +206,69 @@ code and the peak there.
      - S11, greatest (dB)
    * - tt_cold_high
      - tt, 1.26 V, -40 C, typical
-     - 13.2
+     - 16.3
      - 11.3
-     - 2, 29, 5.3257 (+13.2 MHz)
-     - 12.27
+     - 2, 29, 5.3288 (+16.3 MHz)
+     - 12.29
      - 1.84
-     - -11.65
+     - -11.48
    * - tt_hot_low
      - tt, 1.14 V, 85 C, typical
-     - 25.6
+     - 23.6
      - 16.1
-     - 5, 15, 5.6690 (-18.5 MHz)
-     - 11.76
+     - 6, 11, 5.7889 (-23.6 MHz)
+     - 11.79
      - 2.69
-     - -12.05
+     - -11.91
    * - ss_cold_high
      - ss, 1.26 V, -40 C, wcs
-     - 30.7
+     - 30.5
      - 11.3
-     - 7, 3, 5.9682 (+30.7 MHz)
-     - 12.28
+     - 7, 3, 5.9680 (+30.5 MHz)
+     - 12.27
      - 2.03
-     - -10.77
+     - -10.40
    * - slow_hot
      - ss, 1.14 V, 85 C, wcs
-     - 24.1
+     - 25.0
      - 16.5
-     - 5, 11, 5.6634 (-24.1 MHz)
-     - 11.69
+     - 0, 34, 5.0375 (-25.0 MHz)
+     - 11.67
      - 2.95
-     - -11.48
+     - -11.22
    * - fast_cold
      - ff, 1.26 V, -40 C, bcs
-     - 18.2
+     - 22.2
      - 11.5
-     - 6, 15, 5.8307 (+18.2 MHz)
-     - 12.22
+     - 6, 15, 5.8347 (+22.2 MHz)
+     - 12.23
      - 1.68
-     - -12.07
+     - -11.96
    * - fast_hot_low
      - ff, 1.14 V, 85 C, bcs
-     - 19.2
+     - 23.2
      - 15.1
-     - 4, 25, 5.5454 (-17.1 MHz)
-     - 11.77
+     - 2, 36, 5.2893 (-23.2 MHz)
+     - 11.78
      - 2.49
-     - -12.32
+     - -12.24
 
-Every diagonal holds the 40 MHz and the 34 MHz aim. Over the eight mismatch
-samples at ss_cold_high the band error is 18.8 to 28.5 MHz, the gain 12.08
-to 12.47 dB and S11 -11.28 to -10.35 dB. The drift of the largest band is
+Every diagonal holds the 40 MHz and the 34 MHz aim. Over the 32 mismatch
+samples at ss_cold_high the band error is 14.3 to 31.3 MHz, the gain 12.06
+to 12.63 dB and S11 -11.13 to -9.92 dB. The drift of the largest band is
 11 MHz at the cold diagonals and 15 to 16.5 MHz at the hot ones, where the
 supply's part adds to what S1's source resistor leaves of the temperature
-drift (see the datasheet's Production trim section). At ss_cold_high band 7 takes code 3 on the nominal die, where
-the line through codes 10 and 42 lies about 8 MHz below the curve.
+drift (see the datasheet's Production trim section). At ss_cold_high band 7
+takes code 3 on the nominal die. With one unit size for every bit, sample 9
+took it to code 1 and missed by 41.0 MHz; the bank's unit sizes, one for
+each bit, took the line's misfit at code 1 from +13 to +4 MHz.
 
 Passives against transistors at the low supply
 ----------------------------------------------
 
 With slow transistors and a slow HBT against fast resistors and capacitors
 (ss_bcs_hbt_wcs_hot_low: ss, 1.14 V, 85 C, bcs resistors and capacitors, wcs
-HBT), the small cap_cmim puts band 0 on code 45, eleven units more than at
+HBT), the small cap_cmim puts band 0 on code 44, ten units more than at
 slow_hot, and their switches load the tank at its lowest frequency, while
 the slow HBT runs the least input current. Row gain_crossing of the
 crossings configuration holds the gain row's 11 dB there on a nominal die,
@@ -274,33 +276,33 @@ and row gain_crossing_mismatch over eight fixed-seed mismatch samples
 (`signoff sim crossings/novalna_crossings.toml trim --corner
 ss_bcs_hbt_wcs_hot_low --samples 8`).
 
-.. list-table:: Gain at ss_bcs_hbt_wcs_hot_low, codes 45, 39, 32, 27, 21, 16, 11 and 7 for bands 0 to 7 on the nominal die
+.. list-table:: Gain at ss_bcs_hbt_wcs_hot_low, codes 44, 38, 32, 26, 21, 16, 11 and 7 for bands 0 to 7 on the nominal die
    :header-rows: 1
 
    * - Figure
      - Nominal die
      - Over eight mismatch samples
    * - gain, least at a band centre (dB)
-     - 11.00, band 0
-     - 10.80 to 11.22, five below 11
+     - 11.02, band 0
+     - 10.82 to 11.21, four below 11
    * - noise figure, greatest (dB)
      - 2.83
      -
    * - S11, greatest across a band (dB)
-     - -14.55
+     - -14.34
      -
    * - band error after trim (MHz)
-     - 28.3
-     - 22.8 to 32.7
+     - 24.6
+     - 21.9 to 34.4
 
 The two-finger bank switches (see the datasheet's Bank section) raised the
-nominal die from 10.80 dB on the release before. It now meets the 11 dB by
-0.003 dB, and five of the eight samples miss it, down to 10.80 dB, so row
+nominal die from 10.80 dB on an earlier release. It now meets the 11 dB by
+0.02 dB, and four of the eight samples miss it, down to 10.82 dB, so row
 gain_crossing_mismatch fails. The gain at
 band 0 is set by Lt's Q, the bank's on switches and the coupling to the
 mixer, and every change tried that raises it adds capacitance to the tank or
 raises Lt, which takes code 0 at typ below the 6.18 GHz of its own range row,
 or lowers 1/gm, which costs S11 at slow_cold. Three attempts are recorded in
 doc/attempts/gain_crossing_1.txt to gain_crossing_3.txt, and the row stands
-in signoff/pending with its best figure, 10.80 dB.
+in signoff/pending with its best figure, 10.82 dB.
 

@@ -112,11 +112,11 @@ its parameters from block runs on the extracted core at the same corner.
      - Source
    * - gain, least at a band centre (dB)
      - at least 11
-     - 12.04
-     - 11.69
-     - 12.04
-     - 12.22
-     - 0.69
+     - 12.06
+     - 11.67
+     - 12.02
+     - 12.23
+     - 0.67
      - extracted, trim bench
    * - noise figure, greatest at a band centre (dB)
      - at most 4.5
@@ -128,19 +128,19 @@ its parameters from block runs on the extracted core at the same corner.
      - extracted, trim bench
    * - S11, greatest across a band (dB)
      - at most -9
-     - -11.92
-     - -11.48
-     - -10.77
-     - -12.07
-     - 1.77
+     - -11.75
+     - -11.22
+     - -10.43
+     - -11.96
+     - 1.43
      - extracted, trim bench
    * - band error after trim, greatest (MHz)
      - at most 40
-     - 10.7
-     - 24.1
-     - 17.4
-     - 18.2
-     - 15.9
+     - 8.6
+     - 25.0
+     - 17.2
+     - 22.2
+     - 15.0
      - extracted, trim bench
    * - band error before trim, greatest (MHz)
      - printed
@@ -152,19 +152,19 @@ its parameters from block runs on the extracted core at the same corner.
      - extracted, trim bench
    * - code 0 at the tester's 1.2 V and 27 C (GHz)
      - at least 6.18 at slow_hot (own row)
-     - 6.19
-     - 6.08
-     - 6.08
+     - 6.18
+     - 6.07
+     - 6.07
      - 6.30
-     - -0.10, out of reach
+     - -0.11, out of reach
      - extracted, trim bench
    * - code 63 at the tester's 1.2 V and 27 C (GHz)
      - at most 4.85 at fast_cold (own row)
-     - 4.68
-     - 4.54
-     - 4.54
-     - 4.84
-     - 0.01
+     - 4.67
+     - 4.53
+     - 4.53
+     - 4.83
+     - 0.02
      - extracted, trim bench
    * - Rollett K, least from 0.1 to 20 GHz over every code in both modes
      - above 1
@@ -184,11 +184,11 @@ its parameters from block runs on the extracted core at the same corner.
      - extracted, stability bench
    * - transient gain after power-up, at the code 32 peak (dB)
      - at least 11
-     - 12.30
-     - 11.76
-     - 12.11
-     - 12.61
-     - 0.76
+     - 12.28
+     - 11.74
+     - 12.09
+     - 12.59
+     - 0.74
      - extracted, tran bench
    * - idle supply current (mA)
      - at most 6 at typ
@@ -217,14 +217,14 @@ its parameters from block runs on the extracted core at the same corner.
    * - IIP3 of the model, cubic term at code 32 alone, least over the trimmed band centres (dBm)
      - at least -10
      - 8.42
-     - 7.54
-     - 7.51
-     - 8.68
-     - 17.5
+     - 7.59
+     - 7.58
+     - 8.64
+     - 17.6
      - model, cubic term from the extracted core, model bench
    * - production fit against the sweep maximum (MHz)
      - at most 7
-     - 2.7
+     - 2.8
      - 3.1
      - 3.1
      - 2.6
@@ -232,43 +232,43 @@ its parameters from block runs on the extracted core at the same corner.
      - extracted, trim bench
    * - gain step, least over codes 0, 16, 32, 48 and 63 (dB)
      - at least 10
-     - 10.87
-     - 10.48
-     - 10.75
+     - 10.86
+     - 10.47
+     - 10.74
      - 11.08
-     - 0.48
+     - 0.47
      - extracted, mode bench
    * - gain step, greatest over the same codes (dB)
      - at most 14
-     - 12.12
+     - 12.11
      - 12.00
      - 12.12
-     - 12.13
-     - 1.87
+     - 12.12
+     - 1.88
      - extracted, mode bench
    * - low-gain S11, greatest across 125 MHz at each peak (dB)
      - at most -10
-     - -13.72
+     - -13.73
      - -12.43
-     - -12.92
-     - -15.25
+     - -12.93
+     - -15.26
      - 2.43
      - extracted, mode bench
    * - low-gain noise figure, greatest at the peaks (dB)
      - at most 6
-     - 5.25
+     - 5.26
      - 6.33
      - 4.42
-     - 4.26
+     - 4.27
      - -0.33, out of reach
      - extracted, mode bench
    * - mode settling, longer of the two edges (ns)
      - at most 100
-     - 27.2
-     - 23.1
-     - 34.6
-     - 28.8
-     - 65.4
+     - 27.5
+     - 23.0
+     - 33.8
+     - 28.9
+     - 66.2
      - extracted, mode_tran bench
    * - core peak at code 0, corner's own supply and temperature (GHz)
      - at least 6.00
@@ -280,23 +280,23 @@ its parameters from block runs on the extracted core at the same corner.
      - extracted, core_range bench of signoff/novalna_core.toml
    * - bank C(0) at 5 GHz (fF)
      - at most 123
-     - 102.6
-     - 105.2
+     - 103.0
+     - 105.6
      -
-     - 100.3
-     - 17.8
+     - 100.7
+     - 17.4
      - extracted bank, bank bench of signoff/lna_bank.toml
    * - bank Q at 5 GHz, every unit on
      - at least 12
-     - 16.53
+     - 16.54
      - 11.78
      -
-     - 21.98
+     - 21.99
      - -0.22, out of reach
      - extracted bank, bank bench of signoff/lna_bank.toml
 
 Of the stretch rows at typ, the noise figure is met (2.29 dB against 3.3 dB)
-and S11 is missed: -11.92 dB against -12 dB, where the first drawn core gave
+and S11 is missed: -11.75 dB against -12 dB, where the first drawn core gave
 -12.09 dB. It stands in signoff/pending. The core's and the bank's own
 configurations run at typ, slow_hot and fast_cold only. The supply current
 follows iref, which is PTAT, so it is 5.6 mA at 85 C, and the row of 6 mA
@@ -499,11 +499,46 @@ so the cost of the mismatch is paid in noise figure, which is 1.6 dB at typ.
 Bank
 ----
 
-A bank unit is a cap_cmim of 1.75 um square in series with an sg13_lv_nmos
-switch of two 0.9 um fingers (l 0.13 um) on a shared drain, whose gates are
-fed from the code pin through a short rppd. Sharing the drain halves its
-junction, which is most of an off unit's capacitance that changes with
-temperature. Bit i holds 2^i units, so every parasitic scales with the bit.
+A bank unit is a square cap_cmim in series with an sg13_lv_nmos switch of
+two fingers (l 0.13 um) on a shared drain, whose gates are fed from the code
+pin through a short rppd. Sharing the drain halves its junction, which is
+most of an off unit's capacitance that changes with temperature. Bit i holds
+2^i units. Each bit has its own unit, whose cap side and switch width scale
+together, so that every unit has the same Q and the same ratio of on to off
+capacitance.
+
+.. list-table:: Bank units
+   :header-rows: 1
+
+   * - Bit
+     - Units
+     - cap_cmim side (um)
+     - Switch width, two fingers (um)
+   * - 0
+     - 1
+     - 1.69
+     - 1.68
+   * - 1
+     - 2
+     - 1.735
+     - 1.77
+   * - 2
+     - 4
+     - 1.725
+     - 1.75
+   * - 3
+     - 8
+     - 1.735
+     - 1.77
+   * - 4
+     - 16
+     - 1.745
+     - 1.79
+   * - 5
+     - 32
+     - 1.765
+     - 1.83
+
 The drain has no bias resistor. The switch's own channel holds it at 0 V,
 because an rppd pull-up either loads the off unit or adds several
 femtofarads to its drain (doc/failures.rst). A unit draws no DC current in
@@ -512,40 +547,49 @@ off switch starts to conduct when its drain swings below about -0.4 V.
 
 On the extraction of the drawn bank, with rf_out at AC ground and the
 coupling capacitor's own transfer capacitance taken out, every unit on
-gives 360 fF at a Q of 16.5 at 5 GHz at typ, and every unit off gives
-103 fF. The schematic gives 306 and 65 fF, so the drawing adds about 38 fF
-at code 0. The bank's row holds C(0) to 123 fF, the value at which code 0 of
-the drawn core would fall to the 6.00 GHz of the range row at slow_hot. Its
-Q falls to 11.78 at slow_hot, below the budget of 12. For such a switch,
+gives 362 fF at a Q of 16.5 at 5 GHz at typ, and every unit off gives
+103 fF (106 fF at slow_hot). The schematic gives 306 and 65 fF, so the
+drawing adds about 38 fF at code 0. The bank's row holds C(0) to 123 fF, the
+value at which code 0 of the drawn core would fall to the 6.00 GHz of the
+range row at slow_hot. Its Q falls to 11.78 at slow_hot, below the budget of
+12 (`signoff run signoff/lna_bank.toml`). For such a switch,
 Q*(Con/Coff - 1) of a unit is bounded by 1/(w Ron Cx), where Cx is the off
 switch's own capacitance, so Q trades against range: a switch of 2.0 um gave
 13.23 at slow_hot and took code 0 of the core 48 MHz lower (trim bench on an
 extraction of that drawing). The gain at slow_hot clears its row by
-0.69 dB.
+0.67 dB.
 
 Each unit's drain carries 1.41 fF of extracted wiring on average (1.52 fF at
 most, `make wiring`) against the plan's 0.15 fF: 0.44 fF on average to the
 tank (0.75 fF at most) and 0.97 fF to everything else. Only the part that
 differs between bits bends C(code). The bank bench prints that bend over
 all 64 codes: the greatest departure from the line through codes 0 and 63 is
-0.60 of a code step at typ (bank_inl_codes), against 0.44 on the first drawn
-core. To meet the drain budget would take a top-plate connection no larger
-than the via and a switch whose drain contact sits under the plate, which
-the kit's generators do not draw.
+0.87 of a code step at typ (bank_inl_codes), because the unit sizes below
+bend C(code) on purpose so that the peaks follow the trim line. To meet the
+drain budget would take a top-plate connection no larger than the via and a
+switch whose drain contact sits under the plate, which the kit's generators
+do not draw.
 
-Bits 4 and 5 fill whole columns, and bits 0 to 3 share the two outer ones,
-whose slots are not alike: a unit at the bottom of the west column steps
-light, because its plate's fringe reaches vss, and one in the top row or
-above the dummy heavy, because it faces the landing dummies' TopMetal1 on
-the tank. Bit 0 and the two units of bit 1 on either side of it sit in the
-middle of the east column, bit 2 takes the two light slots of the west
-column and the two top slots of the east one, and bit 3 the rest. Per unit
-and against bit 5, bits 0 to 5 then weigh 1.002, 1.002, 1.001, 1.002, 0.998
-and 1.000, from a least-squares fit of 1/f^2 to the six bits plus a term in
-the square of the code, which takes the smooth bow out. The peaks came from
-a scan of all 64 codes of the extracted core at ss, 27 C and 1.2 V, run with
-a scratch deck beside the project's benches. The drawing before it weighed
-bit 0 4.1% light and bits 1 and 3 1.6% and 0.8% heavy.
+Bits 4 and 5 fill whole columns, and bits 0 to 3 share the two outer ones.
+Bit 0 and the two units of bit 1 on either side of it sit in the middle of
+the east column, bit 2 takes the two lowest slots of the west column and the
+two top slots of the east one, and bit 3 the rest.
+
+The drains of units one above the other couple by 0.26 fF through their
+TopMetal1 straps, and by 0.10 to 0.17 fF across a column gap. The coupling
+loads an off unit only while its neighbour is on, so a unit among other bits
+steps further than one among its own bit. With one unit size for every bit,
+bits 0 to 4 stepped 1.090, 1.089, 1.038, 1.029 and 1.026 times bit 5 per
+unit, from a least-squares fit of 1/f^2 over all 64 codes to the six bits
+and their pairwise products, and the peak of code 1 sat 13 MHz above the
+line through codes 10 and 42. The peaks came from a scan of all 64 codes of
+the extracted core at ss, 27 C and 1.2 V, run with a scratch deck beside the
+project's benches. The unit sizes above were chosen by a scratch search
+over a model fitted to such scans of 90 dies (the four corners, the
+diagonals, the crossings and mismatch samples), for the least band error
+after trim, and were then drawn and run with the project's benches. The
+same fit on the drawn bank gives 1.004, 1.055, 0.996, 0.997, 1.004 and
+1.000.
 
 Bias
 ----
@@ -579,8 +623,8 @@ session, because a reset restores the header's temperature, and it checks
 the temperature of every analysis against the one it set.
 
 The nominal band table (benches/nominal_table.tcl, written by `make trim` from
-the typical schematic of the core with no wiring) holds the codes 63, 56,
-50, 45, 40, 35, 30 and 26 for bands 0 to 7.
+the typical schematic of the core with no wiring) holds the codes 62, 56,
+50, 44, 39, 35, 30 and 26 for bands 0 to 7.
 
 The two trim codes are 10 and 42. The specification fixes two codes and a
 1/f^2 line, not which two. The peaks bow against any line: with codes 8 and
@@ -588,20 +632,16 @@ The two trim codes are 10 and 42. The specification fixes two codes and a
 drift, and the band error reached 49.8 MHz there (trim bench at slow_hot on
 an earlier drawing). Code 10 lies near the codes that band 7 takes at the
 four corners (3 to 11). Against the line through 10 and 42 the peaks of
-codes 12 to 46, where most bands land, lie -9 to +1 MHz off, and the curve
-bends up to +8 MHz at code 3, +12 MHz at code 1 and +8 MHz at code 52 (a
-scan of all 64 codes of the extracted core at ss, 27 C and 1.2 V, run with
-a scratch copy of the trim bench). The trim bench prints the line's error at
-codes 16, 31 and 47 (fit_residual figures, -6.7 to +1.0 MHz over the four
-corners). Moving the lower code towards band 7 trades the cold side against
-the hot one. Over the eight samples of that scan at ss_cold_high and
-slow_hot, the bound on the worst band error described below came 1.8 MHz
-lower with codes 9 and 42 and no lower with codes 8 and 42, which is too
-little to move the procedure's codes. The model bench
-prints each single-bit code's step in 1/f^2 per unit against the mean slope
-(bit0_step to bit5_step), 1.13, 1.12, 1.07, 1.05, 1.05 and 1.02 at typ.
-They carry the bow, which is steepest at the low codes, as well as the
-weights, which are binary within 0.2% (see Bank).
+codes 0 to 26 lie -5 to +8 MHz off, codes 27 to 31 +9 to +16 MHz, codes 32
+to 46 -7 to +5 MHz, and the curve rises to +14 MHz at code 52 and +29 MHz at
+code 63 (a scan of all 64 codes of the extracted core at ss, 27 C and
+1.2 V, run with a scratch copy of the trim bench). The rise at codes 27 to 31
+is the price of the bank's unit sizes, which took code 1 from +13 to
++4 MHz. The trim bench prints the line's error at codes 16, 31 and 47
+(fit_residual figures, -6.1 to +14.2 MHz over the four corners). The model
+bench prints each single-bit code's step in 1/f^2 per unit against the mean
+slope (bit0_step to bit5_step), 1.05, 1.10, 1.04, 1.04, 1.04 and 1.04 at
+typ (see Bank).
 
 .. list-table:: Band error after trim, Lt 1.965 nH, codes 10 and 42 (nominal die and drift: trim bench of `signoff run signoff/novalna.toml`; samples: at typ the same run, at the other corners `signoff sim signoff/novalna.toml trim --corner CORNER`)
    :header-rows: 1
@@ -611,30 +651,31 @@ weights, which are binary within 0.2% (see Bank).
      - Over eight mismatch samples (MHz)
      - Drift from 27 C and 1.2 V, largest band (MHz)
    * - typ
-     - 10.7
-     - 11.7 to 18.6
+     - 8.6
+     - 10.5 to 18.2
      - 0
    * - slow_hot
-     - 24.1
-     - 21.1 to 32.6
+     - 25.0
+     - 21.8 to 31.7
      - 16.5
    * - slow_cold
-     - 17.4
-     - 7.6 to 21.6
+     - 17.2
+     - 8.2 to 21.2
      - 2.0
    * - fast_cold
-     - 18.2
-     - 9.4 to 19.8
+     - 22.2
+     - 15.3 to 24.5
      - 11.5
 
 The trim bench also runs at the six diagonals of the supply-temperature box
 in `make crossings`, with rows of the crossings configuration that hold the
-40 MHz there, print the 34 MHz aim, and hold the 40 MHz over eight mismatch
+40 MHz there, print the 34 MHz aim, and hold the 40 MHz over 32 mismatch
 samples at ss, -40 C and 1.26 V. The worst nominal die is at that diagonal,
-30.7 MHz with 11.3 MHz of drift, and its samples give 18.8 to 28.5 MHz
-(doc/crossings.rst gives each diagonal). The least margin of the band error
-row over the runs above is therefore 7.4 MHz, on the worst mismatch sample
-at slow_hot.
+30.5 MHz with 11.3 MHz of drift, and its samples give 14.3 to 31.3 MHz
+(doc/crossings.rst gives each diagonal). At ss with fast passives and a slow
+HBT at 1.14 V and 85 C the nominal die gives 24.6 MHz and eight samples 21.9
+to 34.4 MHz. The least margin of the band error row over the runs above is
+therefore 5.6 MHz, on sample 5 at that crossing.
 
 .. list-table:: Error budget of the band error row at 40 MHz, on the extraction
    :header-rows: 1
@@ -644,28 +685,28 @@ at slow_hot.
      - Seen
    * - half a code step at the top band
      - 17 MHz
-     - up to about 21 MHz (steps of 28 to 43 MHz over codes 0 to 14 at ss)
+     - up to about 21 MHz (steps of 27 to 43 MHz over codes 0 to 14 at ss)
    * - bow of 1/f^2 against the code
      - 8 MHz
-     - against codes 10 and 42, -9 to +1 MHz over codes 12 to 46, +8 MHz at code 3, +12 MHz at code 1 and +8 MHz at code 52
+     - against codes 10 and 42, -5 to +8 MHz over codes 0 to 26, +9 to +16 MHz over codes 27 to 31, -7 to +5 MHz over codes 32 to 46 and +14 MHz at code 52
    * - mismatch
      - 8 MHz
-     - up to 8.5 MHz more than the nominal die over eight samples (slow_hot)
+     - up to 9.8 MHz more than the nominal die over eight samples (ss with fast passives and a slow HBT, 1.14 V, 85 C)
    * - drift from the trim conditions
      - 5 MHz
-     - up to 16.5 MHz at slow_hot and 11.3 MHz at the cold diagonals
+     - up to 16.5 MHz at slow_hot, 19.5 MHz at ss with fast passives and a slow HBT at 1.14 V and 85 C, and 11.3 MHz at the cold diagonals
    * - bias of the peak fit
      - 2 MHz
      - up to 3.1 MHz at slow_hot
 
 The terms can add at one band. A die whose band centre falls at the edge of
 a code's rounding takes the whole half step, and the misfit and the drift of
-that code come on top. Taking each band's code and its two neighbours at the
-worse edge of rounding, over the eight mismatch samples of the scan above,
-bounds such a die at about 42 MHz at ss, -40 C and 1.26 V, where band 7
-would take code 1, and at 36 MHz at slow_hot. The samples themselves reach
-28.5 and 32.6 MHz there, so the row holds on every sample run, and a die
-past 40 MHz needs band 7 two codes lower than any sample put it.
+that code come on top. With one unit size for every bit, sample 9 at ss,
+-40 C and 1.26 V took band 7 to code 1 and missed by 41.0 MHz, half a step
+of rounding with +13.3 MHz of misfit and +11.6 MHz of drift, of which
++7.2 MHz is the supply's part. With the bank's unit sizes the same 32
+samples give at most 31.3 MHz. No bound over all dies was computed for this
+drawing.
 
 Drift
 ~~~~~
@@ -679,38 +720,38 @@ temperature whatever its dtemp), while the rest runs at -40 or 85 C. A block's
 part is the whole drift less the drift with that block held. Holding every
 block leaves no shift, so no device with a temperature term is missed.
 
-.. list-table:: Drift of the code 32 peak from 27 C and 1.2 V, typical schematic, high gain (`signoff sim crossings/novalna_crossings.toml drift --corner typ --schematic`, peak 5.7625 GHz)
+.. list-table:: Drift of the code 32 peak from 27 C and 1.2 V, typical schematic, high gain (`signoff sim crossings/novalna_crossings.toml drift --corner typ --schematic`, peak 5.7469 GHz)
    :header-rows: 1
 
    * - Case
      - -40 C (MHz)
      - 85 C (MHz)
    * - whole circuit at 1.2 V
-     - +5.06
-     - -7.60
+     - +5.03
+     - -7.54
    * - part of S1's source resistor (rhigh, 8.2, 7.0 and 6.1 ohm at -40, 27 and 85 C)
-     - -7.16
-     - +5.52
+     - -7.10
+     - +5.47
    * - part of the iref's PTAT slope (input current 3.51, 4.49 and 5.32 mA)
-     - +6.20
-     - -5.29
+     - +6.15
+     - -5.25
    * - part of S1 (its Ron)
-     - +3.11
-     - -3.94
+     - +3.08
+     - -3.91
    * - part of the bank (its off switches' drain capacitance)
-     - +1.34
-     - -2.07
+     - +1.33
+     - -2.05
    * - part of the chip pin's ESD pair
-     - +1.36
-     - -0.97
+     - +1.35
+     - -0.96
    * - part of the input devices with the replica
-     - -1.42
-     - -1.21
+     - -1.40
+     - -1.20
    * - part of the rest of the bias
      - +0.49
-     - -0.37
+     - -0.38
    * - part of the HBTs' transit time alone
-     - -0.39
+     - -0.38
      - +0.31
    * - part of the rest of lna_mode, the divider and the inductors
      - -0.09
@@ -722,13 +763,13 @@ block leaves no shift, so no device with a temperature term is missed.
    * - Case
      - Shift (MHz)
    * - 1.14 V at 27 C
-     - -6.05
+     - -6.01
    * - 1.26 V at 27 C
-     - +5.39
+     - +5.35
    * - -40 C at 1.26 V
-     - +10.12
+     - +10.06
    * - 85 C at 1.14 V
-     - -14.12
+     - -14.01
 
 The parts add to +3.4 and -7.9 MHz, close to the whole. About half of the
 supply term is the gate drive of S1 and of the bank's on switches, which
@@ -924,7 +965,7 @@ and the devices, its base end at the base riser under C1, so that the long
 route to the bias band carries the replica's node, not the base. The bank
 stands to the right of both rows, each bit's units in one contiguous block
 mirrored about the array's centre with dummies around it (the units of
-bits 0 to 3 on the outer slots that make their weights binary, see Bank), its tank bar along
+bits 0 to 3 on the outer slots, see Bank), its tank bar along
 the top over a row of landing dummies, and its vss strap and rail returns
 above the bar. The bias band runs across the whole top: the supply bypass
 and the damped decap as six MIM strips, the two bypass strips over the bank,
@@ -998,19 +1039,18 @@ The bank's Q is 11.78 at slow_hot against its budget of 12, as described
 under Bank, recorded out of reach after three attempts (doc/attempts); the
 gain row that the budget serves is met. The low-gain noise figure is 6.33 dB
 at slow_hot against 6 dB, recorded out of reach after four attempts. Code 0
-sits at 6.08 GHz at slow_hot against the 6.18 GHz of the project's own
+sits at 6.07 GHz at slow_hot against the 6.18 GHz of the project's own
 range row, recorded out of reach after three attempts, since S1's source
 resistor and the 20 nH choke added fixed capacitance to the tank, while
-code 63 now meets its row at fast_cold with 0.01 GHz to spare. A die 5% low
+code 63 meets its row at fast_cold with 0.015 GHz to spare and code 0 its
+row at typ with 0.0015 GHz. A die 5% low
 still misses the top band at slow_hot (doc/design_review.rst, R21). The
 tank loop, the tank, the base and the bank drains are over the plan's
 wiring budgets (see Layout). The drift of the largest band at the hot
-diagonals, 15 to 16.5 MHz, is above the plan's 15 MHz. A die whose band 7
-falls two codes below any mismatch sample run so far could pass 40 MHz at
-ss, -40 C and 1.26 V (see Production trim). At ss with fast passives and a
-slow HBT at 1.14 V and 85 C the gain after trim is 11.00 dB on a nominal die
-and 10.80 dB at worst over eight mismatch samples (doc/crossings.rst). S11
-at typ misses its stretch row. The model has no mode input, and the low-gain linearity is not
+diagonals, 15 to 16.5 MHz, is above the plan's 15 MHz. At ss with fast
+passives and a slow HBT at 1.14 V and 85 C the gain after trim is 11.02 dB
+on a nominal die and 10.82 dB at worst over eight mismatch samples
+(doc/crossings.rst). S11 at typ misses its stretch row by 0.25 dB. The model has no mode input, and the low-gain linearity is not
 recorded. Each of these stands in signoff/pending.
 Above about -20 dBm per tone the off bank switches' drains leave their rails
 in high gain (down to -0.47 V and up to 2.5 V at slow_cold, doc/linearity.rst), which bends the

@@ -7,7 +7,7 @@ second reading added S1 to S4. R13 to R19 came from a reading of the first
 whole circuit, its benches and scripts, and of the layout plan. R20 to R26 came
 from a reading of the drawn core and of the low-gain plan, and R27 to R31 from a reading of the
 low-gain mode as built and of the crossings and off-state plan, and R32
-from a run of the crossings. Each row gives the failing case, its
+and R33 from runs of the crossings. Each row gives the failing case, its
 severity, the fix, and the test or run that covers it.
 
 .. list-table::
@@ -172,7 +172,7 @@ severity, the fix, and the test or run that covers it.
    * - R27
      - Band error at the supply-temperature diagonals, mismatch dies included.
      - Serious
-     - 7 ohm rhigh at S1's source, two-finger bank switches, binary bit weights, 20 nH choke.
+     - 7 ohm rhigh at S1's source, two-finger bank switches, a unit size for each bit, 20 nH choke.
      - Rows band_error_diagonals and band_error_mismatch_cold_high, make crossings.
    * - R28
      - The off state draws about 100 times the reference's leakage.
@@ -187,7 +187,7 @@ severity, the fix, and the test or run that covers it.
    * - R30
      - Choosing the two trim codes cannot meet a 3 MHz chord budget.
      - Minor
-     - On the compact core the bow against codes 8 and 56 grew to -12 MHz over codes 12 to 47 and took the band error at slow_hot to 49.8 MHz. The trim codes are 10 and 42: 10 lies near band 7's codes at the four corners (3 to 11), and the line follows the curve within -9 to +1 MHz over codes 12 to 46. The tester's error grows up to 1.6 times at code 52 and 2.3 times at code 63. The bits' weights are binary within 0.2% per unit (see R27).
+     - On the compact core the bow against codes 8 and 56 grew to -12 MHz over codes 12 to 47 and took the band error at slow_hot to 49.8 MHz. The trim codes are 10 and 42: 10 lies near band 7's codes at the four corners (3 to 11), and the line follows the curve within -7 to +16 MHz over codes 12 to 46 (+9 to +16 MHz at codes 27 to 31). The tester's error grows up to 1.6 times at code 52 and 2.3 times at code 63. Each bit's unit size straightens the curve at the lowest codes (see R33).
      - Trim bench figures fit_residual_16_mhz, fit_residual_31_mhz and fit_residual_47_mhz, model bench figures bit0_step to bit5_step (tests bit-steps-line, bit-steps-heavy, bit-steps-short and bit-steps-garbled in tests/model.test), and row band_error at the four corners; tests procedure-known, procedure-noise, procedure-shift-up, procedure-shift-down and procedure-other-codes (tests/trim.test).
    * - R31
      - A lighter base gives back only about 0.2 dB of low-gain NF.
@@ -199,3 +199,8 @@ severity, the fix, and the test or run that covers it.
      - Minor
      - Two-finger bank switches. Mismatch samples still miss, three attempts recorded.
      - Rows gain_crossing and gain_crossing_mismatch, make crossings.
+   * - R33
+     - Band error on a mismatch die whose band 7 takes code 1, at ss, -40 C, 1.26 V.
+     - Serious
+     - A unit size for each bit offsets the drains' coupling between bits.
+     - Row band_error_mismatch_cold_high over 32 samples, make crossings.

@@ -477,3 +477,27 @@ current were tried (doc/attempts/gain_crossing_1.txt to gain_crossing_3.txt),
 and each took code 0 at typ below its range row or cost S11, so the
 mismatch row stands in signoff/pending.
 
+The band error missed on a mismatch die whose band 7 took code 1
+----------------------------------------------------------------
+
+Row band_error_mismatch_cold_high ran eight samples, and none of them put
+band 7 below code 2. Over 32 samples at ss, -40 C and 1.26 V, sample 9 took
+band 7 to code 1 and missed by 41.0 MHz, with half a code step from
+rounding, +13.3 MHz of the line's misfit at code 1 and +11.6 MHz of drift,
+of which +7.2 MHz is the supply's part. The drains of neighbouring bank
+units couple by about 0.26 fF through their TopMetal1 straps, and the
+coupling loads an off unit only while its neighbour is on, so units among
+other bits stepped further than those among their own bit (bits 0 and 1
+about 9% over bit 5 per unit in a fit over all 64 codes, bits 2 to 4 about
+3%). With the drain-to-drain capacitors taken out of the extracted netlist,
+the misfit at code 1 fell to +8.3 MHz, and the rest is the smooth bow of
+the peaks. Each bit now has its own unit, cap side and switch width scaled
+together so that every unit keeps its Q, at the sizes that a scratch search
+over scans of all 64 codes on 90 dies left with the least band error after
+trim. The misfit at code 1 is now +4 MHz at ss, 27 C and 1.2 V, and over
+the same 32 samples the worst band error is 31.3 MHz. The sizes cost
++13 to +14 MHz of line error at code 31, 3.7 MHz of code 0 at slow_hot,
+0.34 dB of S11 at slow_cold (-10.43 dB) and 0.17 dB at typ (-11.75 dB).
+The least margin of every band error row run is now 5.6 MHz, over eight
+samples at ss, 1.14 V and 85 C with fast passives (see the datasheet's
+Production trim section).

@@ -5,44 +5,50 @@
 # tank bar runs along the top over a row of dummies, the vss strap lies above
 # it, and the code and rf_out ports are on the bottom edge.
 proc draw_lna_bank {} {
-    # Set the unit switch's total width in um, split over two fingers
-    set switch_w 1.8
-    set finger [expr {$switch_w / 2.0}]
+    # Set each bit's unit: cap side and switch width in um, two fingers
+    # Units among other bits step further, through their drains' coupling, so
+    # the small bits are drawn smaller and bit 5 larger, cap and switch alike.
+    set unit_size {0 {1.69 1.68} 1 {1.735 1.77} 2 {1.725 1.75} 3 {1.735 1.77} 4 {1.745 1.79} 5 {1.765 1.83}}
 
     # Generate the kit's devices. The cap generator's 2 um minimum is only a default,
-    # and 1.75 um passes the kit's DRC. Short S/D contacts (diffcov 30) keep the
+    # and these sides pass the kit's DRC. Short S/D contacts (diffcov 30) keep the
     # drain's M1 and its coupling to the source small.
-    set cap [magic::gencell_makecell sg13g2::cap_cmim w 1.75 l 1.75 wmin 1.75 lmin 1.75]
+    set cap [magic::gencell_makecell sg13g2::cap_cmim w 1.75 l 1.75 wmin 1.6 lmin 1.6]
     set cc [magic::gencell_makecell sg13g2::cap_cmim w 36 l 36 wmax 36 lmax 36 upcontact 1]
-    set switch [magic::gencell_makecell sg13g2::sg13_lv_nmos w $finger l 0.13 nf 2 \
-        topc 0 botc 0 diffcov 30 viasrc 0 viadrn 0 viagate 0]
     set feed [magic::gencell_makecell sg13g2::rppd w 0.5 l 2 bar 0 guard 0 vias 0]
 
-    # Draw the unit with its plate on the origin, drain stack east and code end west
+    # Draw each bit's unit with its plate on the origin, drain stack east and code end west
     # The generator calls the outer strips of the switch drains, but the plate
     # goes on the shared middle one and vss on the outer ones.
-    open_cell lna_bank_unit
-    place $cap 0 0 0
-    place $switch 2.11 -0.095
-    place $feed -0.57 0.875 90
-    paint_box m6 0 -0.82 2.74 0.82
-    paint_box via5 1.80 -0.405 2.42 0.215
-    foreach layer {m4 m3 m2} {paint_box $layer 1.92 -0.285 2.30 0.095}
-    foreach via {via4 via3 via2 via1} {paint_box $via 2.01 -0.195 2.21 0.005}
-    paint_box m1 1.98 -0.27 2.24 0.08
+    foreach {b size} $unit_size {
+        lassign $size side switch_w
+        set finger [expr {$switch_w / 2.0}]
+        set unit_cap [magic::gencell_makecell sg13g2::cap_cmim w $side l $side wmin 1.6 lmin 1.6]
+        set switch [magic::gencell_makecell sg13g2::sg13_lv_nmos w $finger l 0.13 nf 2 \
+            topc 0 botc 0 diffcov 30 viasrc 0 viadrn 0 viagate 0]
+        open_cell lna_bank_unit$b
+        place $unit_cap 0 0 0
+        place $switch 2.11 -0.095
+        place $feed -0.57 0.875 90
+        paint_box m6 0 -0.82 2.74 0.82
+        paint_box via5 1.80 -0.405 2.42 0.215
+        foreach layer {m4 m3 m2} {paint_box $layer 1.92 -0.285 2.30 0.095}
+        foreach via {via4 via3 via2 via1} {paint_box $via 2.01 -0.195 2.21 0.005}
+        paint_box m1 1.98 -0.27 2.24 0.08
 
-    # Join the gates by poly above the fingers and contact it once, west of the drain
-    # A Metal1 bar across both gates would couple to the drain.
-    set finger_top [expr {$finger / 2.0 - 0.095}]
-    paint_box poly 1.705 [expr {$finger_top + 0.07}] 2.43 [expr {$finger_top + 0.37}]
-    paint_box pc 1.775 [expr {$finger_top + 0.14}] 1.935 [expr {$finger_top + 0.30}]
-    paint_box m1 1.725 [expr {$finger_top + 0.09}] 1.985 0.955
-    paint_box m1 0.63 0.795 1.985 0.955
+        # Join the gates by poly above the fingers and contact it once, west of the drain
+        # A Metal1 bar across both gates would couple to the drain.
+        set finger_top [expr {$finger / 2.0 - 0.095}]
+        paint_box poly 1.705 [expr {$finger_top + 0.07}] 2.43 [expr {$finger_top + 0.37}]
+        paint_box pc 1.775 [expr {$finger_top + 0.14}] 1.935 [expr {$finger_top + 0.30}]
+        paint_box m1 1.725 [expr {$finger_top + 0.09}] 1.985 0.955
+        paint_box m1 0.63 0.795 1.985 0.955
 
-    # Drop both sources to the ptap strip
-    paint_box m1 1.47 -1.55 1.63 -0.095
-    paint_box m1 2.59 -1.55 2.75 -0.095
-    save lna_bank_unit
+        # Drop both sources to the ptap strip
+        paint_box m1 1.47 -1.55 1.63 -0.095
+        paint_box m1 2.59 -1.55 2.75 -0.095
+        save lna_bank_unit$b
+    }
 
     # Draw the dummy with its top plate tied to its bottom plate through M5
     open_cell lna_bank_dummy
@@ -88,7 +94,7 @@ proc draw_lna_bank {} {
     # slot above the dummy are heavy, because they face TopMetal1 on the tank.
     # Bit 2 therefore takes the two lowest west slots and the two highest east
     # ones, bit 3 the other two heavy slots, and bits 0 and 1 the middle of the
-    # east column, which keeps every bit within 0.2% of binary per unit.
+    # east column. The unit sizes above were chosen with this placement.
     set outer(0) {2 2 3 3 3 3 3 3}
     set outer(7) {dummy 3 3 1 0 1 2 2}
     for {set column 0} {$column < 8} {incr column} {
@@ -130,7 +136,7 @@ proc draw_lna_bank {} {
                 place lna_bank_dummy $x $y $orient
                 continue
             }
-            place lna_bank_unit $x $y $orient
+            place lna_bank_unit$b $x $y $orient
             set xl $line($column,$b)
             set xs [expr {$x - $sign * 1.77}]
             paint_box m1 [expr {min($xl - 0.19, $xs)}] [expr {$y + 0.685}] \

@@ -64,14 +64,11 @@ proc trim::judge {residuals codes limit} {
     return [dict create status $status reason $reason worst_band $band worst_mhz $miss]
 }
 
-# The two trim codes are 10 and 42. Code 10 is among the codes that band 7 takes
-# at the four corners (6 to 13 on the extracted core), and 42 near the highest
-# band code of the slow and typical processes (38 to 44). On the extracted compact
-# core the peaks of codes 12 to 47 lie up to 12 MHz below the line through codes 8
-# and 56; the line through 10 and 42 follows them within -4 to +6 MHz over codes 12
-# to 46, and rises to +10 MHz at code 6 and +13 MHz at code 52. Beyond the pair the
-# tester's error grows: at code 52, the highest band code at fast_cold, it is up to
-# 1.6 times its value at a measured code, and at code 63 up to 2.3 times.
+# The two trim codes are 10 and 42. Code 10 lies near the codes that band 7 takes
+# at the four corners (3 to 11 on the extracted core), and 42 near the highest band
+# code of the slow and typical processes. Beyond the pair the tester's error grows:
+# at code 52 it is up to 1.6 times its value at a measured code, and at code 63 up
+# to 2.3 times.
 proc trim::procedure {tester args} {
     variable code_max
     variable range_hz
