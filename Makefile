@@ -61,14 +61,15 @@ characterize:
 	signoff sim signoff/lna_bank.toml bank --corner typ
 
 # Shortest benches at the crossings of the ranges, and the trim bench at the
-# diagonals of the supply-temperature box at each process and at the
-# crossing where band 0 takes the most bank units, with mismatch samples at
-# the cold diagonal of the slow process and at that crossing, outside CI
+# diagonals of the supply-temperature box at each process, at the crossing
+# where band 0 takes the most bank units and at fast transistors against slow
+# passives at 1.26 V and -40 C, with mismatch samples at the cold diagonal of
+# the slow process and at those two crossings, outside CI
 CROSSING_CONFIG := crossings/novalna_crossings.toml
 CROSSING_CORNERS := fast_hot_low ff_wcs_cold ff_wcs_hot ss_bcs_cold ss_bcs_hot
 CROSSING_BENCHES := bias mode mode_tran tran stability
 DIAGONAL_CORNERS := tt_cold_high tt_hot_low ss_cold_high slow_hot fast_cold fast_hot_low
-TRIM_CORNERS := $(DIAGONAL_CORNERS) ss_bcs_hbt_wcs_hot_low
+TRIM_CORNERS := $(DIAGONAL_CORNERS) ss_bcs_hbt_wcs_hot_low ff_wcs_hbt_bcs_cold_high
 
 crossings:
 	@mkdir -p build/crossings
@@ -82,7 +83,7 @@ crossings:
 		cat build/crossings/bank.$$corner.log; \
 	done; \
 	for corner in $(TRIM_CORNERS); do \
-		case $$corner in ss_cold_high) samples=32 ;; ss_bcs_hbt_wcs_hot_low) samples=8 ;; *) samples=0 ;; esac; \
+		case $$corner in ss_cold_high) samples=32 ;; ss_bcs_hbt_wcs_hot_low|ff_wcs_hbt_bcs_cold_high) samples=8 ;; *) samples=0 ;; esac; \
 		echo "signoff sim $(CROSSING_CONFIG) trim --corner $$corner --samples $$samples"; \
 		signoff sim $(CROSSING_CONFIG) trim --corner $$corner --samples $$samples > build/crossings/trim.$$corner.log 2>&1 || status=1; \
 		cat build/signoff/crossings.sim.trim/spec/trim/$$corner/command.log >> build/crossings/trim.$$corner.log || status=1; \
