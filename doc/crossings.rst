@@ -306,3 +306,44 @@ or lowers 1/gm, which costs S11 at slow_cold. Three attempts are recorded in
 doc/attempts/gain_crossing_1.txt to gain_crossing_3.txt, and the row stands
 in signoff/pending with its best figure, 10.82 dB.
 
+Fast transistors against slow passives at the high supply
+---------------------------------------------------------
+
+With fast transistors and a fast HBT against slow resistors and capacitors
+(ff_wcs_hbt_bcs_cold_high: ff, 1.26 V, -40 C, wcs resistors and capacitors,
+bcs HBT), the input of mismatch sample 1 shows 26 to 33 ohm with 6 to
+15 ohm of inductive reactance across the bands (an AC run of the trim
+bench's deck at that die's codes), against 32 to 40 ohm at typ, and S1's
+source resistor is at its coldest. Row
+s11_crossing of the crossings configuration holds the S11 row's -9 dB there
+on a nominal die, and row s11_crossing_mismatch over eight fixed-seed
+mismatch samples (`signoff sim crossings/novalna_crossings.toml trim
+--corner ff_wcs_hbt_bcs_cold_high --samples 8`).
+
+.. list-table:: Figures at ff_wcs_hbt_bcs_cold_high after trim
+   :header-rows: 1
+
+   * - Figure
+     - Nominal die
+     - Over eight mismatch samples
+   * - S11, greatest across a band (dB)
+     - -9.64
+     - -9.87 to -9.08
+   * - gain, least at a band centre (dB)
+     - 12.93
+     - 12.74 to 13.10
+   * - noise figure, greatest (dB)
+     - 1.81
+     - 1.80 to 1.87
+   * - band error after trim (MHz)
+     - 16.1
+     - 11.2 to 29.6
+
+Both rows hold, the mismatch row by 0.08 dB on sample 1, where S11 lies
+between -9.9 and -9.1 dB in every band. With one unit size for every bank
+bit the same sample gave -8.97 dB. A 24 nH choke, 40 fF from rf_in to vss
+and 6 ohm of rhigh at S1's source each left less than 0.25 dB more margin
+there and cost code 0 at slow_hot or the gain at ss with fast passives and
+a slow HBT (doc/attempts/s11_crossing_1.txt to s11_crossing_3.txt), so none
+was taken.
+

@@ -1050,6 +1050,8 @@ wiring budgets (see Layout). The drift of the largest band at the hot
 diagonals, 15 to 16.5 MHz, is above the plan's 15 MHz. At ss with fast
 passives and a slow HBT at 1.14 V and 85 C the gain after trim is 11.02 dB
 on a nominal die and 10.82 dB at worst over eight mismatch samples
+(doc/crossings.rst). At ff with a fast HBT against slow passives at 1.26 V
+and -40 C, S11 meets its -9 dB by only 0.08 dB on a mismatch sample
 (doc/crossings.rst). S11 at typ misses its stretch row by 0.25 dB. The model has no mode input, and the low-gain linearity is not
 recorded. Each of these stands in signoff/pending.
 Above about -20 dBm per tone the off bank switches' drains leave their rails

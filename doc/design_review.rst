@@ -7,7 +7,7 @@ second reading added S1 to S4. R13 to R19 came from a reading of the first
 whole circuit, its benches and scripts, and of the layout plan. R20 to R26 came
 from a reading of the drawn core and of the low-gain plan, and R27 to R31 from a reading of the
 low-gain mode as built and of the crossings and off-state plan, and R32
-and R33 from runs of the crossings. Each row gives the failing case, its
+to R34 from runs of the crossings. Each row gives the failing case, its
 severity, the fix, and the test or run that covers it.
 
 .. list-table::
@@ -204,3 +204,8 @@ severity, the fix, and the test or run that covers it.
      - Serious
      - A unit size for each bit offsets the drains' coupling between bits.
      - Row band_error_mismatch_cold_high over 32 samples, make crossings.
+   * - R34
+     - S11 at ff with a fast HBT against slow passives, 1.26 V, -40 C.
+     - Minor
+     - Met by 0.08 dB after R33; three attempts at more margin recorded.
+     - Rows s11_crossing and s11_crossing_mismatch, make crossings.

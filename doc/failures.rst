@@ -501,3 +501,22 @@ the same 32 samples the worst band error is 31.3 MHz. The sizes cost
 The least margin of every band error row run is now 5.6 MHz, over eight
 samples at ss, 1.14 V and 85 C with fast passives (see the datasheet's
 Production trim section).
+
+S11 missed at fast transistors against slow passives
+----------------------------------------------------
+
+The crossings paired the HBT with the passives, and the crossing added for
+the gain row had no mirror with fast transistors and HBT against slow
+passives, so the trim bench never judged S11 there. At ff, 1.26 V and
+-40 C with wcs resistors and capacitors and a bcs HBT, sample 1 gave
+-8.97 dB with one unit size for every bank bit (nominal die -9.36 dB). On the
+present drawing its input shows 26 to 33 ohm with 6 to 15 ohm of inductive
+reactance, where
+the reactance that S1's source resistor adds at -40 C comes on top of a low
+input resistance. The crossing and its rows are now in the
+crossings configuration. With the bank's unit sizes the sample gives
+-9.08 dB, met by 0.08 dB. Three changes tried for more margin are recorded
+in doc/attempts/s11_crossing_1.txt to s11_crossing_3.txt, and none was
+taken, because each cost code 0 at slow_hot or the gain at the opposite
+crossing.
+
