@@ -319,13 +319,13 @@ Eight fixed-seed mismatch samples of the trim bench at typ give:
      - Spread over eight samples
    * - band error after trim (MHz)
      - at most 40
-     - 11.7 to 18.6
+     - 10.5 to 18.2
    * - gain (dB)
      - at least 11
-     - 11.84 to 12.22
+     - 11.85 to 12.24
    * - S11 (dB)
      - at most -9
-     - -12.65 to -11.36
+     - -12.40 to -11.16
    * - noise figure (dB)
      - at most 4.5
      - 2.27 to 2.36
@@ -334,7 +334,7 @@ Curves
 ~~~~~~
 
 The curves are from the extracted compact core at typ in high gain, with the
-codes that its trim chose (41, 35, 29, 24, 19, 15, 11 and 7 for bands 0 to
+codes that its trim chose (40, 34, 29, 24, 19, 15, 11 and 7 for bands 0 to
 7), drawn by `make plots` after a `signoff run signoff/novalna.toml` of this
 release. Low-gain curves are not drawn yet. The thick part of
 each curve is its own band. `make plots` draws them after `make signoff`.
@@ -351,7 +351,7 @@ Linearity
 IIP3 is judged on the model, at each band centre with its trimmed code,
 with the model's cubic term taken from a transistor two-tone run of the
 extracted core at code 32 alone, at the same corner. At every other code
-the model's IIP3 follows only the gain. The least is 7.51 dBm at slow_cold,
+the model's IIP3 follows only the gain. The least is 7.58 dBm at slow_cold,
 where the input device has only about 0.24 V of Vcb (tran bench). The plot shows the
 model's two-tone sweep at typ in the band with the least IIP3.
 
@@ -362,7 +362,7 @@ low codes, so at band 7 the chip's IIP3 falls below the model's figure.
 .. image:: plots/iip3.png
 
 The transistor records at slow_cold (`make linearity`, doc/linearity.rst)
-give an IIP3 of 8.18 dBm in band 0, 0.7 dB above the model, and an input
+give an IIP3 of 8.22 dBm in band 0, 0.6 dB above the model, and an input
 1 dB compression point of -5.6 dBm in band 0 and -6.4 dBm in band 7. Above
 about -20 dBm per tone the tank swing takes the drains of the off bank
 units below -0.3 V, where their junctions to the substrate conduct and
@@ -372,7 +372,7 @@ per tone. Once the junctions conduct, the off drains also charge up, to
 2.5 V at -1 dBm per tone, so an off switch then sees about twice the supply
 from drain to gate. The model does not hold the clamp, so use the
 transistor records for drives above -20 dBm. Over every code and corner the
-model's IIP3 lies between 7.3 and 9.1 dBm (`make linearity-model`, on the
+model's IIP3 lies between 7.4 and 9.0 dBm (`make linearity-model`, on the
 model bench's parameter files, doc/linearity.rst), with the cubic term of
 code 32 at every code, so this range is the model's and not the chip's.
 
@@ -564,7 +564,7 @@ most, `make wiring`) against the plan's 0.15 fF: 0.44 fF on average to the
 tank (0.75 fF at most) and 0.97 fF to everything else. Only the part that
 differs between bits bends C(code). The bank bench prints that bend over
 all 64 codes: the greatest departure from the line through codes 0 and 63 is
-0.87 of a code step at typ (bank_inl_codes), because the unit sizes below
+0.87 of a code step at typ (bank_inl_codes), because the unit sizes above
 bend C(code) on purpose so that the peaks follow the trim line. To meet the
 drain budget would take a top-plate connection no larger than the via and a
 switch whose drain contact sits under the plate, which the kit's generators

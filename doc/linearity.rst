@@ -19,7 +19,8 @@ You run the record with `make linearity`, which calls::
 
 and copies the bench's log to build/linearity.slow_cold.log. The bench
 (benches/linearity.tcl) runs on the core's extraction, which signoff makes,
-and took 1986 s on one core. Note that signoff stops a command after the
+and took 3173 s on one core in its last run, while other benches shared
+the machine. Note that signoff stops a command after the
 minutes that its bench entry gives, 60 for this one. The bench exits non-zero when a simulation or a measurement
 fails, and prints no figure after the failing step.
 
@@ -71,7 +72,7 @@ datasheet. The IIP3 is taken on each third-order product (5.04 and
 Results
 -------
 
-Every figure below is from the last run of `make linearity` (run 7 in the
+Every figure below is from the last run of `make linearity` (run 8 in the
 table of runs) on the extracted core of this release, at slow_cold.
 
 .. list-table:: Transistor linearity at slow_cold
@@ -81,23 +82,23 @@ table of runs) on the extracted core of this release, at slow_cold.
      - Value
      - Condition
    * - IIP3 (dBm)
-     - 8.18
-     - two tones at band 0, upper product (lower product 8.58)
+     - 8.22
+     - two tones at band 0, upper product (lower product 8.60)
    * - input P1dB, band 0 (dBm)
-     - -5.57
+     - -5.56
      - one tone at 5.0625 GHz, code 34
    * - input P1dB, band 7 (dBm)
      - -6.38
      - one tone at 5.9375 GHz, code 3
    * - lowest off-unit drain (V)
-     - -0.470
+     - -0.471
      - one tone at band 7, 0 dBm
    * - highest off-unit drain (V)
-     - 2.546
+     - 2.532
      - two tones, -1 dBm per tone
 
 Both intercepts come from the two lowest points (-40 and -37 dBm), where
-the fundamental's slope is 1.000 and the product's is 2.996 (lower) and
+the fundamental's slope is 1.000 and the product's is 2.995 (lower) and
 2.992 (upper). The product keeps a slope of 3.0 up to -22 dBm per tone.
 
 .. list-table:: Two tones at band 0, code 34 (dBm, drains in V)
@@ -111,75 +112,75 @@ the fundamental's slope is 1.000 and the product's is 2.996 (lower) and
      - Lowest off drain
      - Highest off drain
    * - -40
-     - -27.98
-     - -125.14
-     - -124.33
-     - 12.02
+     - -28.01
+     - -125.19
+     - -124.46
+     - 11.99
      - -0.042
      - 0.042
    * - -34
-     - -21.98
-     - -107.17
-     - -106.36
-     - 12.02
+     - -22.01
+     - -107.22
+     - -106.49
+     - 11.99
      - -0.084
      - 0.084
    * - -28
-     - -15.99
-     - -89.25
-     - -88.35
-     - 12.01
-     - -0.167
-     - 0.168
+     - -16.01
+     - -89.30
+     - -88.48
+     - 11.99
+     - -0.166
+     - 0.167
    * - -22
-     - -10.00
-     - -71.41
-     - -70.26
-     - 12.00
-     - -0.330
-     - 0.336
-   * - -19
-     - -7.02
-     - -61.74
-     - -61.82
-     - 11.98
-     - -0.415
-     - 0.526
-   * - -16
-     - -4.04
-     - -53.09
-     - -52.27
+     - -10.03
+     - -71.44
+     - -70.40
      - 11.97
+     - -0.329
+     - 0.335
+   * - -19
+     - -7.04
+     - -61.80
+     - -61.96
+     - 11.96
+     - -0.415
+     - 0.523
+   * - -16
+     - -4.06
+     - -53.11
+     - -52.43
+     - 11.94
      - -0.436
-     - 0.898
+     - 0.894
    * - -13
-     - -1.15
-     - -41.12
-     - -40.48
-     - 11.85
+     - -1.17
+     - -41.25
+     - -40.68
+     - 11.83
      - -0.447
-     - 1.405
+     - 1.398
    * - -10
-     - 0.68
-     - -20.67
+     - 0.67
+     - -20.76
      - -22.38
-     - 10.68
+     - 10.67
      - -0.427
-     - 1.688
+     - 1.684
    * - -4
-     - 2.67
-     - -12.41
-     - -14.64
-     - 6.67
-     - -0.427
-     - 2.178
+     - 2.65
+     - -12.42
+     - -14.61
+     - 6.65
+     - -0.428
+     - 2.168
    * - -1
-     - 3.66
-     - -11.68
-     - -14.19
-     - 4.66
-     - -0.434
-     - 2.546
+     - 3.63
+     - -11.67
+     - -14.20
+     - 4.63
+     - -0.435
+     - 2.532
 
 The log holds every 3 dB point. The off drains cross -0.3 V at about
 -22 dBm per tone, and from -19 dBm on they are clamped near -0.43 V. Once
@@ -198,58 +199,58 @@ by 18 to 20 dB while the gain falls 1.2 dB.
      - Lowest drain, band 7
      - Highest drain, band 7
    * - -40
-     - 12.02
+     - 11.99
      - 13.05
      - -0.021
      - -0.024
      - 0.024
    * - -20
-     - 12.01
+     - 11.98
      - 13.05
-     - -0.209
+     - -0.208
      - -0.235
      - 0.239
    * - -14
-     - 11.97
-     - 13.02
-     - -0.404
+     - 11.95
+     - 13.01
+     - -0.403
      - -0.434
-     - 0.536
+     - 0.535
    * - -10
-     - 11.93
-     - 12.97
-     - -0.449
-     - -0.474
-     - 1.076
+     - 11.90
+     - 12.96
+     - -0.450
+     - -0.475
+     - 1.075
    * - -8
-     - 11.85
+     - 11.82
      - 12.87
      - -0.456
      - -0.486
-     - 1.440
+     - 1.439
    * - -6
-     - 11.30
-     - 11.81
+     - 11.29
+     - 11.80
      - -0.452
-     - -0.479
+     - -0.480
      - 1.649
    * - -4
-     - 9.92
+     - 9.90
      - 10.34
      - -0.442
-     - -0.471
-     - 1.790
+     - -0.472
+     - 1.789
    * - -2
-     - 8.47
-     - 8.91
+     - 8.45
+     - 8.90
      - -0.437
-     - -0.470
-     - 1.940
+     - -0.471
+     - 1.938
    * - 0
-     - 7.08
+     - 7.05
      - 7.53
-     - -0.435
-     - -0.470
+     - -0.436
+     - -0.471
      - 2.112
 
 P1dB is interpolated linearly between the points around it, against the
@@ -269,17 +270,17 @@ compresses.
    * - two tones, -1 dBm per tone
      - 34
      - 0, 2, 3, 4
-     - -0.434
-     - 2.546
+     - -0.435
+     - 2.532
    * - band 0, 0 dBm
      - 34
      - 0, 2, 3, 4
-     - -0.435
-     - 1.983
+     - -0.436
+     - 1.972
    * - band 7, 0 dBm
      - 3
      - 2, 3, 4, 5
-     - -0.470
+     - -0.471
      - 2.112
 
 The drain junction forward-biases at every large drive. The extremes are
@@ -292,9 +293,9 @@ about twice the 1.14 V supply across the off switch between its drain and
 its grounded gate. This record does not judge that stress.
 
 One drain is watched for each bit. The bench finds it in the extracted
-netlist: a bank switch finger is an sg13_lv_nmos of w=0.9u and l=0.13u, two
-to a unit on a shared drain, its gate meets an rppd whose other end is a
-code pin, which names the bit, and its drain is the net that meets a
+netlist: a bank switch finger is an sg13_lv_nmos of l=0.13u, two to a unit
+on a shared drain, whose gate meets an rppd with a code pin at its other
+end, which names the bit, and its drain is the net that meets a
 cap_cmim on the tank. The first drain by name is taken for each bit, and the
 bench checks that each bit has its binary count of units, each with two
 fingers.
@@ -304,8 +305,10 @@ Runs and failures
 
 Runs 1 to 5 were made on the earlier core, with one-finger bank switches,
 no resistor at S1's source and a 9 nH choke, and used its trim (codes 36,
-31, 26, 21, 17, 12, 8 and 5). Runs 6 and 7 are on this release, whose trim
-at slow_cold gives codes 34, 29, 24, 19, 15, 11, 7 and 3. Every run used the
+31, 26, 21, 17, 12, 8 and 5). Runs 6 and 7 are on the release before the
+bank's unit sizes, whose trim at slow_cold gave codes 34, 29, 24, 19, 15,
+11, 7 and 3. Run 8 is on this release, whose trim gives codes 34, 28, 24,
+19, 15, 11, 7 and 3. Every run used the
 same two-tone levels.
 
 .. list-table::
@@ -334,7 +337,10 @@ same two-tone levels.
      - stopped by signoff's 30 minute limit at -7 dBm of the band 7 tone
    * - 7
      - the same, with the bench allowed 60 minutes
-     - the figures above, 1986 s
+     - IIP3 8.18 dBm, P1dB -5.57 and -6.38 dBm, 1986 s
+   * - 8
+     - the same as run 7, on this release
+     - the figures above, 3173 s with other benches on the machine
 
 In run 1, below -13 dBm per tone the pair slopes ranged from 2.07 to 3.62,
 and at -40 dBm per tone the products read -121.0 and -119.2 dBm, on a
@@ -345,8 +351,9 @@ abstol=1e-14 the lower product reads -125.52 dBm. Tighter settings
 by less than 0.05 dB. Runs 2 to 5 printed the same two-tone values at
 every level that was compared, and run 4 repeated run 3's single-tone
 values. Run 6 printed the same values as run 7 up to the point where it
-stopped. On this release the two-tone points take 75 to 154 s each, so the
-bench now has 60 minutes.
+stopped. In run 7 the two-tone points took 75 to 154 s each, so the bench
+has 60 minutes. In run 8 they took 118 to 240 s, with other benches sharing
+the machine.
 
 Measurement procedures
 ----------------------
@@ -402,30 +409,30 @@ The tables of every code are left in build/linearity.
      - Highest
      - a3/a1 from the transistors (per V^2)
    * - typ
-     - 8.28 (code 63)
-     - 8.77 (code 0)
-     - -46.7
+     - 8.29 (code 63)
+     - 8.79 (code 0)
+     - -46.5
    * - slow_hot
-     - 7.32 (code 63)
-     - 7.91 (code 0)
-     - -46.3
+     - 7.38 (code 63)
+     - 7.97 (code 0)
+     - -45.7
    * - slow_cold
-     - 7.35 (code 63)
-     - 7.80 (code 0)
-     - -52.9
+     - 7.44 (code 63)
+     - 7.90 (code 0)
+     - -51.7
    * - fast_cold
-     - 8.62 (code 63)
-     - 9.06 (code 0)
-     - -49.0
+     - 8.59 (code 63)
+     - 9.04 (code 0)
+     - -49.2
 
 IIP3 falls toward code 63, where the tank's impedance and the gain to v_be
 are highest. Every code clears the specification's -10 dBm by more than
 17 dB at every corner. The figures come from the runs of `signoff run
 signoff/novalna.toml` on this release, which wrote the parameter files.
 
-At slow_cold and code 34, band 0's trimmed code, the model gives 7.54 dBm
-at its peak (5.069 GHz) and 7.51 dBm at the band centre (the model bench's
-row), against the transistors' 8.18 dBm above. The model reads 0.7 dB low
+At slow_cold and code 34, band 0's trimmed code, the model gives 7.63 dBm
+at its peak (5.052 GHz) and 7.58 dBm at the band centre (the model bench's
+row), against the transistors' 8.22 dBm above. The model reads 0.6 dB low
 there. Its cubic term comes from one transistor two-tone run at code 32 and
 -20 dBm per tone, just where the off drains reach the clamp (-0.33 V at -22
 dBm and -0.42 V at -19 dBm per tone at code 34 above). The model's cubic
