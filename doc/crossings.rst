@@ -12,10 +12,10 @@ run outside CI by `make crossings`, which calls for each crossing and bench::
     signoff sim crossings/lna_bank_crossings.toml bank --corner CORNER
     signoff sim crossings/novalna_crossings.toml trim --corner DIAGONAL --samples 0
 
-with `--samples 8` at ss_cold_high, and the trim bench with `--samples 8` at
-the crossing ss_bcs_hbt_wcs_hot_low below. For this release the same commands ran
-with their own output folders, the five crossings side by side and then the
-diagonals. The input device and the divider have no bench of their
+with `--samples 32` at ss_cold_high, and the trim bench with `--samples 8` at
+the crossings ss_bcs_hbt_wcs_hot_low and ff_wcs_hbt_bcs_cold_high below. For
+this release `make crossings` ran every one of these commands in turn, in
+67 minutes. The input device and the divider have no bench of their
 own, so the transient and stability benches of the whole circuit stand for
 them.
 
@@ -75,11 +75,11 @@ them.
      - 0.187
      - 0.178
    * - transient gain at the code 32 peak (dB)
+     - 12.19
+     - 12.31
+     - 11.96
+     - 12.45
      - 12.20
-     - 12.33
-     - 11.98
-     - 12.47
-     - 12.21
    * - idle supply current (mA)
      - 5.81
      - 3.98
@@ -111,11 +111,11 @@ them.
      - 0.76
      - 0.73
    * - bank C(0) at 5 GHz (fF)
-     - 100.9
-     - 103.1
-     - 103.7
-     - 101.4
-     - 102.2
+     - 101.3
+     - 103.5
+     - 104.1
+     - 101.8
+     - 102.6
    * - bank Q at 5 GHz, every unit on
      - 15.7
      - 17.1
@@ -124,40 +124,40 @@ them.
      - 15.4
    * - gain step, least (dB)
      - 10.68
-     - 11.07
-     - 10.79
-     - 10.83
+     - 11.06
+     - 10.78
+     - 10.82
      - 10.58
    * - gain step, greatest (dB)
      - 11.95
-     - 12.27
+     - 12.26
      - 12.15
-     - 11.99
+     - 11.98
      - 11.88
    * - low-gain S11 (dB)
-     - -14.33
-     - -13.04
-     - -12.54
-     - -15.14
-     - -14.42
+     - -14.34
+     - -13.05
+     - -12.55
+     - -15.15
+     - -14.43
    * - low-gain noise figure (dB)
      - 5.77
-     - 4.47
+     - 4.48
      - 6.44
-     - 4.21
+     - 4.22
      - 5.73
    * - high-gain gain at the peaks of the mode codes, least (dB)
-     - 11.44
-     - 11.59
-     - 11.18
-     - 11.74
      - 11.43
+     - 11.58
+     - 11.17
+     - 11.73
+     - 11.42
    * - mode settling, longer of the two edges (ns, mode_tran bench)
-     - 21.9
-     - 34.0
-     - 22.3
-     - 29.1
+     - 22.5
+     - 33.5
      - 22.6
+     - 28.6
+     - 23.1
 
 Every binding row that these benches judge holds at every crossing. The
 idle supply current reads up to 5.84 mA at 85 C, where the PTAT current is
