@@ -83,7 +83,7 @@ crossings:
 		cat build/crossings/bank.$$corner.log; \
 	done; \
 	for corner in $(TRIM_CORNERS); do \
-		case $$corner in ss_cold_high) samples=32 ;; ss_bcs_hbt_wcs_hot_low|ff_wcs_hbt_bcs_cold_high) samples=8 ;; *) samples=0 ;; esac; \
+		case $$corner in ss_cold_high|ff_wcs_hbt_bcs_cold_high) samples=32 ;; ss_bcs_hbt_wcs_hot_low) samples=8 ;; *) samples=0 ;; esac; \
 		echo "signoff sim $(CROSSING_CONFIG) trim --corner $$corner --samples $$samples"; \
 		signoff sim $(CROSSING_CONFIG) trim --corner $$corner --samples $$samples > build/crossings/trim.$$corner.log 2>&1 || status=1; \
 		cat build/signoff/crossings.sim.trim/spec/trim/$$corner/command.log >> build/crossings/trim.$$corner.log || status=1; \
