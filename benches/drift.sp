@@ -73,7 +73,7 @@ end
 
 * list the bias mirror, feeds and bypass, then add the replica
 set bias = {$core}.xbias
-set bias_rest = ( n.{$bias}.xmdiode.nsg13_lv_pmos n.{$bias}.xrerep.nr1 n.{$bias}.xrbmain.nr1 )
+set bias_rest = ( n.{$bias}.xmdiode.nsg13_lv_pmos n.{$bias}.xrbmain.nr1 )
 let index = 1
 while index < 17
   set bias_rest = ( $bias_rest n.{$bias}.xmdum{$&index}.nsg13_lv_pmos )
@@ -84,7 +84,7 @@ while index < 17
     set bias_rest = ( $bias_rest n.{$bias}.xrbrep{$&index}.nr1 )
   end
   if index < 5
-    set bias_rest = ( $bias_rest c.{$bias}.xcdec{$&index}.c1 )
+    set bias_rest = ( $bias_rest c.{$bias}.xcdec{$&index}.c1 n.{$bias}.xrerep{$&index}.nr1 )
   end
   if index < 3
     set bias_rest = ( $bias_rest c.{$bias}.xcbyp{$&index}.c1 n.{$bias}.xrdec{$&index}.nr1 n.{$bias}.xrbdum{$&index}.nr1 )

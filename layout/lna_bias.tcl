@@ -63,7 +63,7 @@ proc draw_lna_bias {} {
     set fx 36.0
     set fy 10.5
     set ex 18.5
-    set emitter_l 3.6
+    set emitter_l 5.92
     set ey 6.0
     set rx 89.5
     set ry 70.0
@@ -176,16 +176,27 @@ proc draw_lna_bias {} {
     paint_box m3 53.0 0 53.5 [expr {$repbase + 0.25}]
     paint_box via2 [expr {$east - 0.1}] [expr {$repbase - 0.1}] [expr {$east + 0.1}] [expr {$repbase + 0.1}]
 
-    # place the emitter resistor left of the feed, its lower end on the ring
-    # Keep its lower end in place as its length changes
-    set rise [expr {$emitter_l - 1.45}]
-    device lna_bias $ex [expr {$ey + $rise / 2.0}] rppd w 10 l $emitter_l bar 0
-    paint_box m1 [expr {$ex - 4.98}] [expr {$ey - 1.7}] [expr {$ex + 4.98}] [expr {$ey - 0.82}]
-    paint_box m3 21.0 0 21.5 [expr {$ey + 1.25 + $rise}]
-    paint_box via2 21.05 [expr {$ey + 0.78 + $rise}] 21.45 [expr {$ey + 1.15 + $rise}]
+    # place the emitter resistor's four units left of the feed, on the ring's strip
+    set cy [expr {$ey + 2.5}]
+    set top [expr {$cy + $emitter_l / 2.0 + 0.2}]
+    set bottom [expr {$cy - $emitter_l / 2.0 - 0.2}]
+    set units {}
+    foreach offset {-3.27 -1.09 1.09 3.27} {
+        lappend units [expr {$ex + $offset}]
+    }
+    device lna_bias $ex $cy rsil w 2 l $emitter_l nx 4 bar 0 res_diff_spacing 0.6 end_spacing 0.6
+    lassign $units u1 u2 u3 u4
+
+    # chain the units from repemit on the right unit's top to the ring over the left one
+    paint_box m1 [expr {$u3 - 0.98}] [expr {$bottom - 0.105}] [expr {$u4 + 0.98}] [expr {$bottom + 0.105}]
+    paint_box m1 [expr {$u2 - 0.98}] [expr {$top - 0.105}] [expr {$u3 + 0.98}] [expr {$top + 0.105}]
+    paint_box m1 [expr {$u1 - 0.98}] [expr {$bottom - 0.105}] [expr {$u2 + 0.98}] [expr {$bottom + 0.105}]
+    paint_box m1 [expr {$u1 - 0.98}] [expr {$top - 0.105}] [expr {$u1 + 0.98}] [expr {$cy + 4.07}]
+    paint_box m3 21.0 0 21.5 [expr {$top + 0.3}]
+    paint_box via2 21.1 [expr {$top - 0.1}] 21.4 [expr {$top + 0.1}]
 
     # join the two rings and lift them to a vss bar into the bypass plate
-    paint_box m1 [expr {$ex + 5.4}] [expr {$ey - 1.0}] [expr {$fx - 10.3}] [expr {$ey + 1.0}]
+    paint_box m1 [expr {$ex + 4.87}] [expr {$ey - 1.0}] [expr {$fx - 10.3}] [expr {$ey + 1.0}]
     via_stack 29.0 [expr {$fy + 6.0}] 33.0 19.8 metal3 metal1
     paint_box m3 29.0 18.2 66.0 19.8
     via_stack 61.0 17.7 66.0 20.3 metal5 metal3
