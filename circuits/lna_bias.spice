@@ -54,8 +54,8 @@ xrbrep10 rbrep9 repbase vss rppd w=0.5u l=19u
 
 * replica emitter
 * 100 ohm is 10 times the 10 ohm DC resistance of the emitter choke, so both emitters sit at 45 mV
-* at 27 C. Its rsil rises 3100 ppm/K, so the input current falls about 8% more than PTAT at -40 C
-* and 1/gm rises, which holds S11 where a fast HBT and slow capacitors leave the feedback ratio least.
+* at 27 C. Its rsil rises 3100 ppm/K, so the input current sits about 8% below PTAT at -40 C and
+* 1/gm rises there, which holds S11 where a fast HBT and slow capacitors leave the feedback ratio least.
 xrerep1 repemit rerep1 vss rsil w=2u l=5.92u
 xrerep2 rerep1 rerep2 vss rsil w=2u l=5.92u
 xrerep3 rerep2 rerep3 vss rsil w=2u l=5.92u

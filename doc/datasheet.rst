@@ -113,41 +113,41 @@ its parameters from block runs on the extracted core at the same corner.
    * - gain, least at a band centre (dB)
      - at least 11
      - 12.06
-     - 11.67
-     - 12.02
-     - 12.23
-     - 0.67
+     - 11.69
+     - 11.97
+     - 12.15
+     - 0.69
      - extracted, trim bench
    * - noise figure, greatest at a band centre (dB)
      - at most 4.5
      - 2.29
-     - 2.95
-     - 2.08
-     - 1.68
-     - 1.55
+     - 2.94
+     - 2.10
+     - 1.72
+     - 1.56
      - extracted, trim bench
    * - S11, greatest across a band (dB)
      - at most -9
-     - -11.75
-     - -11.22
-     - -10.43
-     - -11.96
-     - 1.43
+     - -11.76
+     - -11.13
+     - -10.66
+     - -12.39
+     - 1.66
      - extracted, trim bench
    * - band error after trim, greatest (MHz)
      - at most 40
      - 8.6
-     - 25.0
-     - 17.2
-     - 22.2
-     - 15.0
+     - 25.6
+     - 19.4
+     - 24.9
+     - 14.4
      - extracted, trim bench
    * - band error before trim, greatest (MHz)
      - printed
      - 550
-     - 697
-     - 688
-     - 394
+     - 698
+     - 686
+     - 391
      -
      - extracted, trim bench
    * - code 0 at the tester's 1.2 V and 27 C (GHz)
@@ -169,58 +169,58 @@ its parameters from block runs on the extracted core at the same corner.
    * - Rollett K, least from 0.1 to 20 GHz over every code in both modes
      - above 1
      - 1.34
-     - 1.35
-     - 1.29
-     - 1.37
-     - 0.29
+     - 1.34
+     - 1.32
+     - 1.42
+     - 0.32
      - extracted, stability bench
    * - abs(delta), greatest from 0.1 to 20 GHz over every code in both modes
      - below 1
      - 0.73
      - 0.67
      - 0.73
-     - 0.76
-     - 0.24
+     - 0.75
+     - 0.25
      - extracted, stability bench
    * - transient gain after power-up, at the code 32 peak (dB)
      - at least 11
      - 12.28
-     - 11.74
-     - 12.09
-     - 12.59
-     - 0.74
+     - 11.76
+     - 12.04
+     - 12.51
+     - 0.76
      - extracted, tran bench
    * - idle supply current (mA)
      - at most 6 at typ
      - 4.99
-     - 5.60
-     - 3.88
-     - 3.84
+     - 5.73
+     - 3.65
+     - 3.48
      - 1.01
      - extracted, tran bench
    * - start-up (ns)
      - at most 1000
      - 274
      - 271
-     - 303
-     - 283
-     - 697
+     - 302
+     - 282
+     - 698
      - extracted, tran bench
    * - model peak against the transistors, greatest over 64 codes (MHz)
      - at most 25
      - 12.5
      - 11.7
      - 12.1
-     - 13.3
-     - 11.7
+     - 13.4
+     - 11.6
      - model against extracted, model bench
    * - IIP3 of the model, cubic term at code 32 alone, least over the trimmed band centres (dBm)
      - at least -10
      - 8.42
-     - 7.59
-     - 7.58
-     - 8.64
-     - 17.6
+     - 7.60
+     - 7.31
+     - 8.19
+     - 17.3
      - model, cubic term from the extracted core, model bench
    * - production fit against the sweep maximum (MHz)
      - at most 7
@@ -233,50 +233,50 @@ its parameters from block runs on the extracted core at the same corner.
    * - gain step, least over codes 0, 16, 32, 48 and 63 (dB)
      - at least 10
      - 10.86
-     - 10.47
-     - 10.74
-     - 11.08
-     - 0.47
+     - 10.48
+     - 10.72
+     - 11.04
+     - 0.48
      - extracted, mode bench
    * - gain step, greatest over the same codes (dB)
      - at most 14
      - 12.11
-     - 12.00
-     - 12.12
-     - 12.12
-     - 1.88
+     - 12.01
+     - 12.09
+     - 12.08
+     - 1.89
      - extracted, mode bench
    * - low-gain S11, greatest across 125 MHz at each peak (dB)
      - at most -10
      - -13.73
-     - -12.43
-     - -12.93
-     - -15.26
-     - 2.43
+     - -12.44
+     - -12.91
+     - -15.20
+     - 2.44
      - extracted, mode bench
    * - low-gain noise figure, greatest at the peaks (dB)
      - at most 6
      - 5.26
-     - 6.33
-     - 4.42
-     - 4.27
-     - -0.33, out of reach
+     - 6.34
+     - 4.44
+     - 4.32
+     - -0.34, out of reach
      - extracted, mode bench
    * - mode settling, longer of the two edges (ns)
      - at most 100
      - 27.5
-     - 23.0
-     - 33.8
-     - 28.9
-     - 66.2
+     - 22.6
+     - 34.7
+     - 28.4
+     - 65.3
      - extracted, mode_tran bench
    * - core peak at code 0, corner's own supply and temperature (GHz)
      - at least 6.00
      -
-     - 6.06
+     - 6.05
      -
      -
-     - 0.06
+     - 0.05
      - extracted, core_range bench of signoff/novalna_core.toml
    * - bank C(0) at 5 GHz (fF)
      - at most 123
@@ -296,11 +296,12 @@ its parameters from block runs on the extracted core at the same corner.
      - extracted bank, bank bench of signoff/lna_bank.toml
 
 Of the stretch rows at typ, the noise figure is met (2.29 dB against 3.3 dB)
-and S11 is missed: -11.75 dB against -12 dB, where the first drawn core gave
+and S11 is missed: -11.76 dB against -12 dB, where the first drawn core gave
 -12.09 dB. It stands in signoff/pending. The core's and the bank's own
 configurations run at typ, slow_hot and fast_cold only. The supply current
-follows iref, which is PTAT, so it is 5.6 mA at 85 C, and the row of 6 mA
-holds at 1.2 V and 27 C.
+follows iref, which is PTAT, and rises a little faster through the replica's
+emitter resistor (see Bias), so it is 5.7 mA at slow_hot, and the row of
+6 mA holds at 1.2 V and 27 C.
 
 The band error before trim is taken against the band table that `make trim`
 writes from the typical schematic of the core with no wiring at all, so it
@@ -319,16 +320,16 @@ Eight fixed-seed mismatch samples of the trim bench at typ give:
      - Spread over eight samples
    * - band error after trim (MHz)
      - at most 40
-     - 10.5 to 18.2
+     - 10.0 to 19.7
    * - gain (dB)
      - at least 11
-     - 11.85 to 12.24
+     - 11.86 to 12.28
    * - S11 (dB)
      - at most -9
-     - -12.40 to -11.16
+     - -12.16 to -11.19
    * - noise figure (dB)
      - at most 4.5
-     - 2.27 to 2.36
+     - 2.26 to 2.35
 
 Curves
 ~~~~~~
@@ -362,8 +363,8 @@ low codes, so at band 7 the chip's IIP3 falls below the model's figure.
 .. image:: plots/iip3.png
 
 The transistor records at slow_cold (`make linearity`, doc/linearity.rst)
-give an IIP3 of 8.22 dBm in band 0, 0.6 dB above the model, and an input
-1 dB compression point of -5.6 dBm in band 0 and -6.4 dBm in band 7. Above
+give an IIP3 of 7.94 dBm in band 0, 0.6 dB above the model, and an input
+1 dB compression point of -5.5 dBm in band 0 and -6.3 dBm in band 7. Above
 about -20 dBm per tone the tank swing takes the drains of the off bank
 units below -0.3 V, where their junctions to the substrate conduct and
 clamp them near -0.44 V. The gain holds to within 0.2 dB up to -8 dBm, but
@@ -436,36 +437,36 @@ extracted core.
      - fast_cold
    * - step, least (dB)
      - at least 10
-     - 10.87
+     - 10.86
      - 10.48
-     - 10.75
-     - 11.08
+     - 10.72
+     - 11.04
    * - step, greatest (dB)
      - at most 14
-     - 12.12
-     - 12.00
-     - 12.12
-     - 12.13
+     - 12.11
+     - 12.01
+     - 12.09
+     - 12.08
    * - low-gain S11 (dB)
      - at most -10
-     - -13.72
-     - -12.43
-     - -12.92
-     - -15.25
+     - -13.73
+     - -12.44
+     - -12.91
+     - -15.20
    * - low-gain noise figure (dB)
      - at most 6
-     - 5.25
-     - 6.33
-     - 4.42
-     - 4.26
+     - 5.26
+     - 6.34
+     - 4.44
+     - 4.32
    * - settling after an edge of high_gain (ns)
      - at most 100
-     - 27.2
-     - 23.1
-     - 34.6
-     - 28.8
+     - 27.5
+     - 22.6
+     - 34.7
+     - 28.4
 
-The low-gain noise figure misses its 6 dB at slow_hot by 0.33 dB. At 85 C
+The low-gain noise figure misses its 6 dB at slow_hot by 0.34 dB. At 85 C
 every change that lowers it (a larger Rsh, more capacitance at the base, a
 larger hold resistor) lowers the step by about as much, and the step keeps
 0.48 dB over its 10 dB there: on the compact core a 4.4 um Rsh gave 6.02 dB
@@ -473,7 +474,7 @@ with the step at 10.05 dB (mode bench at slow_hot). Four attempts are
 recorded in doc/attempts, and the row stands in signoff/pending. The
 high-gain noise figure pays for S1's Ron and its source resistor, whose
 noise sits on the base like base resistance, with about 0.9 dB at slow_hot
-(2.95 dB against 2.02 dB before the mode was added, and 2.51 dB before the
+(2.94 dB against 2.02 dB before the mode was added, and 2.51 dB before the
 source resistor). The low-gain figures
 at the crossings are in doc/crossings.rst.
 
@@ -557,7 +558,7 @@ Q*(Con/Coff - 1) of a unit is bounded by 1/(w Ron Cx), where Cx is the off
 switch's own capacitance, so Q trades against range: a switch of 2.0 um gave
 13.23 at slow_hot and took code 0 of the core 48 MHz lower (trim bench on an
 extraction of that drawing). The gain at slow_hot clears its row by
-0.67 dB.
+0.69 dB.
 
 Each unit's drain carries 1.41 fF of extracted wiring on average (1.52 fF at
 most, `make wiring`) against the plan's 0.15 fF: 0.44 fF on average to the
@@ -596,14 +597,25 @@ Bias
 
 A PMOS mirror multiplies iref by nine into a replica npn13G2 of Nx 3 at the
 same current density as the input device. The replica's base feed and
-emitter resistor (100 ohm) are ten times the input device's base feed and the
-20 nH choke's DC resistance (10 ohm), so the input device runs at ten times
-the replica current.
-The bias block draws 0.501 mA with iref at typ (`make characterize`). The input device's base feed is
-10 kohm (see Gain modes), and it sits beside the input row, so that the long
-route to the bias block carries the replica's DC node rather than the base. A 10 pF bypass (lna_bypass)
-holds the tank's supply return at RF ground, and a 20 pF leg through 10 ohm
-damps the package resonance.
+emitter resistor (100 ohm at 27 C) are ten times the input device's base
+feed and the 20 nH choke's DC resistance (10 ohm), so the input device runs
+at ten times the replica current at 27 C.
+
+The emitter resistor is four rsil units in series. rsil rises 3100 ppm/K
+while the choke's resistance stays put, so the input current runs below PTAT
+when cold and above it when hot. The tran bench of `signoff run
+signoff/novalna.toml` gives an input current of 4.48 mA at typ, 5.16 mA at
+slow_hot and 3.27 mA at slow_cold. The lower current raises 1/gm where a
+fast HBT against slow capacitors leaves the feedback ratio, and with it the
+input resistance, at its least (see doc/crossings.rst). It costs some drift
+of the band peaks, which Drift below gives.
+
+The bias block draws 0.501 mA with iref at typ (`make characterize`). The
+input device's base feed is 10 kohm (see Gain modes), and it sits beside the
+input row, so that the long route to the bias block carries the replica's DC
+node rather than the base. A 10 pF bypass (lna_bypass) holds the tank's
+supply return at RF ground, and a 20 pF leg through 10 ohm damps the package
+resonance.
 
 Production trim
 ---------------
@@ -652,30 +664,32 @@ typ (see Bank).
      - Drift from 27 C and 1.2 V, largest band (MHz)
    * - typ
      - 8.6
-     - 10.5 to 18.2
+     - 10.0 to 19.7
      - 0
    * - slow_hot
-     - 25.0
-     - 21.8 to 31.7
-     - 16.5
+     - 25.6
+     - 19.6 to 30.0
+     - 17.4
    * - slow_cold
-     - 17.2
-     - 8.2 to 21.2
-     - 2.0
+     - 19.4
+     - 10.2 to 20.0
+     - 0.3
    * - fast_cold
-     - 22.2
-     - 15.3 to 24.5
-     - 11.5
+     - 24.9
+     - 19.0 to 31.8
+     - 14.1
 
 The trim bench also runs at the six diagonals of the supply-temperature box
 in `make crossings`, with rows of the crossings configuration that hold the
 40 MHz there, print the 34 MHz aim, and hold the 40 MHz over 32 mismatch
 samples at ss, -40 C and 1.26 V. The worst nominal die is at that diagonal,
-30.5 MHz with 11.3 MHz of drift, and its samples give 14.3 to 31.3 MHz
+32.7 MHz with 13.6 MHz of drift, and its samples give 18.3 to 33.9 MHz
 (doc/crossings.rst gives each diagonal). At ss with fast passives and a slow
-HBT at 1.14 V and 85 C the nominal die gives 24.6 MHz and eight samples 21.9
-to 34.4 MHz. The least margin of the band error row over the runs above is
-therefore 5.6 MHz, on sample 5 at that crossing.
+HBT at 1.14 V and 85 C the nominal die gives 25.3 MHz and eight samples 22.1
+to 34.1 MHz, and at ff with a fast HBT against slow passives at 1.26 V and
+-40 C the nominal die gives 18.5 MHz and 32 samples 12.5 to 32.7 MHz. The
+least margin of the band error row over the runs above is therefore
+5.9 MHz, on sample 3 at ss with fast passives and a slow HBT.
 
 .. list-table:: Error budget of the band error row at 40 MHz, on the extraction
    :header-rows: 1
@@ -691,10 +705,10 @@ therefore 5.6 MHz, on sample 5 at that crossing.
      - against codes 10 and 42, -5 to +8 MHz over codes 0 to 26, +9 to +16 MHz over codes 27 to 31, -7 to +5 MHz over codes 32 to 46 and +14 MHz at code 52
    * - mismatch
      - 8 MHz
-     - up to 9.8 MHz more than the nominal die over eight samples (ss with fast passives and a slow HBT, 1.14 V, 85 C)
+     - up to 14.2 MHz more than the nominal die over 32 samples (ff with a fast HBT against slow passives, 1.26 V, -40 C)
    * - drift from the trim conditions
      - 5 MHz
-     - up to 16.5 MHz at slow_hot, 19.5 MHz at ss with fast passives and a slow HBT at 1.14 V and 85 C, and 11.3 MHz at the cold diagonals
+     - up to 17.6 MHz at the hot diagonals, 20.6 MHz at ss with fast passives and a slow HBT at 1.14 V and 85 C, and 14.1 MHz at the cold diagonals
    * - bias of the peak fit
      - 2 MHz
      - up to 3.1 MHz at slow_hot
@@ -703,10 +717,10 @@ The terms can add at one band. A die whose band centre falls at the edge of
 a code's rounding takes the whole half step, and the misfit and the drift of
 that code come on top. With one unit size for every bit, sample 9 at ss,
 -40 C and 1.26 V took band 7 to code 1 and missed by 41.0 MHz, half a step
-of rounding with +13.3 MHz of misfit and +11.6 MHz of drift, of which
-+7.2 MHz is the supply's part. With the bank's unit sizes the same 32
-samples give at most 31.3 MHz. No bound over all dies was computed for this
-drawing.
+of rounding with +13.3 MHz of misfit and +11.6 MHz of drift, of which +7.2
+MHz is the supply's part. With the bank's unit sizes and the replica's rsil
+emitter resistor the same 32 samples give at most 33.9 MHz. No bound over
+all dies was computed for this drawing.
 
 Drift
 ~~~~~
@@ -727,29 +741,29 @@ block leaves no shift, so no device with a temperature term is missed.
      - -40 C (MHz)
      - 85 C (MHz)
    * - whole circuit at 1.2 V
-     - +5.03
-     - -7.54
+     - +7.43
+     - -8.88
    * - part of S1's source resistor (rhigh, 8.2, 7.0 and 6.1 ohm at -40, 27 and 85 C)
-     - -7.10
-     - +5.47
-   * - part of the iref's PTAT slope (input current 3.51, 4.49 and 5.32 mA)
-     - +6.15
-     - -5.25
+     - -7.04
+     - +5.49
+   * - part of the iref's PTAT slope
+     - +6.36
+     - -5.17
    * - part of S1 (its Ron)
-     - +3.08
-     - -3.91
+     - +3.06
+     - -3.93
+   * - part of the rest of the bias, most of it the replica's rsil emitter resistor
+     - +2.88
+     - -1.71
    * - part of the bank (its off switches' drain capacitance)
      - +1.33
      - -2.05
    * - part of the chip pin's ESD pair
-     - +1.35
-     - -0.96
+     - +1.33
+     - -0.97
    * - part of the input devices with the replica
-     - -1.40
-     - -1.20
-   * - part of the rest of the bias
-     - +0.49
-     - -0.38
+     - -1.13
+     - -1.12
    * - part of the HBTs' transit time alone
      - -0.38
      - +0.31
@@ -767,11 +781,11 @@ block leaves no shift, so no device with a temperature term is missed.
    * - 1.26 V at 27 C
      - +5.35
    * - -40 C at 1.26 V
-     - +10.06
+     - +12.40
    * - 85 C at 1.14 V
-     - -14.01
+     - -15.38
 
-The parts add to +3.4 and -7.9 MHz, close to the whole. About half of the
+The parts add to +6.3 and -9.1 MHz, close to the whole. About half of the
 supply term is the gate drive of S1 and of the bank's on switches, which
 follow vdd, and the rest is the input devices' Ccb, since their Vcb is
 about 0.35 V at 1.2 V. Holding the input devices alone, or the bias alone,
@@ -780,15 +794,18 @@ held together.
 
 S1's source resistor is the one part with the opposite sign. Its 7 ohm in
 series with C2b makes the feedback reactive, and its fall with temperature
-moves the peak up as it warms, against S1's Ron, the bank's junctions and
-the PTAT current, which move it down. Before it, with one-finger bank
+moves the peak up as it warms, against S1's Ron, the bank's junctions, the
+PTAT current and the replica's rsil, which move it down. The rsil's part,
++2.9 and -1.7 MHz, is the price of the input match at the cold crossings
+(see Bias). Before S1's source resistor, with one-finger bank
 switches, the same run gave +13.37 and -14.23 MHz at -40 and 85 C and
 +18.29 and -20.36 MHz at the diagonals. On the extraction the drift is
 larger at the low codes, where the input devices' capacitance is the larger
-share of the tank: the largest band moves 11 MHz at the cold diagonals and
-15 to 16.5 MHz at the hot ones (trim bench), against the 15 MHz that the plan
-gives it, and 21 to 27 MHz before. The supply's part is not compensated, and
-it takes the hot diagonals past the plan's figure.
+share of the tank: the largest band moves 13.6 to 14.1 MHz at the cold
+diagonals and 16.9 to 17.6 MHz at the hot ones (trim bench in `make
+crossings`), against the 15 MHz that the plan gives it, and 21 to 27 MHz
+before S1's source resistor. The supply's part is not compensated, and with
+the rsil's part it takes the hot diagonals past the plan's figure.
 
 Real-number model
 -----------------
@@ -970,7 +987,7 @@ the top over a row of landing dummies, and its vss strap and rail returns
 above the bar. The bias band runs across the whole top: the supply bypass
 and the damped decap as six MIM strips, the two bypass strips over the bank,
 and the PMOS mirror in eight interdigitated rows under the damped strips,
-with its rppd feeds and 16 dummies.
+with its rppd feeds, 16 dummies and the replica's four rsil emitter units.
 
 Magic extracts no inductance, so the drawn tank loop is computed. The
 layout script writes the path of the tank current, from the tank port along
@@ -1037,7 +1054,7 @@ Known limits
 
 The bank's Q is 11.78 at slow_hot against its budget of 12, as described
 under Bank, recorded out of reach after three attempts (doc/attempts); the
-gain row that the budget serves is met. The low-gain noise figure is 6.33 dB
+gain row that the budget serves is met. The low-gain noise figure is 6.34 dB
 at slow_hot against 6 dB, recorded out of reach after four attempts. Code 0
 sits at 6.07 GHz at slow_hot against the 6.18 GHz of the project's own
 range row, recorded out of reach after three attempts, since S1's source
@@ -1047,13 +1064,14 @@ row at typ with 0.0015 GHz. A die 5% low
 still misses the top band at slow_hot (doc/design_review.rst, R21). The
 tank loop, the tank, the base and the bank drains are over the plan's
 wiring budgets (see Layout). The drift of the largest band at the hot
-diagonals, 15 to 16.5 MHz, is above the plan's 15 MHz. At ss with fast
-passives and a slow HBT at 1.14 V and 85 C the gain after trim is 11.02 dB
+diagonals, 16.9 to 17.6 MHz, is above the plan's 15 MHz. At ss with fast
+passives and a slow HBT at 1.14 V and 85 C the gain after trim is 11.01 dB
 on a nominal die and 10.82 dB at worst over eight mismatch samples
-(doc/crossings.rst). At ff with a fast HBT against slow passives at 1.26 V
-and -40 C, S11 meets its -9 dB by only 0.08 dB on a mismatch sample
-(doc/crossings.rst). S11 at typ misses its stretch row by 0.25 dB. The model has no mode input, and the low-gain linearity is not
-recorded. Each of these stands in signoff/pending.
+(doc/crossings.rst). S11 at typ misses its stretch row by 0.24 dB. The
+model has no mode input, and the low-gain linearity is not recorded. Each of
+these stands in signoff/pending. At ff with a fast HBT against slow passives
+at 1.26 V and -40 C, S11 meets its -9 dB over 32 mismatch samples with
+0.22 dB to spare (doc/crossings.rst).
 Above about -20 dBm per tone the off bank switches' drains leave their rails
 in high gain (down to -0.47 V and up to 2.5 V at slow_cold, doc/linearity.rst), which bends the
 third-order products and stresses the switches. No row judges that stress,

@@ -157,7 +157,7 @@ severity, the fix, and the test or run that covers it.
    * - R24
      - The base node's noise takes the low-gain NF past 6 dB.
      - Serious
-     - Main base feed 10 kohm and replica feed 100 kohm, S1's gate through its own 20 kohm rppd, a 40 kohm hold. The low-gain NF is still 6.33 dB at slow_hot. A 20 kohm feed met it on the schematic but took the mirror out of saturation at slow_hot, and a 4.4 um Rsh gave 6.02 dB with the step at 10.05 dB (doc/attempts, four attempts).
+     - Main base feed 10 kohm and replica feed 100 kohm, S1's gate through its own 20 kohm rppd, a 40 kohm hold. The low-gain NF is still 6.34 dB at slow_hot. A 20 kohm feed met it on the schematic but took the mirror out of saturation at slow_hot, and a 4.4 um Rsh gave 6.02 dB with the step at 10.05 dB (doc/attempts, four attempts).
      - Row low_gain_noise_figure at every corner, met at three and recorded out of reach at slow_hot. The tran bench prints mirror_headroom_v at every corner.
    * - R25
      - S1's channel charge steps the base at a mode change.
@@ -205,7 +205,7 @@ severity, the fix, and the test or run that covers it.
      - A unit size for each bit offsets the drains' coupling between bits.
      - Row band_error_mismatch_cold_high over 32 samples, make crossings.
    * - R34
-     - S11 at ff with a fast HBT against slow passives, 1.26 V, -40 C.
-     - Minor
-     - Met by 0.08 dB after R33; three attempts at more margin recorded.
-     - Rows s11_crossing and s11_crossing_mismatch, make crossings.
+     - S11 on mismatch dies at ff with a fast HBT against slow passives, 1.26 V, -40 C.
+     - Serious
+     - An rsil replica emitter resistor lowers the input current when cold, raising 1/gm.
+     - Row s11_crossing_mismatch over 32 samples, make crossings.

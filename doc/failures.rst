@@ -520,3 +520,42 @@ in doc/attempts/s11_crossing_1.txt to s11_crossing_3.txt, and none was
 taken, because each cost code 0 at slow_hot or the gain at the opposite
 crossing.
 
+
+S11 missed on mismatch dies at fast transistors against slow passives
+---------------------------------------------------------------------
+
+Row s11_crossing_mismatch ran eight samples, whose worst gave -9.08 dB. Over
+32 samples (`signoff sim crossings/novalna_crossings.toml trim --corner
+ff_wcs_hbt_bcs_cold_high --samples 32`) it missed at -8.84 dB on sample 12,
+with four samples outside. The unit sizes of the bank had moved the band
+codes of sample 1, not the match. The cause is the feedback ratio. Its C1
+side is mostly the input devices' Ccb, which is least with a fast HBT, while
+C2b is greatest with slow capacitors, and the kit draws each input device's
+area with a standard deviation of 10%. On sample 12 the ratio was 0.055
+against 0.063 on the nominal die, and with that die's HBT mismatch taken out
+it was 0.063 again. Its input sat at 25 to 28 ohm with 5 to 11 ohm of
+inductive reactance at the bands' lower edges (scratch AC runs of the trim
+bench's deck at the die's codes).
+
+The replica's emitter resistor is now four rsil units, whose 3100 ppm/K
+lowers the input current at -40 C, so that 1/gm rises where the ratio is
+least. Over the same 32 samples the worst is -9.22 dB, on sample 9. The rsil
+adds drift, +2.9 and -1.7 MHz at code 32 on the typical schematic (drift
+bench), and the largest band now drifts 13.6 to 14.1 MHz at the cold
+diagonals and 16.9 to 17.6 MHz at the hot ones (make crossings), against
+11.3 to 11.5 and 15.1 to 16.5 MHz before. The worst band error at ss, -40 C
+and 1.26 V rose from 31.3 to 33.9 MHz over its 32 samples, and the idle
+current at the 85 C crossings from 5.81 to 5.84 mA to 6.01 to 6.09 mA, past
+the 6 mA that the specification sets at 27 C. The gain at ss with
+fast passives and a slow HBT at 1.14 V and 85 C moved from 11.02 to 11.01 dB
+on the nominal die, where band 0 now takes code 45.
+
+Two other changes were judged over the same 32 samples, with the trim bench
+run on edited copies of the previous extraction, and set aside. S1's source
+resistor at 4.5 ohm took the reactance down and gave -9.07 dB, but the gain
+at ss with fast passives and a slow HBT at 1.14 V and 85 C fell to 10.995 dB
+on the nominal die, below a row that holds, and the largest band's drift at
+the hot diagonals rose to 19.2 MHz. C2b at 22.0 um raised the ratio and gave
+-9.25 dB, but that gain fell to 10.88 dB. The three changes in
+doc/attempts/s11_crossing_1.txt to s11_crossing_3.txt had been judged on
+sample 1 alone.

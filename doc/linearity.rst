@@ -19,7 +19,7 @@ You run the record with `make linearity`, which calls::
 
 and copies the bench's log to build/linearity.slow_cold.log. The bench
 (benches/linearity.tcl) runs on the core's extraction, which signoff makes,
-and took 3173 s on one core in its last run, while other benches shared
+and took 2344 s on one core in its last run, while other benches shared
 the machine. Note that signoff stops a command after the
 minutes that its bench entry gives, 60 for this one. The bench exits non-zero when a simulation or a measurement
 fails, and prints no figure after the failing step.
@@ -72,7 +72,7 @@ datasheet. The IIP3 is taken on each third-order product (5.04 and
 Results
 -------
 
-Every figure below is from the last run of `make linearity` (run 8 in the
+Every figure below is from the last run of `make linearity` (run 9 in the
 table of runs) on the extracted core of this release, at slow_cold.
 
 .. list-table:: Transistor linearity at slow_cold
@@ -82,24 +82,24 @@ table of runs) on the extracted core of this release, at slow_cold.
      - Value
      - Condition
    * - IIP3 (dBm)
-     - 8.22
-     - two tones at band 0, upper product (lower product 8.60)
+     - 7.94
+     - two tones at band 0, upper product (lower product 8.27)
    * - input P1dB, band 0 (dBm)
-     - -5.56
+     - -5.54
      - one tone at 5.0625 GHz, code 34
    * - input P1dB, band 7 (dBm)
-     - -6.38
+     - -6.34
      - one tone at 5.9375 GHz, code 3
    * - lowest off-unit drain (V)
-     - -0.471
+     - -0.472
      - one tone at band 7, 0 dBm
    * - highest off-unit drain (V)
-     - 2.532
+     - 2.530
      - two tones, -1 dBm per tone
 
 Both intercepts come from the two lowest points (-40 and -37 dBm), where
-the fundamental's slope is 1.000 and the product's is 2.995 (lower) and
-2.992 (upper). The product keeps a slope of 3.0 up to -22 dBm per tone.
+the fundamental's slope is 1.000 and the product's is 2.997 (lower) and
+2.991 (upper). The product keeps a slope of 3.0 up to -22 dBm per tone.
 
 .. list-table:: Two tones at band 0, code 34 (dBm, drains in V)
    :header-rows: 1
@@ -112,82 +112,82 @@ the fundamental's slope is 1.000 and the product's is 2.995 (lower) and
      - Lowest off drain
      - Highest off drain
    * - -40
-     - -28.01
-     - -125.19
-     - -124.46
-     - 11.99
+     - -28.06
+     - -124.59
+     - -123.94
+     - 11.94
      - -0.042
      - 0.042
    * - -34
-     - -22.01
-     - -107.22
-     - -106.49
-     - 11.99
-     - -0.084
-     - 0.084
-   * - -28
-     - -16.01
-     - -89.30
-     - -88.48
-     - 11.99
-     - -0.166
-     - 0.167
-   * - -22
-     - -10.03
-     - -71.44
-     - -70.40
-     - 11.97
-     - -0.329
-     - 0.335
-   * - -19
-     - -7.04
-     - -61.80
-     - -61.96
-     - 11.96
-     - -0.415
-     - 0.523
-   * - -16
-     - -4.06
-     - -53.11
-     - -52.43
+     - -22.06
+     - -106.61
+     - -105.97
      - 11.94
-     - -0.436
-     - 0.894
-   * - -13
-     - -1.17
-     - -41.25
-     - -40.68
-     - 11.83
-     - -0.447
-     - 1.398
-   * - -10
-     - 0.67
-     - -20.76
-     - -22.38
-     - 10.67
-     - -0.427
-     - 1.684
-   * - -4
-     - 2.65
-     - -12.42
-     - -14.61
-     - 6.65
-     - -0.428
-     - 2.168
-   * - -1
-     - 3.63
-     - -11.67
-     - -14.20
-     - 4.63
+     - -0.083
+     - 0.083
+   * - -28
+     - -16.06
+     - -88.67
+     - -87.96
+     - 11.94
+     - -0.165
+     - 0.166
+   * - -22
+     - -10.08
+     - -70.78
+     - -69.89
+     - 11.92
+     - -0.327
+     - 0.332
+   * - -19
+     - -7.10
+     - -61.11
+     - -61.37
+     - 11.90
+     - -0.414
+     - 0.517
+   * - -16
+     - -4.13
+     - -52.27
+     - -51.90
+     - 11.87
      - -0.435
-     - 2.532
+     - 0.884
+   * - -13
+     - -1.23
+     - -41.39
+     - -40.64
+     - 11.77
+     - -0.448
+     - 1.386
+   * - -10
+     - 0.63
+     - -21.03
+     - -22.60
+     - 10.63
+     - -0.428
+     - 1.679
+   * - -4
+     - 2.63
+     - -12.62
+     - -14.83
+     - 6.63
+     - -0.429
+     - 2.164
+   * - -1
+     - 3.62
+     - -11.82
+     - -14.42
+     - 4.62
+     - -0.435
+     - 2.530
 
 The log holds every 3 dB point. The off drains cross -0.3 V at about
 -22 dBm per tone, and from -19 dBm on they are clamped near -0.43 V. Once
 the junction conducts, the drain charges up, so its highest value climbs
 past the supply at -13 dBm and reaches 2.5 V at -1 dBm. From -19 dBm the
-two products part by up to 2.5 dB, and between -13 and -10 dBm they rise
-by 18 to 20 dB while the gain falls 1.2 dB.
+two products part by up to 2.6 dB, and between -13 and -10 dBm they rise
+by 18 to 20 dB while the gain falls 1.1 dB.
 
 .. list-table:: One tone, gain from the source EMF (dB) and off drains (V)
    :header-rows: 1
@@ -199,59 +199,59 @@ by 18 to 20 dB while the gain falls 1.2 dB.
      - Lowest drain, band 7
      - Highest drain, band 7
    * - -40
-     - 11.99
-     - 13.05
+     - 11.94
+     - 13.00
      - -0.021
      - -0.024
      - 0.024
    * - -20
-     - 11.98
-     - 13.05
-     - -0.208
-     - -0.235
-     - 0.239
+     - 11.93
+     - 12.99
+     - -0.207
+     - -0.234
+     - 0.237
    * - -14
-     - 11.95
-     - 13.01
-     - -0.403
-     - -0.434
-     - 0.535
+     - 11.89
+     - 12.95
+     - -0.401
+     - -0.433
+     - 0.529
    * - -10
-     - 11.90
-     - 12.96
-     - -0.450
+     - 11.84
+     - 12.91
+     - -0.449
      - -0.475
-     - 1.075
+     - 1.065
    * - -8
-     - 11.82
-     - 12.87
+     - 11.75
+     - 12.81
      - -0.456
-     - -0.486
-     - 1.439
+     - -0.489
+     - 1.428
    * - -6
-     - 11.29
-     - 11.80
+     - 11.24
+     - 11.78
      - -0.452
      - -0.480
-     - 1.649
+     - 1.642
    * - -4
-     - 9.90
-     - 10.34
-     - -0.442
-     - -0.472
-     - 1.789
+     - 9.88
+     - 10.32
+     - -0.443
+     - -0.473
+     - 1.785
    * - -2
-     - 8.45
-     - 8.90
-     - -0.437
+     - 8.43
+     - 8.89
+     - -0.438
      - -0.471
-     - 1.938
+     - 1.932
    * - 0
-     - 7.05
-     - 7.53
+     - 7.04
+     - 7.52
      - -0.436
-     - -0.471
-     - 2.112
+     - -0.472
+     - 2.109
 
 P1dB is interpolated linearly between the points around it, against the
 gain at -40 dBm. With one tone the off drains pass -0.3 V between -20 and
@@ -271,7 +271,7 @@ compresses.
      - 34
      - 0, 2, 3, 4
      - -0.435
-     - 2.532
+     - 2.530
    * - band 0, 0 dBm
      - 34
      - 0, 2, 3, 4
@@ -280,8 +280,8 @@ compresses.
    * - band 7, 0 dBm
      - 3
      - 2, 3, 4, 5
-     - -0.471
-     - 2.112
+     - -0.472
+     - 2.109
 
 The drain junction forward-biases at every large drive. The extremes are
 taken over the window, and they depend on how long the tone has run,
@@ -307,8 +307,9 @@ Runs 1 to 5 were made on the earlier core, with one-finger bank switches,
 no resistor at S1's source and a 9 nH choke, and used its trim (codes 36,
 31, 26, 21, 17, 12, 8 and 5). Runs 6 and 7 are on the release before the
 bank's unit sizes, whose trim at slow_cold gave codes 34, 29, 24, 19, 15,
-11, 7 and 3. Run 8 is on this release, whose trim gives codes 34, 28, 24,
-19, 15, 11, 7 and 3. Every run used the
+11, 7 and 3. Run 8 is on the release before the replica's rsil emitter
+resistor, and run 9 on this release, and the trim of both gives codes 34,
+28, 24, 19, 15, 11, 7 and 3. Every run used the
 same two-tone levels.
 
 .. list-table::
@@ -339,8 +340,11 @@ same two-tone levels.
      - the same, with the bench allowed 60 minutes
      - IIP3 8.18 dBm, P1dB -5.57 and -6.38 dBm, 1986 s
    * - 8
+     - the same as run 7, on the release before the rsil emitter resistor
+     - IIP3 8.22 dBm, P1dB -5.56 and -6.38 dBm, 3173 s with other benches on the machine
+   * - 9
      - the same as run 7, on this release
-     - the figures above, 3173 s with other benches on the machine
+     - the figures above, 2344 s with other benches on the machine
 
 In run 1, below -13 dBm per tone the pair slopes ranged from 2.07 to 3.62,
 and at -40 dBm per tone the products read -121.0 and -119.2 dBm, on a
@@ -352,8 +356,8 @@ by less than 0.05 dB. Runs 2 to 5 printed the same two-tone values at
 every level that was compared, and run 4 repeated run 3's single-tone
 values. Run 6 printed the same values as run 7 up to the point where it
 stopped. In run 7 the two-tone points took 75 to 154 s each, so the bench
-has 60 minutes. In run 8 they took 118 to 240 s, with other benches sharing
-the machine.
+has 60 minutes. In run 8 they took 118 to 240 s and in run 9 79 to 194 s,
+with other benches sharing the machine.
 
 Measurement procedures
 ----------------------
@@ -411,28 +415,28 @@ The tables of every code are left in build/linearity.
    * - typ
      - 8.29 (code 63)
      - 8.79 (code 0)
-     - -46.5
+     - -46.4
    * - slow_hot
-     - 7.38 (code 63)
+     - 7.40 (code 63)
      - 7.97 (code 0)
-     - -45.7
+     - -47.3
    * - slow_cold
-     - 7.44 (code 63)
-     - 7.90 (code 0)
-     - -51.7
+     - 7.18 (code 63)
+     - 7.64 (code 0)
+     - -50.2
    * - fast_cold
-     - 8.59 (code 63)
-     - 9.04 (code 0)
-     - -49.2
+     - 8.15 (code 63)
+     - 8.60 (code 0)
+     - -46.3
 
 IIP3 falls toward code 63, where the tank's impedance and the gain to v_be
 are highest. Every code clears the specification's -10 dBm by more than
 17 dB at every corner. The figures come from the runs of `signoff run
 signoff/novalna.toml` on this release, which wrote the parameter files.
 
-At slow_cold and code 34, band 0's trimmed code, the model gives 7.63 dBm
-at its peak (5.052 GHz) and 7.58 dBm at the band centre (the model bench's
-row), against the transistors' 8.22 dBm above. The model reads 0.6 dB low
+At slow_cold and code 34, band 0's trimmed code, the model gives 7.37 dBm
+at its peak (5.053 GHz) and 7.31 dBm at the band centre (the model bench's
+row), against the transistors' 7.94 dBm above. The model reads 0.6 dB low
 there. Its cubic term comes from one transistor two-tone run at code 32 and
 -20 dBm per tone, just where the off drains reach the clamp (-0.33 V at -22
 dBm and -0.42 V at -19 dBm per tone at code 34 above). The model's cubic

@@ -46,25 +46,25 @@ at typ on the schematic of each block, run on this release.
 
 | Row | Limit | typ | Worst | Where |
 |---|---|---|---|---|
-| gain after trim (dB) | at least 11 | 12.06 | 11.67 | slow_hot |
-| noise figure (dB) | at most 4.5 | 2.29 | 2.95 | slow_hot |
-| S11 across each band (dB) | at most -9 | -11.75 | -10.43 | slow_cold |
-| band error after trim (MHz) | at most 40 | 8.6 | 25.0 | slow_hot |
-| band error before trim, against the schematic's band table (MHz) | printed | 550 | 697 | slow_hot |
+| gain after trim (dB) | at least 11 | 12.06 | 11.69 | slow_hot |
+| noise figure (dB) | at most 4.5 | 2.29 | 2.94 | slow_hot |
+| S11 across each band (dB) | at most -9 | -11.76 | -10.66 | slow_cold |
+| band error after trim (MHz) | at most 40 | 8.6 | 25.6 | slow_hot |
+| band error before trim, against the schematic's band table (MHz) | printed | 550 | 698 | slow_hot |
 | code 0 at the tester's conditions (GHz) | at least 6.18 (own row) | 6.18 | 6.07 | slow_hot, open |
 | code 63 at the tester's conditions (GHz) | at most 4.85 (own row) | 4.67 | 4.83 | fast_cold |
-| Rollett K, 0.1 to 20 GHz, 64 codes, both modes | above 1 | 1.34 | 1.29 | slow_cold |
-| abs(delta), 0.1 to 20 GHz, 64 codes, both modes | below 1 | 0.73 | 0.76 | fast_cold |
-| transient gain at the code 32 peak (dB) | at least 11 | 12.28 | 11.74 | slow_hot |
+| Rollett K, 0.1 to 20 GHz, 64 codes, both modes | above 1 | 1.34 | 1.32 | slow_cold |
+| abs(delta), 0.1 to 20 GHz, 64 codes, both modes | below 1 | 0.73 | 0.75 | fast_cold |
+| transient gain at the code 32 peak (dB) | at least 11 | 12.28 | 11.76 | slow_hot |
 | supply current at 1.2 V, 27 C (mA) | at most 6 | 4.99 | | typ |
-| start-up (ns) | at most 1000 | 274 | 303 | slow_cold |
-| model peak against the transistors, 64 codes (MHz) | at most 25 | 12.5 | 13.3 | fast_cold |
-| IIP3 from the model, trimmed band centres (dBm) | at least -10 | 8.42 | 7.58 | slow_cold |
-| gain step, high gain less low gain (dB) | 10 to 14 | 10.86 to 12.11 | 10.47 | slow_hot |
-| low-gain S11 (dB) | at most -10 | -13.73 | -12.43 | slow_hot |
-| low-gain noise figure (dB) | at most 6 | 5.26 | 6.33 | slow_hot, open |
-| mode settling (ns) | at most 100 | 27.5 | 33.8 | slow_cold |
-| core peak at code 0 (GHz) | at least 6.00 | | 6.06 | slow_hot |
+| start-up (ns) | at most 1000 | 274 | 302 | slow_cold |
+| model peak against the transistors, 64 codes (MHz) | at most 25 | 12.5 | 13.4 | fast_cold |
+| IIP3 from the model, trimmed band centres (dBm) | at least -10 | 8.42 | 7.31 | slow_cold |
+| gain step, high gain less low gain (dB) | 10 to 14 | 10.86 to 12.11 | 10.48 | slow_hot |
+| low-gain S11 (dB) | at most -10 | -13.73 | -12.44 | slow_hot |
+| low-gain noise figure (dB) | at most 6 | 5.26 | 6.34 | slow_hot, open |
+| mode settling (ns) | at most 100 | 27.5 | 34.7 | slow_cold |
+| core peak at code 0 (GHz) | at least 6.00 | | 6.05 | slow_hot |
 | bank Q at 5 GHz, every unit on | at least 12 (budget) | 16.54 | 11.78 | slow_hot, open |
 | Jc,opt of one npn13G2 Nx 10 (mA per emitter) | | 0.072 | | typ |
 | NFmin at Jc,opt (dB) | | 0.67 | | typ |
@@ -73,18 +73,21 @@ at typ on the schematic of each block, run on this release.
 
 The band error row also holds at the six diagonals of the supply-temperature
 box (-40 C at 1.26 V and 85 C at 1.14 V at each process), which `make
-crossings` runs with the trim bench (doc/crossings.rst): 30.5 MHz at worst,
-at ss, -40 C and 1.26 V, and 14.3 to 31.3 MHz over 32 mismatch samples
-there. Its least margin over these runs is 5.6 MHz, on a mismatch sample at
-ss with fast passives and a slow HBT at 1.14 V and 85 C (34.4 MHz, from
+crossings` runs with the trim bench (doc/crossings.rst): 32.7 MHz at worst,
+at ss, -40 C and 1.26 V, and 18.3 to 33.9 MHz over 32 mismatch samples
+there. Its least margin over these runs is 5.9 MHz, on a mismatch sample at
+ss with fast passives and a slow HBT at 1.14 V and 85 C (34.1 MHz, from
 `signoff sim crossings/novalna_crossings.toml trim --corner
 ss_bcs_hbt_wcs_hot_low --samples 8`; the sign-off run takes its mismatch
 samples at typ only). S1's source resistor, whose fall with temperature
 cancels much of the drift, the two-finger bank switches and the bank's unit
 sizes, one for each bit, hold the band plan across the box; the largest band
-drifts 11 MHz at the cold diagonals and 15 to 16.5 MHz at the hot ones, and
-the datasheet's Production trim section gives the parts and the error
-budget. The gain row has 0.67 dB to spare at slow_hot and S11 1.43 dB at
+drifts 13.6 to 14.1 MHz at the cold diagonals and 16.9 to 17.6 MHz at the
+hot ones, and the datasheet's Production trim section gives the parts and
+the error budget. At ff with a fast HBT against slow passives at 1.26 V and
+-40 C, where the feedback ratio is least, S11 holds its -9 dB over 32
+mismatch samples with 0.22 dB to spare, because the replica's rsil emitter
+resistor lowers the input current when cold. The gain row has 0.69 dB to spare at slow_hot and S11 1.66 dB at
 slow_cold. The open items are listed in signoff/pending, which CI prints:
 code 0's range row, the low-gain noise figure at slow_hot and the bank's Q,
 each recorded out of reach after three or more attempts; the gain over
@@ -98,7 +101,7 @@ built; and the model's low-gain mode, which is not built.
 
 You need ngspice 45, Magic, Icarus Verilog, tclsh 8.6, GNU make, a Python with the klayout
 module ($PYTHON_EXE), the ihp-sg13g2 kit under $PDK_ROOT and `signoff`, the
-project's sign-off tool. Only a `signoff run` whose last line reads SIGNOFF
+project's sign-off tool. `make plots` also needs gnuplot. Only a `signoff run` whose last line reads SIGNOFF
 PASS is signed off. This release ends SIGNOFF OPEN, because the items in
 signoff/pending are still open.
 
@@ -110,7 +113,7 @@ make loop        # the tank loop's inductance from the path that the layout scri
 make trim        # the production procedure on the typical schematic: band table and results
 make crossings   # the bias, mode, mode_tran, tran, stability and bank benches at the crossings,
                  # and the trim bench at the diagonals of supply and temperature and at the
-                 # crossing of slow transistors with fast passives, outside CI
+                 # crossings of slow transistors with fast passives and the reverse, outside CI
 make linearity   # transistor two-tone and compression records at slow_cold, outside CI
 make linearity-model  # the model's IIP3 at every code and corner, after make signoff
 make plots       # the datasheet curves, after make signoff
