@@ -184,8 +184,11 @@ proc draw_lna_bias {} {
     foreach offset {-3.27 -1.09 1.09 3.27} {
         lappend units [expr {$ex + $offset}]
     }
-    device lna_bias $ex $cy rsil w 2 l $emitter_l nx 4 bar 0 res_diff_spacing 0.6 end_spacing 0.6
     lassign $units u1 u2 u3 u4
+
+    # Space the guard ring 0.6 um off the resistor, because the generator's default leaves
+    # the EXTBlock 0.2 um from the ring's pSD, against the 0.31 um of rule EXTB.c.
+    device lna_bias $ex $cy rsil w 2 l $emitter_l nx 4 bar 0 res_diff_spacing 0.6 end_spacing 0.6
 
     # chain the units from repemit on the right unit's top to the ring over the left one
     paint_box m1 [expr {$u3 - 0.98}] [expr {$bottom - 0.105}] [expr {$u4 + 0.98}] [expr {$bottom + 0.105}]
