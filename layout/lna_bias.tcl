@@ -180,11 +180,7 @@ proc draw_lna_bias {} {
     set cy [expr {$ey + 2.5}]
     set top [expr {$cy + $emitter_l / 2.0 + 0.2}]
     set bottom [expr {$cy - $emitter_l / 2.0 - 0.2}]
-    set units {}
-    foreach offset {-3.27 -1.09 1.09 3.27} {
-        lappend units [expr {$ex + $offset}]
-    }
-    lassign $units u1 u2 u3 u4
+    lassign [lmap offset {-3.27 -1.09 1.09 3.27} {expr {$ex + $offset}}] u1 u2 u3 u4
 
     # Space the guard ring 0.6 um off the resistor, because the generator's default leaves
     # the EXTBlock 0.2 um from the ring's pSD, against the 0.31 um of rule EXTB.c.
